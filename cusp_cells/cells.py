@@ -1,0 +1,104 @@
+import hdl21 as h
+
+from . import design
+from .layouts.devices import gate_bar, mos_unit
+from .layouts.diff_pair import diff_pair as pair_layout
+from .layouts.draw import Rect, label, layer, place
+from .layouts.guard_ring import guard_ring
+from .params import PairParams, RingParams
+from .schematics.primitives import diff_pair as pair_schematic
+from .schematics.primitives import mos
+
+DRAWN_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
+PROBE_DEVICE = dict(device="nmos", finger_w=2.0, length=0.13, fingers=1)
+
+
+def drawn_bbox(cell):
+    layout = cell.layout()
+    box = None
+    for name in DRAWN_LAYERS:
+        part = cell.bbox(layer(layout, name))
+        if part.empty():
+            continue
+        box = part if box is None else box + part
+    return Rect.from_box(box)
+
+
+# schematics
+
+def pair_cell_schematic(name, params: PairParams, ring: RingParams):
+    core = pair_schematic(params)
+    module = h.Module(name=name)
+    ports = ["gp", "gn", "dp", "dn", "s", ring.supply]
+    for port in ports:
+        module.add(h.Port(name=port))
+    connections = {port: getattr(module, port) for port in ports[:-1]}
+    connections["b"] = getattr(module, ring.supply)
+    module.add(core()(**connections), name="pair")
+    return module
+
+
+def guard_ring_schematic():
+    module = h.Module(name="guard_ring")
+    for port in ("d", "g", "s", "vss"):
+        module.add(h.Port(name=port))
+    device = mos(PROBE_DEVICE["device"], PROBE_DEVICE["finger_w"] * PROBE_DEVICE["fingers"],
+                 PROBE_DEVICE["length"], PROBE_DEVICE["fingers"])
+    module.add(device(d=module.d, g=module.g, s=module.s, b=module.vss), name="m1")
+    return module
+
+
+# layouts
+
+def pair_cell_layout(layout, name, params: PairParams, ring: RingParams):
+    top = layout.create_cell(name)
+    core = pair_layout(layout, params, name=f"{name}_core")
+    place(top, core.cell)
+
+    # the ring's inner edge meets the pair's bulk rails
+    rail = core.ports["b"][1]
+    extent = drawn_bbox(core.cell)
+    inner = Rect(rail.x0, extent.y0 - design.RING_MARGIN, -rail.x0, extent.y1 + design.RING_MARGIN)
+    ring_block = guard_ring(layout, ring, inner, name=f"{name}_ring")
+    place(top, ring_block.cell)
+
+    for port, (metal, area) in core.ports.items():
+        if port != "b":
+            label(top, port, metal, area)
+    for port, (metal, area) in ring_block.ports.items():
+        label(top, port, metal, area)
+    return top
+
+
+def guard_ring_layout(layout, ring: RingParams = design.NMOS_RING):
+    top = layout.create_cell("guard_ring")
+    device = mos_unit(layout, PROBE_DEVICE["device"], PROBE_DEVICE["finger_w"], PROBE_DEVICE["length"],
+                      PROBE_DEVICE["fingers"])
+    x = -device.activ.cx
+    y = -device.activ.cy
+    place(top, device.cell, x, y)
+    bar = gate_bar(top, device, x, y)
+    inner = drawn_bbox(top).grown(design.RING_MARGIN + 0.3)
+    ring_block = guard_ring(layout, ring, inner, name="guard_ring_ring")
+    place(top, ring_block.cell)
+
+    source, drain = device.strips
+    label(top, "s", "Metal1", Rect(x + source.x0, y + source.y0, x + source.x1, y + source.y1))
+    label(top, "d", "Metal1", Rect(x + drain.x0, y + drain.y0, x + drain.x1, y + drain.y1))
+    label(top, "g", "Metal1", bar)
+    for port, (metal, area) in ring_block.ports.items():
+        label(top, port, metal, area)
+    return top
+
+
+CELLS = {
+    "diff_pair_n": (
+        lambda: pair_cell_schematic("diff_pair_n", design.TRANSCONDUCTOR, design.NMOS_RING),
+        lambda layout: pair_cell_layout(layout, "diff_pair_n", design.TRANSCONDUCTOR, design.NMOS_RING),
+    ),
+    "diff_pair_p": (
+        lambda: pair_cell_schematic("diff_pair_p", design.BLEEDER, design.PMOS_RING),
+        lambda layout: pair_cell_layout(layout, "diff_pair_p", design.BLEEDER, design.PMOS_RING),
+    ),
+    "guard_ring": (guard_ring_schematic, guard_ring_layout),
+}

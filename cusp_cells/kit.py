@@ -1,0 +1,117 @@
+import os
+import sys
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+
+# gds layer, datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "Substrate": (40, 0),
+}
+
+# design rules in um, from the kit's DRC deck defaults
+RULES = {
+    "grid": 0.005,
+    "act_width": 0.15,
+    "act_space": 0.21,
+    "gat_width": 0.13,
+    "gat_space": 0.18,
+    "gat_extension": 0.18,
+    "gat_to_activ": 0.07,
+    "cont_size": 0.16,
+    "cont_space": 0.18,
+    "cont_space_array": 0.20,
+    "cont_in_activ": 0.07,
+    "cont_in_poly": 0.07,
+    "poly_cont_to_activ": 0.14,
+    "m1_width": 0.16,
+    "m1_space": 0.18,
+    "m1_space_wide": 0.22,
+    "m1_cont_endcap": 0.05,
+    "via_size": 0.19,
+    "via_space": 0.22,
+    "via_space_array": 0.29,
+    "via_in_metal": 0.01,
+    "via_endcap": 0.05,
+    "mx_width": 0.20,
+    "mx_space": 0.21,
+    "mx_space_wide": 0.24,
+    "psd_over_activ": 0.03,
+    "psd_to_nactiv": 0.18,
+    "nwell_over_pactiv": 0.31,
+    "nwell_over_nactiv": 0.24,
+    "nwell_to_nactiv": 0.31,
+    "nwell_width": 0.62,
+    "finger_min": 0.15,
+    "finger_pcell_safe": 0.30,
+    "length_min": 0.13,
+}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_dir(kit=KIT_NAME):
+    if kit != KIT_NAME:
+        raise KitError(f"unknown kit '{kit}': cusp-cells draws only for {KIT_NAME}")
+    path = pdk_root() / kit
+    if not path.is_dir():
+        raise KitError(f"kit '{kit}' not found under {pdk_root()}")
+    return path
+
+
+def klayout_python_dir(kit=KIT_NAME):
+    return kit_dir(kit) / "libs.tech" / "klayout" / "python"
+
+
+_library = None
+
+
+def pcell_library(kit=KIT_NAME):
+    """Load the kit's SG13_dev PCell library into the klayout module once."""
+    global _library
+    if _library is not None:
+        return _library
+    python_dir = klayout_python_dir(kit)
+    for path in (python_dir / "pycell4klayout-api" / "source" / "python", python_dir):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import klayout.db as db
+    import pya  # noqa: F401  the kit's PCell code imports pya by name
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    _library = db.Library.library_by_name("SG13_dev")
+    if _library is None:
+        raise KitError("the SG13_dev PCell library did not register")
+    return _library
+
+
+def on_grid(value, grid=RULES["grid"]):
+    steps = round(value / grid)
+    return abs(value - steps * grid) < 1e-9

@@ -1,0 +1,70 @@
+from dataclasses import dataclass
+
+from ..kit import RULES
+from .draw import Rect, contacts, pcell, rect, region, snap
+
+STRIP_WIDTH = 0.26
+POLY_BAR = 0.30
+GATE_TAP = 0.30
+MIN_M1_AREA = 0.09
+
+
+@dataclass
+class Unit:
+    """A kit MOS PCell and the geometry that the wiring needs, relative to its Activ corner."""
+
+    cell: object
+    activ: Rect
+    strips: list
+    fingers: list
+
+    @property
+    def width(self):
+        return self.activ.width
+
+    @property
+    def height(self):
+        return self.activ.height
+
+    def sources(self):
+        return self.strips[0::2]
+
+    def drains(self):
+        return self.strips[1::2]
+
+
+def mos_unit(layout, device, finger_w, length, fingers):
+    cell = pcell(layout, device, w=round(finger_w * fingers, 4), l=length, ng=fingers)
+    activ = Rect.from_box(region(cell, "Activ").bbox())
+    strips = sorted((Rect.from_box(p.bbox()) for p in region(cell, "Metal1").merged().each()), key=lambda r: r.x0)
+    fingers_drawn = sorted((Rect.from_box(p.bbox()) for p in region(cell, "GatPoly").merged().each()),
+                           key=lambda r: r.x0)
+    if len(strips) != fingers + 1 or len(fingers_drawn) != fingers:
+        raise RuntimeError(f"the kit's {device} PCell drew {len(strips)} strips and {len(fingers_drawn)} gates "
+                           f"for {fingers} fingers")
+    return Unit(cell, activ, strips, fingers_drawn)
+
+
+def gate_bar(cell, unit, x, y):
+    """Poly bar joining the gate ends above the unit placed at (x, y), with its Metal1 contact bar."""
+    top = y + unit.activ.y1
+    first = unit.fingers[0]
+    last = unit.fingers[-1]
+    x0 = x + first.x0
+    x1 = x + last.x1
+    minimum = RULES["cont_size"] + 2 * (RULES["cont_in_poly"] + 0.02)
+    if x1 - x0 < minimum:
+        middle = (x0 + x1) / 2
+        x0, x1 = middle - minimum / 2, middle + minimum / 2
+    poly = Rect(x0, top + RULES["gat_extension"], x1, top + RULES["gat_extension"] + POLY_BAR)
+    rect(cell, "GatPoly", poly)
+    cut_row = Rect(poly.x0 + RULES["cont_in_poly"], poly.cy - RULES["cont_size"] / 2,
+                   poly.x1 - RULES["cont_in_poly"], poly.cy + RULES["cont_size"] / 2)
+    contacts(cell, cut_row, 0.0)
+    metal = Rect(cut_row.x0 - RULES["m1_cont_endcap"], cut_row.y0 - RULES["m1_cont_endcap"],
+                 cut_row.x1 + RULES["m1_cont_endcap"], cut_row.y1 + RULES["m1_cont_endcap"])
+    # a single finger leaves too small a pad, so it grows away from the Activ
+    if metal.width * metal.height < MIN_M1_AREA:
+        metal.y1 = metal.y0 + snap(MIN_M1_AREA / metal.width + 0.01)
+    rect(cell, "Metal1", metal)
+    return metal

@@ -1,0 +1,24 @@
+import pytest
+
+from cusp_cells.kit import KitError, kit_dir, pdk_root
+
+
+def test_kit_found():
+    assert (kit_dir() / "libs.tech" / "klayout").is_dir()
+
+
+def test_wrong_kit_name_is_refused():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        kit_dir("nokit")
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        pdk_root()
+
+
+def test_pdk_root_without_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="not found"):
+        kit_dir()

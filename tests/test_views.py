@@ -1,0 +1,106 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from cusp_cells import design
+from cusp_cells.build import write_gds, write_spice
+from cusp_cells.cells import CELLS
+from cusp_cells.kit import LAYERS
+
+PORTS = {
+    "diff_pair_n": ["gp", "gn", "dp", "dn", "s", "vss"],
+    "diff_pair_p": ["gp", "gn", "dp", "dn", "s", "vdd"],
+    "guard_ring": ["d", "g", "s", "vss"],
+}
+
+
+def subcircuits(text):
+    """Name to (ports, instance lines) of every .SUBCKT in a netlist."""
+    found = {}
+    joined = re.sub(r"\n\+", " ", text)
+    for match in re.finditer(r"^\.SUBCKT (\S+)(.*?)^\.ENDS", joined, re.M | re.S):
+        lines = [line.strip() for line in match.group(2).splitlines() if line.strip()]
+        ports = lines[0].split()
+        devices = [line for line in lines[1:] if not line.startswith("*")]
+        found[match.group(1)] = (ports, devices)
+    return found
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spice")
+    return {name: subcircuits(write_spice(name, folder).read_text()) for name in CELLS}
+
+
+@pytest.mark.parametrize("name", list(PORTS))
+def test_netlist_ports(netlists, name):
+    assert netlists[name][name][0] == PORTS[name]
+
+
+@pytest.mark.parametrize("name, params", [("diff_pair_n", design.TRANSCONDUCTOR), ("diff_pair_p", design.BLEEDER)])
+def test_pair_devices(netlists, name, params):
+    core = netlists[name][f"diff_pair_{params.device}_core"]
+    assert core[0] == ["gp", "gn", "dp", "dn", "s", "b"]
+    assert len(core[1]) == 2
+    for line in core[1]:
+        assert params.model in line
+        assert f"w='{params.width:g}u'" in line
+        assert f"ng='{params.fingers_per_side}'" in line
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    drawn = {}
+    for name in CELLS:
+        layout = db.Layout()
+        layout.read(str(write_gds(name, folder)))
+        drawn[name] = layout
+    return drawn
+
+
+def labels(layout, cell):
+    found = set()
+    for (number, datatype) in (LAYERS["Metal1.text"], LAYERS["Metal2.text"], LAYERS["Metal3.text"]):
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text.string)
+    return found
+
+
+@pytest.mark.parametrize("name", list(PORTS))
+def test_ports_labelled_in_top_cell(layouts, name):
+    layout = layouts[name]
+    top = layout.top_cell()
+    assert top.name == name
+    assert labels(layout, top) == set(PORTS[name])
+
+
+@pytest.mark.parametrize("name, kind", [("diff_pair_n", "p"), ("diff_pair_p", "n"), ("guard_ring", "p")])
+def test_ring_is_closed(layouts, name, kind):
+    layout = layouts[name]
+    ring = layout.cell(f"{name}_ring")
+    activ = db.Region(ring.shapes(layout.find_layer(*LAYERS["Activ"]))).merged()
+    metal = db.Region(ring.shapes(layout.find_layer(*LAYERS["Metal1"]))).merged()
+    for region in (activ, metal):
+        polygons = list(region.each())
+        assert len(polygons) == 1
+        assert polygons[0].holes() == 1
+    implant = "pSD" if kind == "p" else "NWell"
+    assert not db.Region(ring.shapes(layout.find_layer(*LAYERS[implant]))).is_empty()
+
+
+@pytest.mark.parametrize("name", ["diff_pair_n", "diff_pair_p"])
+def test_pair_halves_are_turned_copies(layouts, name):
+    layout = layouts[name]
+    core = layout.cell(f"{name}_core")
+    instances = list(core.each_inst())
+    assert len(instances) == 2
+    turns = sorted(instance.trans.rot for instance in instances)
+    assert turns == [0, 2]
+    assert all(instance.trans.disp == db.Vector(0, 0) for instance in instances)
+    assert instances[0].cell_index == instances[1].cell_index

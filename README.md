@@ -1,0 +1,47 @@
+# cusp-cells
+
+cusp-cells generates matched analog primitives for the IHP SG13G2 130 nm process and builds a 2.45 GHz
+double-balanced Gilbert downconversion mixer from them. Each primitive is a pair of generators driven by one
+parameter set: an Hdl21 schematic, netlisted to SPICE through ihp-hdl21, and a klayout.db layout that places the
+kit's SG13_dev PCells and draws its own wiring.
+
+| Primitive | State |
+|---|---|
+| common-centroid differential pair with dummies | generated, DRC and LVS clean, extracted |
+| substrate guard ring (p+ on VSS, n+ in NWell on VDD) | generated, DRC and LVS clean, extracted |
+| cascode-free current mirror | not built yet |
+| LO switching quad | not built yet |
+| MiM capacitor array | not built yet |
+| Gilbert mixer | not built yet |
+
+The design is described in doc/primitives.rst, and the plan's review findings in doc/design_review.rst.
+
+## Use
+
+On a fresh machine with the tools listed below, two commands do everything:
+
+    make          # venv, every schematic and layout, then sign-off
+    make test     # unit tests
+
+`make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell. CI runs
+`bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
+configurations whole.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC, Magic and Netgen LVS, parasitic extraction and the testbenches at every corner |
+| KLayout, Magic, Netgen, ngspice | called by `signoff` |
+| IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | PCells, models, rule decks |
+| Python 3.11 | the venv in .venv, with the packages pinned in requirements.txt |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, and SIGNOFF FAIL means that something not listed failed. The configurations are
+signoff/primitives.toml and signoff/mixer.toml. Each includes its locked limits file, which is never edited.
+
+## Known upstream defect
+
+ihp-hdl21 7.0.0 selects no MOS device unless the family is given, and selects no capacitor unless the model is
+named. The generators therefore pass `family=h.MosFamily.CORE` to every `h.Mos` and `model="cap_cmim"` to every
+MiM capacitor.
