@@ -3,7 +3,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all venv views spice gds signoff test clean
+# layouts that hold MOS devices, each of which needs its guard ring
+RINGED := diff_pair_n diff_pair_p current_mirror guard_ring
+
+.PHONY: all venv views spice gds check-guardring signoff test clean
 
 all: views signoff
 
@@ -22,7 +25,11 @@ spice: venv
 gds: venv
 	$(PY) -m cusp_cells.build gds --out $(BUILD)/gds
 
-signoff: views
+# reads the built layouts as they are, so a planted fault in them is not drawn over
+check-guardring: venv
+	$(PY) -m cusp_cells.checks.guard_ring $(RINGED:%=$(BUILD)/gds/%.gds)
+
+signoff: views check-guardring
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
 

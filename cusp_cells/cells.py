@@ -5,8 +5,10 @@ from .layouts.devices import gate_bar, mos_unit
 from .layouts.diff_pair import diff_pair as pair_layout
 from .layouts.draw import Rect, label, layer, place
 from .layouts.guard_ring import guard_ring
-from .params import PairParams, RingParams
+from .layouts.mirror import mirror as mirror_layout
+from .params import MirrorParams, PairParams, RingParams
 from .schematics.primitives import diff_pair as pair_schematic
+from .schematics.primitives import mirror as mirror_schematic
 from .schematics.primitives import mos
 
 DRAWN_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
@@ -38,6 +40,17 @@ def pair_cell_schematic(name, params: PairParams, ring: RingParams):
     return module
 
 
+def mirror_cell_schematic(name, params: MirrorParams, ring: RingParams):
+    core = mirror_schematic(params)
+    module = h.Module(name=name)
+    for port in params.groups + [ring.supply]:
+        module.add(h.Port(name=port))
+    connections = {group: getattr(module, group) for group in params.groups}
+    connections["s"] = getattr(module, ring.supply)
+    module.add(core()(**connections), name="mirror")
+    return module
+
+
 def guard_ring_schematic():
     module = h.Module(name="guard_ring")
     for port in ("d", "g", "s", "vss"):
@@ -51,11 +64,17 @@ def guard_ring_schematic():
 # layouts
 
 def pair_cell_layout(layout, name, params: PairParams, ring: RingParams):
-    top = layout.create_cell(name)
-    core = pair_layout(layout, params, name=f"{name}_core")
-    place(top, core.cell)
+    return ringed_layout(layout, name, pair_layout(layout, params, name=f"{name}_core"), ring)
 
-    # the ring's inner edge meets the pair's bulk rails
+
+def mirror_cell_layout(layout, name, params: MirrorParams, ring: RingParams):
+    return ringed_layout(layout, name, mirror_layout(layout, params, name=f"{name}_core"), ring, tied=("b", "s"))
+
+
+def ringed_layout(layout, name, core, ring: RingParams, tied=("b",)):
+    """A core block inside its guard ring, whose inner edge meets the core's bulk rails."""
+    top = layout.create_cell(name)
+    place(top, core.cell)
     rail = core.ports["b"][1]
     extent = drawn_bbox(core.cell)
     inner = Rect(rail.x0, extent.y0 - design.RING_MARGIN, -rail.x0, extent.y1 + design.RING_MARGIN)
@@ -63,7 +82,7 @@ def pair_cell_layout(layout, name, params: PairParams, ring: RingParams):
     place(top, ring_block.cell)
 
     for port, (metal, area) in core.ports.items():
-        if port != "b":
+        if port not in tied:
             label(top, port, metal, area)
     for port, (metal, area) in ring_block.ports.items():
         label(top, port, metal, area)
@@ -99,6 +118,10 @@ CELLS = {
     "diff_pair_p": (
         lambda: pair_cell_schematic("diff_pair_p", design.BLEEDER, design.PMOS_RING),
         lambda layout: pair_cell_layout(layout, "diff_pair_p", design.BLEEDER, design.PMOS_RING),
+    ),
+    "current_mirror": (
+        lambda: mirror_cell_schematic("current_mirror", design.BIAS_MIRROR, design.PMOS_RING),
+        lambda layout: mirror_cell_layout(layout, "current_mirror", design.BIAS_MIRROR, design.PMOS_RING),
     ),
     "guard_ring": (guard_ring_schematic, guard_ring_layout),
 }

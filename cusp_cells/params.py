@@ -96,3 +96,41 @@ class RingParams:
     @property
     def supply(self):
         return "vss" if self.kind == "p" else "vdd"
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    """Cascode-free mirror with its sources on the rail; ratios[0] is the diode-connected reference."""
+
+    device: str
+    finger_w: float
+    length: float
+    ratios: tuple
+    dummies_per_end: int = 1
+
+    def __post_init__(self):
+        check_device(self.device)
+        check_finger(self.finger_w)
+        check_length(self.length)
+        if len(self.ratios) < 2:
+            raise SizeError("a mirror needs a reference and at least one output")
+        for ratio in self.ratios:
+            if not isinstance(ratio, int) or ratio <= 0:
+                raise SizeError(f"ratio {ratio!r} is not a positive whole number")
+        if self.dummies_per_end < 0:
+            raise SizeError(f"dummies per end cannot be negative ({self.dummies_per_end})")
+
+    @property
+    def model(self):
+        return DEVICES[self.device]
+
+    @property
+    def groups(self):
+        return ["ref"] + [f"out{index}" for index in range(1, len(self.ratios))]
+
+    def fingers(self, group):
+        """Fingers of one group: two units of two fingers for each step of its ratio."""
+        return 4 * self.ratios[self.groups.index(group)]
+
+    def width(self, group):
+        return round(self.finger_w * self.fingers(group), 4)

@@ -58,8 +58,9 @@ First review
      - minor
      - The pair, mirror and quad test cells are extracted with ``parasitics = "rc"``, and each balance row has a
        planted unbalanced-wiring patch.
-     - partly: diff_pair_n and diff_pair_p are extracted with rc in signoff/primitives.toml. Open: the four
-       wiring faults
+     - partly: diff_pair_n, diff_pair_p and current_mirror are extracted with rc in signoff/primitives.toml,
+       and the faults pair_wiring_unbalanced and mirror_wiring_unbalanced fail their rows. Open: the quad and
+       MiM wiring faults
    * - M2
      - A miss found at a crossing outside CI cannot stand as a sign-off row, because nothing fails under it.
      - minor

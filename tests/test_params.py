@@ -1,6 +1,7 @@
 import pytest
 
-from cusp_cells.params import PairParams, RingParams, SizeError
+from cusp_cells.layouts.mirror import unit_order
+from cusp_cells.params import MirrorParams, PairParams, RingParams, SizeError
 
 
 def pair(**changes):
@@ -69,3 +70,43 @@ def test_ring_kinds_and_widths():
         RingParams(kind="x")
     with pytest.raises(SizeError, match="at least one contact row"):
         RingParams(kind="n", contact_rows=0)
+
+
+def mirror_params(**changes):
+    values = dict(device="pmos", finger_w=4.0, length=0.5, ratios=(1, 1, 2, 1), dummies_per_end=1)
+    values.update(changes)
+    return MirrorParams(**values)
+
+
+def test_mirror_groups_and_sizes():
+    params = mirror_params()
+    assert params.groups == ["ref", "out1", "out2", "out3"]
+    assert [params.fingers(group) for group in params.groups] == [4, 4, 8, 4]
+    assert params.width("out2") == 32.0
+
+
+@pytest.mark.parametrize("ratios, reason", [
+    ((1,), "at least one output"),
+    ((1, 0), "not a positive whole number"),
+    ((1, -2), "not a positive whole number"),
+    ((1, 1.5), "not a positive whole number"),
+])
+def test_mirror_ratios_refused(ratios, reason):
+    with pytest.raises(SizeError, match=reason):
+        mirror_params(ratios=ratios)
+
+
+def test_mirror_sizes_refused():
+    with pytest.raises(SizeError, match="not a multiple of 10 nm"):
+        mirror_params(finger_w=0.255)
+    with pytest.raises(SizeError, match="cannot be negative"):
+        mirror_params(dummies_per_end=-1)
+
+
+@pytest.mark.parametrize("ratios, order", [
+    ((1, 1, 2, 1), ["out2", "out3", "out1", "out2", "ref", "ref", "out2", "out1", "out3", "out2"]),
+    ((1, 1), ["out1", "ref", "ref", "out1"]),
+    ((2, 1), ["out1", "ref", "ref", "ref", "ref", "out1"]),
+])
+def test_mirror_order_is_a_palindrome_around_the_reference(ratios, order):
+    assert unit_order(mirror_params(ratios=ratios)) == order

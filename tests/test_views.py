@@ -11,6 +11,7 @@ from cusp_cells.kit import LAYERS
 PORTS = {
     "diff_pair_n": ["gp", "gn", "dp", "dn", "s", "vss"],
     "diff_pair_p": ["gp", "gn", "dp", "dn", "s", "vdd"],
+    "current_mirror": ["ref", "out1", "out2", "out3", "vdd"],
     "guard_ring": ["d", "g", "s", "vss"],
 }
 
@@ -80,7 +81,8 @@ def test_ports_labelled_in_top_cell(layouts, name):
     assert labels(layout, top) == set(PORTS[name])
 
 
-@pytest.mark.parametrize("name, kind", [("diff_pair_n", "p"), ("diff_pair_p", "n"), ("guard_ring", "p")])
+@pytest.mark.parametrize("name, kind", [("diff_pair_n", "p"), ("diff_pair_p", "n"), ("current_mirror", "n"),
+                                        ("guard_ring", "p")])
 def test_ring_is_closed(layouts, name, kind):
     layout = layouts[name]
     ring = layout.cell(f"{name}_ring")
@@ -104,3 +106,12 @@ def test_pair_halves_are_turned_copies(layouts, name):
     assert turns == [0, 2]
     assert all(instance.trans.disp == db.Vector(0, 0) for instance in instances)
     assert instances[0].cell_index == instances[1].cell_index
+
+
+def test_mirror_devices(netlists):
+    core = netlists["current_mirror"]["mirror_pmos_core"]
+    assert core[0] == ["ref", "out1", "out2", "out3", "s"]
+    sizes = {line.split()[0]: line for line in core[1]}
+    assert set(sizes) == {"xmref", "xmout1", "xmout2", "xmout3"}
+    assert "ref ref s s" in sizes["xmref"]
+    assert "w='32u'" in sizes["xmout2"] and "ng='8'" in sizes["xmout2"]

@@ -45,11 +45,12 @@ def mos_unit(layout, device, finger_w, length, fingers):
     return Unit(cell, activ, strips, fingers_drawn)
 
 
-def gate_bar(cell, unit, x, y):
+def gate_bar(cell, unit, x, y, fingers=None):
     """Poly bar joining the gate ends above the unit placed at (x, y), with its Metal1 contact bar."""
+    fingers = fingers or unit.fingers
     top = y + unit.activ.y1
-    first = unit.fingers[0]
-    last = unit.fingers[-1]
+    first = fingers[0]
+    last = fingers[-1]
     x0 = x + first.x0
     x1 = x + last.x1
     minimum = RULES["cont_size"] + 2 * (RULES["cont_in_poly"] + 0.02)

@@ -1,27 +1,36 @@
+from dataclasses import dataclass
+
 from ..kit import RULES
 from ..params import PairParams
 from .devices import GATE_TAP, STRIP_WIDTH, gate_bar, mos_unit
 from .draw import Block, Rect, place, rect, snap, via
 
 ROW_PATTERN = "ABBA"
+JOIN_W = 0.4
 
 
-def diff_pair(layout, params: PairParams, name=None, source_w=1.0, drain_w=0.5, gate_w=0.4,
-              track_space=0.3, unit_gap=0.6, rail_w=0.6):
-    """Two rows, ABBA over BAAB, drawn as one half and the same half turned by 180 degrees.
+@dataclass
+class Floorplan:
+    """Rows, tracks and joins of the upper half; y = 0 runs through the source track."""
 
-    The turn maps every A device onto a B device, so both sides get the same wiring.
-    """
-    name = name or f"diff_pair_{params.device}_core"
-    half = layout.create_cell(f"{name}_half")
-    cell = layout.create_cell(name)
+    row: list
+    positions: list
+    activ_y: float
+    source: Rect
+    drain_a: Rect
+    drain_b: Rect
+    gate_a: Rect
+    gate_b: Rect
+    gate_join: Rect
+    drain_join: Rect
+    rail: Rect
 
-    unit = mos_unit(layout, params.device, params.finger_w, params.length, params.unit_fingers)
-    dummy = None
-    if params.dummies_per_end:
-        dummy = mos_unit(layout, params.device, params.finger_w, params.length, params.dummies_per_end)
+    def track(self, span):
+        x0 = self.gate_join.x0
+        return Rect(x0, span.y0, -x0, span.y1)
 
-    # row order and x positions
+
+def _floorplan(unit, dummy, source_w, drain_w, gate_w, space, unit_gap, rail_w):
     row = list(ROW_PATTERN)
     if dummy:
         row = ["D"] + row + ["D"]
@@ -35,95 +44,109 @@ def diff_pair(layout, params: PairParams, name=None, source_w=1.0, drain_w=0.5, 
     units_left = positions[0]
     units_right = positions[-1] + widths[-1]
 
-    # tracks, upper half, centre line through the source track
     source = Rect(0, -source_w / 2, 0, source_w / 2)
-    drain_b = Rect(0, source.y1 + track_space, 0, source.y1 + track_space + drain_w)
-    drain_a = Rect(0, drain_b.y1 + track_space, 0, drain_b.y1 + track_space + drain_w)
+    drain_b = Rect(0, source.y1 + space, 0, source.y1 + space + drain_w)
+    drain_a = Rect(0, drain_b.y1 + space, 0, drain_b.y1 + space + drain_w)
     activ_y = snap(drain_a.y1 + 0.4)
-    activ_top = activ_y + unit.height
-    bar_top = activ_top + RULES["gat_extension"] + 0.30 - 0.02
-    gate_a = Rect(0, bar_top + track_space, 0, bar_top + track_space + gate_w)
-    gate_b = Rect(0, gate_a.y1 + track_space, 0, gate_a.y1 + track_space + gate_w)
-    top = gate_b.y1
+    bar_top = activ_y + unit.height + RULES["gat_extension"] + 0.28
+    gate_a = Rect(0, bar_top + space, 0, bar_top + space + gate_w)
+    gate_b = Rect(0, gate_a.y1 + space, 0, gate_a.y1 + space + gate_w)
 
-    # joins between the halves on Metal3, and the bulk rail, left of the units
-    join_w = 0.4
-    drain_join_x = snap(min(units_left, -units_right) - 0.6 - join_w / 2)
-    gate_join_x = snap(drain_join_x - join_w - 0.4)
-    rail_x1 = snap(gate_join_x - join_w / 2 - 0.3)
-    rail = Rect(rail_x1 - rail_w, -top, rail_x1, top)
-    track_x0 = gate_join_x - join_w / 2
-    track_x1 = -track_x0
+    # joins to the turned half on Metal3, then the bulk rail, left of the units
+    drain_join_x = snap(min(units_left, -units_right) - 0.6 - JOIN_W / 2)
+    gate_join_x = snap(drain_join_x - JOIN_W - 0.4)
+    gate_join = Rect(gate_join_x - JOIN_W / 2, -gate_b.y1, gate_join_x + JOIN_W / 2, gate_a.y1)
+    drain_join = Rect(drain_join_x - JOIN_W / 2, -drain_b.y1, drain_join_x + JOIN_W / 2, drain_a.y1)
+    rail_x1 = snap(gate_join.x0 - 0.3)
+    rail = Rect(rail_x1 - rail_w, -gate_b.y1, rail_x1, gate_b.y1)
+    return Floorplan(row, positions, activ_y, source, drain_a, drain_b, gate_a, gate_b, gate_join, drain_join, rail)
 
-    def track(span):
-        return Rect(track_x0, span.y0, track_x1, span.y1)
 
-    for span in (source, drain_a, drain_b, gate_a, gate_b):
-        rect(half, "Metal2", track(span))
-    rect(half, "Metal1", rail)
+def _draw_half(half, plan, unit, dummy, device):
+    for span in (plan.source, plan.drain_a, plan.drain_b, plan.gate_a, plan.gate_b):
+        rect(half, "Metal2", plan.track(span))
+    rect(half, "Metal1", plan.rail)
 
-    # units, strips down to the drain and source tracks, gates up to theirs
-    for kind, x0 in zip(row, positions):
-        device = dummy if kind == "D" else unit
-        place(half, device.cell, x0 - device.activ.x0, activ_y - device.activ.y0)
-        bar = gate_bar(half, device, x0 - device.activ.x0, activ_y - device.activ.y0)
+    for kind, x0 in zip(plan.row, plan.positions):
+        drawn = dummy if kind == "D" else unit
+        origin_x = x0 - drawn.activ.x0
+        origin_y = plan.activ_y - drawn.activ.y0
+        place(half, drawn.cell, origin_x, origin_y)
+        bar = gate_bar(half, drawn, origin_x, origin_y)
 
+        # dummies shorted to the bulk rail on their side
         if kind == "D":
-            block = Rect(x0 + device.strips[0].x0 - device.activ.x0, activ_y,
-                         x0 + device.strips[-1].x1 - device.activ.x0, bar.y1)
+            block = Rect(origin_x + drawn.strips[0].x0, plan.activ_y, origin_x + drawn.strips[-1].x1, bar.y1)
             rect(half, "Metal1", block)
+            tie_y1 = plan.activ_y + min(1.0, drawn.height)
             if x0 < 0:
-                tie = Rect(rail.x0, activ_y, block.x1, activ_y + min(1.0, unit.height))
+                rect(half, "Metal1", Rect(plan.rail.x0, plan.activ_y, block.x1, tie_y1))
             else:
-                tie = Rect(block.x0, activ_y, -rail.x0, activ_y + min(1.0, unit.height))
-            rect(half, "Metal1", tie)
+                rect(half, "Metal1", Rect(block.x0, plan.activ_y, -plan.rail.x0, tie_y1))
             continue
 
-        drain_track = drain_a if kind == "A" else drain_b
-        for role, strips in (("s", device.sources()), ("d", device.drains())):
-            target = source if role == "s" else drain_track
+        # strips down to the source and drain tracks
+        drain_track = plan.drain_a if kind == "A" else plan.drain_b
+        for target, strips in ((plan.source, drawn.sources()), (drain_track, drawn.drains())):
             for strip in strips:
-                middle = x0 + strip.cx - device.activ.x0
-                extension = Rect(middle - STRIP_WIDTH / 2, target.y0, middle + STRIP_WIDTH / 2, activ_y)
+                middle = origin_x + strip.cx
+                extension = Rect(middle - STRIP_WIDTH / 2, target.y0, middle + STRIP_WIDTH / 2, plan.activ_y)
                 rect(half, "Metal1", extension)
                 via(half, Rect(extension.x0, target.y0, extension.x1, target.y1), 1, margin_x=RULES["via_in_metal"])
 
-        gate_track = gate_a if kind == "A" else gate_b
-        middle = x0 + device.width / 2
+        # gate up to its track
+        gate_track = plan.gate_a if kind == "A" else plan.gate_b
+        middle = x0 + drawn.width / 2
         stub = Rect(middle - GATE_TAP / 2, bar.y0, middle + GATE_TAP / 2, gate_track.y1)
         rect(half, "Metal1", stub)
         via(half, Rect(stub.x0, gate_track.y0, stub.x1, gate_track.y1), 1)
 
-    # gate A and drain A of this half meet the turned copy's B tracks
-    gate_join = Rect(gate_join_x - join_w / 2, -gate_b.y1, gate_join_x + join_w / 2, gate_a.y1)
-    drain_join = Rect(drain_join_x - join_w / 2, -drain_b.y1, drain_join_x + join_w / 2, drain_a.y1)
-    rect(half, "Metal3", gate_join)
-    rect(half, "Metal3", drain_join)
-    via(half, Rect(gate_join.x0, gate_a.y0, gate_join.x1, gate_a.y1), 2)
-    via(half, Rect(gate_join.x0, -gate_b.y1, gate_join.x1, -gate_b.y0), 2)
-    via(half, Rect(drain_join.x0, drain_a.y0, drain_join.x1, drain_a.y1), 2)
-    via(half, Rect(drain_join.x0, -drain_b.y1, drain_join.x1, -drain_b.y0), 2)
+    # this half's A tracks meet the turned half's B tracks, which carry the A devices there
+    rect(half, "Metal3", plan.gate_join)
+    rect(half, "Metal3", plan.drain_join)
+    for join, upper, lower in ((plan.gate_join, plan.gate_a, plan.gate_b),
+                               (plan.drain_join, plan.drain_a, plan.drain_b)):
+        via(half, Rect(join.x0, upper.y0, join.x1, upper.y1), 2)
+        via(half, Rect(join.x0, -lower.y1, join.x1, -lower.y0), 2)
 
-    # implant and well over each row
-    if params.device == "pmos":
-        row_x0 = units_left - 0.18
-        row_x1 = units_right + 0.18
-        rect(half, "pSD", Rect(row_x0, activ_y - 0.30, row_x1, bar_top + 0.05))
+    if device == "pmos":
+        row_x0 = plan.positions[0] - 0.18
+        row_x1 = -row_x0
+        bar_top = plan.gate_a.y0 - 0.3
+        rect(half, "pSD", Rect(row_x0, plan.activ_y - 0.30, row_x1, bar_top + 0.05))
 
+
+def diff_pair(layout, params: PairParams, name=None, source_w=1.0, drain_w=0.5, gate_w=0.4,
+              track_space=0.3, unit_gap=0.6, rail_w=0.6):
+    """Two rows, ABBA over BAAB, drawn as one half and the same half turned by 180 degrees.
+
+    The turn maps every A device onto a B device, so both sides get the same wiring.
+    """
+    name = name or f"diff_pair_{params.device}_core"
+    cell = layout.create_cell(name)
+    unit = mos_unit(layout, params.device, params.finger_w, params.length, params.unit_fingers)
+    dummy = None
+    if params.dummies_per_end:
+        dummy = mos_unit(layout, params.device, params.finger_w, params.length, params.dummies_per_end)
+    plan = _floorplan(unit, dummy, source_w, drain_w, gate_w, track_space, unit_gap, rail_w)
+
+    half = layout.create_cell(f"{name}_half")
+    _draw_half(half, plan, unit, dummy, params.device)
     place(cell, half)
     place(cell, half, rotate=True)
 
     if params.device == "pmos":
-        rect(cell, "NWell", Rect(rail.x0, -top, -rail.x0, top).grown(RULES["nwell_over_pactiv"]))
+        rail = plan.rail
+        rect(cell, "NWell", Rect(rail.x0, rail.y0, -rail.x0, rail.y1).grown(RULES["nwell_over_pactiv"]))
 
-    gate_port = Rect(gate_join.x0, gate_a.y0, gate_join.x1, gate_a.y1)
-    drain_port = Rect(drain_join.x0, drain_a.y0, drain_join.x1, drain_a.y1)
+    gate_port = Rect(plan.gate_join.x0, plan.gate_a.y0, plan.gate_join.x1, plan.gate_a.y1)
+    drain_port = Rect(plan.drain_join.x0, plan.drain_a.y0, plan.drain_join.x1, plan.drain_a.y1)
     ports = {
         "gp": ("Metal2", gate_port),
         "gn": ("Metal2", gate_port.rotated()),
         "dp": ("Metal2", drain_port),
         "dn": ("Metal2", drain_port.rotated()),
-        "s": ("Metal2", Rect(-join_w / 2, source.y0, join_w / 2, source.y1)),
-        "b": ("Metal1", Rect(rail.x0, -join_w / 2, rail.x1, join_w / 2)),
+        "s": ("Metal2", Rect(-JOIN_W / 2, plan.source.y0, JOIN_W / 2, plan.source.y1)),
+        "b": ("Metal1", Rect(plan.rail.x0, -JOIN_W / 2, plan.rail.x1, JOIN_W / 2)),
     }
     return Block(cell, ports)

@@ -9,7 +9,7 @@ kit's SG13_dev PCells and draws its own wiring.
 |---|---|
 | common-centroid differential pair with dummies | generated, DRC and LVS clean, extracted |
 | substrate guard ring (p+ on VSS, n+ in NWell on VDD) | generated, DRC and LVS clean, extracted |
-| cascode-free current mirror | not built yet |
+| cascode-free current mirror | generated, DRC and LVS clean, extracted |
 | LO switching quad | not built yet |
 | MiM capacitor array | not built yet |
 | Gilbert mixer | not built yet |
@@ -23,7 +23,8 @@ On a fresh machine with the tools listed below, two commands do everything:
     make          # venv, every schematic and layout, then sign-off
     make test     # unit tests
 
-`make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell. CI runs
+`make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell.
+`make check-guardring` runs the project's own guard-ring check on the built layouts. CI runs
 `bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
 configurations whole.
 
