@@ -4,9 +4,9 @@ PY := $(VENV)/bin/python
 BUILD := build
 
 # layouts that hold MOS devices, each of which needs its guard ring
-RINGED := diff_pair_n diff_pair_p current_mirror guard_ring
+RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring
 
-.PHONY: all venv views spice gds check-guardring signoff test clean
+.PHONY: all venv views spice gds check-guardring signoff test study-quad clean
 
 all: views signoff
 
@@ -32,6 +32,10 @@ check-guardring: venv
 signoff: views check-guardring
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
+
+# run once outside CI; its table goes into doc/primitives.rst
+study-quad: venv
+	$(PY) benches/quad_sensitivity.py --out $(BUILD)/study/quad_sensitivity
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -5,11 +5,15 @@ from .layouts.devices import gate_bar, mos_unit
 from .layouts.diff_pair import diff_pair as pair_layout
 from .layouts.draw import Rect, label, layer, place
 from .layouts.guard_ring import guard_ring
+from .layouts.mim import mim_array as mim_layout
 from .layouts.mirror import mirror as mirror_layout
-from .params import MirrorParams, PairParams, RingParams
+from .layouts.quad import quad as quad_layout
+from .params import MimParams, MirrorParams, PairParams, QuadParams, RingParams
 from .schematics.primitives import diff_pair as pair_schematic
+from .schematics.primitives import mim_array as mim_schematic
 from .schematics.primitives import mirror as mirror_schematic
 from .schematics.primitives import mos
+from .schematics.primitives import quad as quad_schematic
 
 DRAWN_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
 PROBE_DEVICE = dict(device="nmos", finger_w=2.0, length=0.13, fingers=1)
@@ -28,26 +32,13 @@ def drawn_bbox(cell):
 
 # schematics
 
-def pair_cell_schematic(name, params: PairParams, ring: RingParams):
-    core = pair_schematic(params)
+def wrapped_schematic(name, core, instance, supply=None, tied=()):
+    """A top module around core, with core's ports by their names and the tied ones joined to supply."""
     module = h.Module(name=name)
-    ports = ["gp", "gn", "dp", "dn", "s", ring.supply]
-    for port in ports:
+    for port in [port for port in core.ports if port not in tied] + ([supply] if supply else []):
         module.add(h.Port(name=port))
-    connections = {port: getattr(module, port) for port in ports[:-1]}
-    connections["b"] = getattr(module, ring.supply)
-    module.add(core()(**connections), name="pair")
-    return module
-
-
-def mirror_cell_schematic(name, params: MirrorParams, ring: RingParams):
-    core = mirror_schematic(params)
-    module = h.Module(name=name)
-    for port in params.groups + [ring.supply]:
-        module.add(h.Port(name=port))
-    connections = {group: getattr(module, group) for group in params.groups}
-    connections["s"] = getattr(module, ring.supply)
-    module.add(core()(**connections), name="mirror")
+    connections = {port: getattr(module, supply if port in tied else port) for port in core.ports}
+    module.add(core()(**connections), name=instance)
     return module
 
 
@@ -69,6 +60,10 @@ def pair_cell_layout(layout, name, params: PairParams, ring: RingParams):
 
 def mirror_cell_layout(layout, name, params: MirrorParams, ring: RingParams):
     return ringed_layout(layout, name, mirror_layout(layout, params, name=f"{name}_core"), ring, tied=("b", "s"))
+
+
+def quad_cell_layout(layout, name, params: QuadParams, ring: RingParams):
+    return ringed_layout(layout, name, quad_layout(layout, params, name=f"{name}_core"), ring)
 
 
 def ringed_layout(layout, name, core, ring: RingParams, tied=("b",)):
@@ -110,18 +105,39 @@ def guard_ring_layout(layout, ring: RingParams = design.NMOS_RING):
     return top
 
 
+def mim_cell_layout(layout, name, params: MimParams):
+    top = layout.create_cell(name)
+    core = mim_layout(layout, params, name=f"{name}_core")
+    place(top, core.cell)
+    for port, (metal, area) in core.ports.items():
+        label(top, port, metal, area)
+    return top
+
+
+NMOS_SUPPLY = design.NMOS_RING.supply
+PMOS_SUPPLY = design.PMOS_RING.supply
+
 CELLS = {
     "diff_pair_n": (
-        lambda: pair_cell_schematic("diff_pair_n", design.TRANSCONDUCTOR, design.NMOS_RING),
+        lambda: wrapped_schematic("diff_pair_n", pair_schematic(design.TRANSCONDUCTOR), "pair", NMOS_SUPPLY, ("b",)),
         lambda layout: pair_cell_layout(layout, "diff_pair_n", design.TRANSCONDUCTOR, design.NMOS_RING),
     ),
     "diff_pair_p": (
-        lambda: pair_cell_schematic("diff_pair_p", design.BLEEDER, design.PMOS_RING),
+        lambda: wrapped_schematic("diff_pair_p", pair_schematic(design.BLEEDER), "pair", PMOS_SUPPLY, ("b",)),
         lambda layout: pair_cell_layout(layout, "diff_pair_p", design.BLEEDER, design.PMOS_RING),
     ),
     "current_mirror": (
-        lambda: mirror_cell_schematic("current_mirror", design.BIAS_MIRROR, design.PMOS_RING),
+        lambda: wrapped_schematic("current_mirror", mirror_schematic(design.BIAS_MIRROR), "mirror", PMOS_SUPPLY,
+                                  ("s",)),
         lambda layout: mirror_cell_layout(layout, "current_mirror", design.BIAS_MIRROR, design.PMOS_RING),
     ),
+    "lo_quad": (
+        lambda: wrapped_schematic("lo_quad", quad_schematic(design.LO_QUAD), "quad", NMOS_SUPPLY, ("b",)),
+        lambda layout: quad_cell_layout(layout, "lo_quad", design.LO_QUAD, design.NMOS_RING),
+    ),
     "guard_ring": (guard_ring_schematic, guard_ring_layout),
+    "mim_array": (
+        lambda: wrapped_schematic("mim_array", mim_schematic(design.COUPLING), "array"),
+        lambda layout: mim_cell_layout(layout, "mim_array", design.COUPLING),
+    ),
 }

@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
@@ -24,7 +26,20 @@ LAYERS = {
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
+    "MIM": (36, 0),
     "Substrate": (40, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 
 # design rules in um, from the kit's DRC deck defaults
@@ -63,6 +78,23 @@ RULES = {
     "finger_min": 0.15,
     "finger_pcell_safe": 0.30,
     "length_min": 0.13,
+    "mim_side_min": 1.14,
+    "mim_side_max": 75.0,
+    "mim_in_metal5": 0.60,
+    "via4_to_mim": 0.81,
+    "vmim_size": 0.42,
+    "vmim_pitch": 1.26,
+    "vmim_in_mim": 0.36,
+    "topvia1_size": 0.42,
+    "topvia1_space": 0.42,
+    "topvia1_in_topmetal1": 0.42,
+    "tm1_width": 1.64,
+    "tm1_space": 1.64,
+    "topvia2_size": 0.90,
+    "topvia2_space": 1.06,
+    "topvia2_in_metal": 0.50,
+    "tm2_width": 2.00,
+    "tm2_space": 2.00,
 }
 
 
@@ -104,7 +136,17 @@ def pcell_library(kit=KIT_NAME):
             sys.path.insert(0, str(path))
     import klayout.db as db
     import pya  # noqa: F401  the kit's PCell code imports pya by name
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit writes its preprocessed PCell modules under fixed names in the temporary folder and deletes
+    # them again, so parallel builds take each other's files; each process gets a folder of its own.
+    shared = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="cusp-cells-pcells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     _library = db.Library.library_by_name("SG13_dev")
     if _library is None:

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 from .kit import RULES, on_grid
@@ -35,6 +36,18 @@ def check_length(length):
         raise SizeError(f"length {length} um is off the 5 nm grid")
 
 
+def check_units(fingers, what, sharers):
+    if fingers <= 0:
+        raise SizeError(f"{what} must be positive, not {fingers}")
+    if fingers % 4:
+        raise SizeError(f"{what} {fingers} do not split into four equal units, so {sharers} cannot share a centroid")
+
+
+def check_dummies(count):
+    if count < 0:
+        raise SizeError(f"dummies per end cannot be negative ({count})")
+
+
 @dataclass(frozen=True)
 class PairParams:
     """Common-centroid pair, shared by the schematic and the layout generator."""
@@ -49,17 +62,8 @@ class PairParams:
         check_device(self.device)
         check_finger(self.finger_w)
         check_length(self.length)
-        if self.fingers_per_side <= 0:
-            raise SizeError(f"fingers per side must be positive, not {self.fingers_per_side}")
-
-        # Each side is split into four equal units (ABBA over BAAB).
-        if self.fingers_per_side % 4:
-            raise SizeError(
-                f"fingers per side {self.fingers_per_side} do not split into four equal units, "
-                "so the two sides cannot share a centroid"
-            )
-        if self.dummies_per_end < 0:
-            raise SizeError(f"dummies per end cannot be negative ({self.dummies_per_end})")
+        check_units(self.fingers_per_side, "fingers per side", "the two sides")
+        check_dummies(self.dummies_per_end)
 
     @property
     def model(self):
@@ -73,6 +77,31 @@ class PairParams:
     def width(self):
         """Total width of one side in um."""
         return round(self.finger_w * self.fingers_per_side, 4)
+
+
+@dataclass(frozen=True)
+class QuadParams:
+    """NMOS switching quad; every switch is split into four equal units, two in each row."""
+
+    finger_w: float
+    length: float
+    fingers_per_switch: int
+    dummies_per_end: int = 1
+
+    def __post_init__(self):
+        check_finger(self.finger_w)
+        check_length(self.length)
+        check_units(self.fingers_per_switch, "fingers per switch", "the switches")
+        check_dummies(self.dummies_per_end)
+
+    @property
+    def unit_fingers(self):
+        return self.fingers_per_switch // 4
+
+    @property
+    def width(self):
+        """Total width of one switch in um."""
+        return round(self.finger_w * self.fingers_per_switch, 4)
 
 
 @dataclass(frozen=True)
@@ -117,8 +146,7 @@ class MirrorParams:
         for ratio in self.ratios:
             if not isinstance(ratio, int) or ratio <= 0:
                 raise SizeError(f"ratio {ratio!r} is not a positive whole number")
-        if self.dummies_per_end < 0:
-            raise SizeError(f"dummies per end cannot be negative ({self.dummies_per_end})")
+        check_dummies(self.dummies_per_end)
 
     @property
     def model(self):
@@ -134,3 +162,98 @@ class MirrorParams:
 
     def width(self, group):
         return round(self.finger_w * self.fingers(group), 4)
+
+
+PORT_NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+
+def check_mim_side(side):
+    if side < RULES["mim_side_min"]:
+        raise SizeError(f"unit side {side} um is under the kit minimum of {RULES['mim_side_min']} um")
+    if side > RULES["mim_side_max"]:
+        raise SizeError(f"unit side {side} um is over the kit maximum of {RULES['mim_side_max']} um")
+    if not on_grid(side):
+        raise SizeError(f"unit side {side} um is off the 5 nm grid")
+
+
+def top_plate_width(side):
+    """Width of the TopMetal1 plate that the kit's cmim PCell draws over its rows of Vmim cuts."""
+    spare = RULES["vmim_pitch"] - RULES["vmim_size"]
+    cuts = int((side - 2 * RULES["vmim_in_mim"] + spare) / RULES["vmim_pitch"] + 1e-9)
+    return round(cuts * RULES["vmim_pitch"], 4)
+
+
+@dataclass(frozen=True)
+class MimParams:
+    """MiM array: assignment[row][column] names the group of each active unit, with the first row on top."""
+
+    unit_side: float
+    rows: int
+    columns: int
+    assignment: tuple
+    dummy_rings: int = 1
+
+    def __post_init__(self):
+        check_mim_side(self.unit_side)
+        if self.rows < 1 or self.columns < 1:
+            raise SizeError(f"an array of {self.rows} x {self.columns} units holds no unit")
+        object.__setattr__(self, "assignment", tuple(tuple(row) for row in self.assignment))
+        widths = sorted({len(row) for row in self.assignment})
+        if len(self.assignment) != self.rows or widths != [self.columns]:
+            shape = f"{len(self.assignment)} x {'/'.join(map(str, widths)) or 0}"
+            raise SizeError(f"the assignment matrix is {shape}, not {self.rows} x {self.columns}")
+        for group in self.groups:
+            if not isinstance(group, str) or not PORT_NAME.fullmatch(group):
+                raise SizeError(f"group name {group!r} is not a valid port name "
+                                "(lower case letters, digits and _, starting with a letter)")
+        if len(self.groups) < 2:
+            raise SizeError(f"an array needs at least two groups, not {len(self.groups)}")
+
+        # The centroid test is done on doubled sums so that it stays exact.
+        for group in self.groups:
+            places = self.places(group)
+            row_sum = sum(row for row, _ in places)
+            column_sum = sum(column for _, column in places)
+            if 2 * row_sum != len(places) * (self.rows - 1) or 2 * column_sum != len(places) * (self.columns - 1):
+                raise SizeError(
+                    f"group '{group}' is not common-centroid: its centroid is at row {row_sum / len(places):g}, "
+                    f"column {column_sum / len(places):g}, not at the array centre "
+                    f"({(self.rows - 1) / 2:g}, {(self.columns - 1) / 2:g})"
+                )
+        if self.dummy_rings < 0:
+            raise SizeError(f"dummy rings cannot be negative ({self.dummy_rings})")
+
+        # Every group's top plates are taken up to a TopMetal2 bus of its own over every column.
+        plate = top_plate_width(self.unit_side)
+        count = len(self.groups)
+        needed = count * RULES["tm2_width"] + (count - 1) * RULES["tm2_space"]
+        if plate + 1e-9 < needed:
+            raise SizeError(
+                f"unit side {self.unit_side} um leaves a top plate of {plate:g} um, too narrow for {count} "
+                f"TopMetal2 buses of {RULES['tm2_width']:g} um at {RULES['tm2_space']:g} um spacing"
+            )
+
+    @property
+    def groups(self):
+        """Group names in the order in which they first appear, row by row."""
+        return list(dict.fromkeys(group for row in self.assignment for group in row))
+
+    def places(self, group):
+        return [(row, column) for row, names in enumerate(self.assignment) for column, name in enumerate(names)
+                if name == group]
+
+    def units(self, group):
+        return len(self.places(group))
+
+    @staticmethod
+    def top_port(group):
+        return f"t{group}"
+
+    @staticmethod
+    def bottom_port(group):
+        return f"b{group}"
+
+    @property
+    def ports(self):
+        ports = [self.top_port(group) for group in self.groups] + [self.bottom_port(group) for group in self.groups]
+        return ports + (["vss"] if self.dummy_rings else [])

@@ -38,7 +38,8 @@ First review
      - serious
      - The fault halves one switch's fingers, sized from a sensitivity run of the quad. The design is not changed
        to make the fault show.
-     - open: quad sensitivity run, and the quad_asymmetric fault with fails = "spec:offset"
+     - partly: the quad sensitivity run at every corner (Primitives, Offset sensitivity). Open: the
+       quad_asymmetric fault with fails = "spec:offset", sized on the mixer
    * - R4
      - Mixer benches need 41 to 82 minutes on 2 cores against 60 minutes for all of CI.
      - serious
@@ -58,9 +59,9 @@ First review
      - minor
      - The pair, mirror and quad test cells are extracted with ``parasitics = "rc"``, and each balance row has a
        planted unbalanced-wiring patch.
-     - partly: diff_pair_n, diff_pair_p and current_mirror are extracted with rc in signoff/primitives.toml,
-       and the faults pair_wiring_unbalanced and mirror_wiring_unbalanced fail their rows. Open: the quad and
-       MiM wiring faults
+     - partly: diff_pair_n, diff_pair_p, current_mirror and lo_quad are extracted with rc in
+       signoff/primitives.toml, and the faults pair_wiring_unbalanced, mirror_wiring_unbalanced,
+       quad_wiring_unbalanced and mim_wiring_unbalanced fail their rows
    * - M2
      - A miss found at a crossing outside CI cannot stand as a sign-off row, because nothing fails under it.
      - minor

@@ -137,6 +137,165 @@ the reference track on Metal3 at the left end. The dummies' gates, sources and d
      - Metal1
      - rails, joined to the source track and holding the dummies
 
+LO switching quad
+-----------------
+
+The quad holds the four commutating switches of a Gilbert cell. Each switch is split into four equal units. The
+upper row reads ms1 ms2 ms3 ms4 ms4 ms3 ms2 ms1 between dummies, and the lower row is the same half turned by 180
+degrees. The turn swaps sp with sn and ifp with ifn and keeps both LO phases, so it maps ms1 onto ms4 and ms2 onto
+ms3. Every switch then has two units in each row, all four share one centroid at the middle, and each LO phase
+and each IF side has the same centroid.
+
+.. list-table:: Switches
+   :header-rows: 1
+
+   * - Switch
+     - Source
+     - Gate
+     - Drain
+   * - ms1
+     - sp
+     - lop
+     - ifp
+   * - ms2
+     - sp
+     - lon
+     - ifn
+   * - ms3
+     - sn
+     - lon
+     - ifp
+   * - ms4
+     - sn
+     - lop
+     - ifn
+
+Source and drain strips run down to four Metal2 tracks between the rows, and the gates up to the two LO tracks.
+Metal3 joins at each end connect each net's track in one half to the track that carries the same net in the
+turned half, so every LO phase is reached from both ends alike. The ports are labelled on Metal3 at the middle of
+the joins, so both halves reach them alike. The generator has no parameter that draws one switch smaller than
+the others.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Refused when
+   * - ``finger_w``, ``length``
+     - finger width and gate length in µm
+     - as for the pair
+   * - ``fingers_per_switch``
+     - fingers of each switch, four units of a quarter each
+     - zero or negative, or not a multiple of 4
+   * - ``dummies_per_end``
+     - dummy fingers at each row end
+     - negative
+
+The ports are sp, sn, lop, lon, ifp and ifn on Metal3, and the bulk rail b on Metal1.
+
+Offset sensitivity
+~~~~~~~~~~~~~~~~~~
+
+The mixer's quad_asymmetric fault draws one switch smaller, and it must move the offset row by itself. The quad was
+run alone with ``make study-quad`` (benches/quad_sensitivity.py), outside CI, at every corner of the
+specification: 0.35 mA ideal tail currents into sp and sn, 1 kΩ ideal loads to VDD with 1 pF on each IF pin, and
+the LO at 2.44 GHz with 0.4 V peak on each gate around 0.9 V. The figure is the mean of v(ifp) − v(ifn) over 50
+whole LO periods after 40 ns (cusp_cells/measure/offset.py), with ms1 drawn with fewer of its four fingers.
+
+.. list-table:: Mean IF offset in mV, ms1 with fingers removed (run of 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - none
+     - 1 of 4
+     - 2 of 4
+     - 3 of 4
+   * - tt
+     - 0.00
+     - 5.66
+     - 15.04
+     - 35.50
+   * - ss_hot
+     - 0.00
+     - 5.96
+     - 15.88
+     - 38.02
+   * - ff_cold
+     - 0.00
+     - 5.29
+     - 14.08
+     - 33.19
+   * - ff_hot
+     - 0.00
+     - 6.14
+     - 16.25
+     - 38.18
+
+One finger fewer moves the mean by 5.3 mV to 6.1 mV, and halving the switch by 14.1 mV to 16.3 mV. Only three of
+four fingers removed pass 30 mV here, at 33.2 mV to 38.2 mV. The load drop in this run is 0.35 V, so the
+quad_asymmetric fault is sized again on the mixer, whose IF drop may differ.
+
+MiM capacitor array
+-------------------
+
+The array places the kit's cmim PCell as square units on a regular grid, 2.1 µm apart. An assignment matrix names
+the group of every active unit, with its first row drawn on top, and rings of dummy units surround the active
+ones. Every group must have its centroid at the centre of the array. The dummies' plates are joined along the
+rings, and their top plates are tied to their bottom plates through TopVia1 in the gaps between them. LVS
+therefore drops the dummies, and they are brought out as vss.
+
+Each group's top plates rise through TopVia2 to a TopMetal2 bus of its own over every column, and its bottom
+plates drop through Via4 to a Metal4 bus of its own under the column. Via4 must stay 0.81 µm off the MIM, so the
+cuts sit on short Metal5 tabs out of the bottom plates. A group's Metal4 bus runs under another group's TopMetal2
+bus rather than its own. The buses end on bars beyond the top and bottom rows, TopMetal1 for the top plates and
+Metal5 for the bottom plates, and the ports are labelled on these bars. Groups in even places, counted in the
+order in which they first appear in the matrix, take their top plates up and their bottom plates down, and the
+others go the other way. Routing between the units on TopMetal1 and Metal5 would need gaps of about 8 µm, because
+of TopMetal1's width and spacing of 1.64 µm.
+
+In the test cell the assignment reads p n n p over n p p n, twice. A half turn about the centre of the array maps
+every p unit onto an n unit, and because the two groups are routed in opposite directions it also maps the whole
+p wiring onto the n wiring. The two halves therefore carry equal wiring capacitance, whatever the extraction.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Refused when
+   * - ``unit_side``
+     - side of a square unit in µm
+     - under 1.14 µm, over 75 µm, off the 5 nm grid, or too small for a top plate that holds one 2 µm TopMetal2
+       bus for each group at 2 µm spacing (6.18 µm for two groups)
+   * - ``rows``, ``columns``
+     - active units in each column and in each row
+     - zero, or not the shape of the assignment matrix
+   * - ``assignment``
+     - group name of each active unit, first row on top
+     - fewer than two groups, a name that is not a port name in lower case, or a group whose centroid is not the
+       centre of the array
+   * - ``dummy_rings``
+     - rings of dummy units around the active array
+     - negative
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - tp, tn (t and the group name)
+     - TopMetal1
+     - top plates of a group, on a bar beyond the top row for groups in even places and beyond the bottom row for
+       the others
+   * - bp, bn (b and the group name)
+     - Metal5
+     - bottom plates of a group, on a bar on the other side from its top plates
+   * - vss
+     - Metal5
+     - dummy plates, labelled on the first dummy unit, and left out when there are no dummy rings
+
 Guard-ring check
 ----------------
 
@@ -165,7 +324,8 @@ Test cells
 
 The test cells are drawn at the mixer's starting sizes and are signed off in signoff/primitives.toml. The pair
 and mirror cells are extracted with wire resistance (``parasitics = "rc"``), because capacitance alone cannot
-unbalance them. Each core sits in its guard ring, whose inner edge meets the core's rails.
+unbalance them. Each core sits in its guard ring, whose inner edge meets the core's rails. The MiM array holds
+nothing in the substrate and has no ring.
 
 .. list-table:: Test cells
    :header-rows: 1
@@ -181,6 +341,9 @@ unbalance them. Each core sits in its guard ring, whose inner edge meets the cor
      - PMOS bleeding pair, 16 fingers of 3 µm by 0.13 µm a side (48 µm), one dummy finger at each row end, n ring
        1 µm wide
      - gp gn dp dn s vdd
+   * - lo_quad
+     - NMOS LO switches, 4 fingers of 4 µm by 0.13 µm each (16 µm), one dummy finger at each row end, p ring
+     - sp sn lop lon ifp ifn vss
    * - current_mirror
      - PMOS bias mirror with ratios 1, 1, 2, 1 (reference, its return branch, the NMOS replica feed and the LO
        bias feed), fingers of 4 µm by 0.5 µm, 16 µm for each unit of ratio, one dummy finger at each end, n ring
@@ -188,11 +351,15 @@ unbalance them. Each core sits in its guard ring, whose inner edge meets the cor
    * - guard_ring
      - one NMOS finger of 2 µm by 0.13 µm in a p ring
      - d g s vss
+   * - mim_array
+     - RF coupling capacitors in two halves p and n, 4 × 4 units of 9 µm by 9 µm with eight in each half
+       (983.5 fF drawn), one ring of dummies, extracted with capacitance alone
+     - tp tn bp bn vss
 
 Balance benches
 ---------------
 
-Both benches run on the rc-extracted cell at every corner. Each writes its operating points with ``wrdata`` and a
+Every bench runs on its extracted cell at every corner. Each writes its operating points with ``wrdata`` and a
 post script in cusp_cells/measure prints the figure.
 
 .. list-table::
@@ -208,16 +375,33 @@ post script in cusp_cells/measure prints the figure.
        −50 mV to 50 mV in 0.25 mV steps
      - the vin at which the drain currents are equal, by linear interpolation. A sweep without a crossing, a
        difference that does not rise with vin, or a garbled table fails
+   * - benches/quad.sp
+     - quad.ron_spread_pct
+     - sp and sn held at 0.35 V, ifp and ifn 10 mV above, one LO phase at VDD and the other at VSS, then the
+       other way round
+     - each switch's resistance between its source and drain ports, and the largest difference among the four
+       against their mean
    * - benches/mirror.sp
      - mirror.ratio_error_pct
      - 25 µA drawn from ref, every output held at V(ref) by a follower
      - each output's error against its drawn ratio, and the figure is the error of largest size with its sign
+   * - benches/mimarray.sp
+     - mimarray.ratio_error_pct
+     - top plates at 0.75·VDD and bottom plates at 0 V, 1 V of AC at 10 MHz on the top plate of one half with
+       every other node at AC ground, then on the other half
+     - each half's capacitance as the current into its bottom plate over 2πf·V, and the figure is the error of
+       the p to n ratio against the drawn ratio. A missing, short or garbled table, or a capacitance that is not
+       positive, fails
 
 The measurements were compared once with a second simulation and with a hand calculation, in the unit tests
 (``make test``). For a schematic pair with 2 Ω added to the source of side p, the sweep gives 2085.6 µV, a servo
 loop that holds both drain currents equal gives 2085.4 µV, and I·R alone gives 1800 µV, the rest being body
 effect. For mirror stand-ins drawn with whole fingers added or removed, the errors come out at −25 %, +12.5 % and
 +25 % within 0.001 %, and agree within 0.001 % with a second deck that holds the outputs with fixed sources.
+For a MiM stand-in with eight cap_cmim units of 9 µm by 9 µm from tp to bp, eight of 9 µm by 9.5 µm from tn to
+bn and one more unit from tp to bn, the bench gives 983.52 fF and 1037.84 fF, a ratio error of −5.234 %. Both
+capacitances agree within 0.001 % with the hand values from the drawn areas and edges and the kit's cap_cmim
+coefficients of 1.5 fF/µm² and 40 aF/µm, and the unit across the halves does not show in either.
 
 Planted faults
 --------------
@@ -237,9 +421,18 @@ Planted faults
    * - pair_wiring_unbalanced
      - side A's sources taken to the source track through a Metal2 lead with one via per strip and a Metal3 drop
      - spec:pair_offset
+   * - quad_wiring_unbalanced
+     - ms1's drains in the drawn half taken to the ifp track through a Metal2 lead and a Metal3 drop, which the
+       turned half repeats on ms4
+     - spec:quad_balance
    * - mirror_wiring_unbalanced
      - out2's sources taken to the source track through a Metal2 lead and a seven-leg Metal3 serpentine
      - spec:mirror_ratio
+   * - mim_wiring_unbalanced
+     - p's bars carried on at the left, the bottom-plate bar as a Metal5 lead round the left side and back under
+       the top-plate bar, and the top-plate bar as a TopMetal1 lead down the left side over it, so that the two
+       run one over the other for about 120 µm
+     - spec:mim_ratio
 
 Because the pair is drawn as one half and its turned copy, any change inside the half reaches both sides
 equally. The pair's fault therefore draws the two halves apart.
@@ -247,8 +440,9 @@ equally. The pair's fault therefore draws the two halves apart.
 Sign-off results
 ----------------
 
-The figures below are from ``signoff run signoff/primitives.toml`` in the CI run of the commit that added the
-current mirror and the balance benches.
+The figures below are from a whole ``signoff run signoff/primitives.toml`` of 2026-12-22 on the tree that
+added the LO quad and the MiM array, which ended in SIGNOFF PASS. The same figures were printed by the
+clean-clone CI run of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -274,15 +468,27 @@ current mirror and the balance benches.
    * - current_mirror
      - 35.84 × 12.84
      - 460.19
-     - 48.00
+     - 47.95
      - clean
      - 4 devices, 5 ports match
+   * - lo_quad
+     - 24.16 × 21.68
+     - 523.79
+     - 70.37
+     - clean
+     - 4 devices, 7 ports match
    * - guard_ring
      - 4.47 × 6.35
      - 28.38
      - 0.65
      - clean
      - 1 device, 4 ports match
+   * - mim_array
+     - 65.70 × 75.70
+     - 4973.5
+     - 205.59
+     - clean
+     - 16 devices, 5 ports match
 
 .. list-table:: Balance rows
    :header-rows: 1
@@ -305,5 +511,21 @@ current mirror and the balance benches.
      - 0.023
      - 0.029
      - 0.023
+   * - quad_balance (%)
+     - at most 1
+     - 0.028
+     - 0.029
+     - 0.014
+     - 0.006
+   * - mim_ratio (%)
+     - ±0.5
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
 
-With the planted wiring faults the rows read 8529 µV to 8680 µV (pair) and −6.7 % to −8.4 % (mirror).
+With the planted wiring faults the rows read 8529 µV to 8680 µV (pair), −6.7 % to −8.4 % (mirror), 2.16 % to
+5.93 % (quad) and 1.37 % to 1.67 % (MiM array). The on-resistance of ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at
+ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot. Both halves of the MiM array read 989.87 fF at tt, 1087.31 fF at ss_hot, 1086.82 fF at
+ff_cold and 892.86 fF at ff_hot, the same to the last printed digit, because the extracted wiring of one half is
+a turned copy of the other's.

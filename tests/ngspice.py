@@ -12,13 +12,13 @@ def body(path):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def run(folder, *parts, corner="tt", temp=27, vdd=1.2):
+def run(folder, *parts, corner="tt", cap="typ", temp=27, vdd=1.2):
     """Run ngspice in folder on the kit's models, the given netlists and deck bodies; return its output."""
     folder = Path(folder)
     osdi = "\n".join(f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi")))
     (folder / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")
-    header = [f"* test deck at {corner}", f".lib {KIT}/models/cornerMOSlv.lib mos_{corner}", f".temp {temp}",
-              f".param vdd={vdd}"]
+    header = [f"* test deck at {corner}", f".lib {KIT}/models/cornerMOSlv.lib mos_{corner}",
+              f".lib {KIT}/models/cornerCAP.lib cap_{cap}", f".temp {temp}", f".param vdd={vdd}"]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(header + [body(part) for part in parts] + [".end"]) + "\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}

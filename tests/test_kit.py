@@ -22,3 +22,15 @@ def test_pdk_root_without_the_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="not found"):
         kit_dir()
+
+
+def test_pcell_library_loads_in_parallel_processes():
+    """The kit preprocesses its PCells into fixed file names, so loads that overlap must not share a folder."""
+    import subprocess
+    import sys
+
+    code = "from cusp_cells.kit import pcell_library; pcell_library()"
+    runs = [subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            for _ in range(16)]
+    outputs = [run.communicate(timeout=120)[0].decode() for run in runs]
+    assert [run.returncode for run in runs] == [0] * 16, outputs

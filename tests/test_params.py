@@ -1,7 +1,7 @@
 import pytest
 
 from cusp_cells.layouts.mirror import unit_order
-from cusp_cells.params import MirrorParams, PairParams, RingParams, SizeError
+from cusp_cells.params import MimParams, MirrorParams, PairParams, QuadParams, RingParams, SizeError, top_plate_width
 
 
 def pair(**changes):
@@ -110,3 +110,81 @@ def test_mirror_sizes_refused():
 ])
 def test_mirror_order_is_a_palindrome_around_the_reference(ratios, order):
     assert unit_order(mirror_params(ratios=ratios)) == order
+
+
+
+def test_quad_sizes():
+    quad = QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=4)
+    assert quad.width == 16.0 and quad.unit_fingers == 1
+    with pytest.raises(SizeError, match="cannot share a centroid"):
+        QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=6)
+    with pytest.raises(SizeError, match="must be positive"):
+        QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=0)
+    with pytest.raises(SizeError, match="not a multiple of 10 nm"):
+        QuadParams(finger_w=0.295, length=0.13, fingers_per_switch=4)
+    with pytest.raises(SizeError, match="under the kit minimum"):
+        QuadParams(finger_w=4.0, length=0.125, fingers_per_switch=4)
+
+
+def mim_params(**changes):
+    values = dict(unit_side=9.0, rows=4, columns=4, assignment=("pnnp", "nppn", "pnnp", "nppn"), dummy_rings=1)
+    values.update(changes)
+    return MimParams(**values)
+
+
+def test_mim_groups_and_ports():
+    params = mim_params()
+    assert params.groups == ["p", "n"]
+    assert params.units("p") == params.units("n") == 8
+    assert params.ports == ["tp", "tn", "bp", "bn", "vss"]
+    assert mim_params(dummy_rings=0).ports == ["tp", "tn", "bp", "bn"]
+    assert mim_params(assignment=(("p", "n", "n", "p"),) * 2 + (("n", "p", "p", "n"),) * 2).units("n") == 8
+
+
+@pytest.mark.parametrize("assignment", [
+    ("ppnn", "ppnn", "nnpp", "nnpp"),
+    ("pppp", "pnnp", "pnnp", "pppp"),
+    ("nppn", "pppp", "pppp", "nppn"),
+])
+def test_mim_common_centroid_patterns(assignment):
+    assert mim_params(assignment=assignment).groups
+
+
+@pytest.mark.parametrize("side, reason", [
+    (1.135, "under the kit minimum of 1.14 um"),
+    (1.14, "too narrow for 2 TopMetal2 buses"),
+    (6.175, "too narrow for 2 TopMetal2 buses"),
+    (9.002, "off the 5 nm grid"),
+    (75.5, "over the kit maximum of 75.0 um"),
+])
+def test_mim_sides_refused(side, reason):
+    with pytest.raises(SizeError, match=reason):
+        mim_params(unit_side=side)
+
+
+def test_mim_smallest_side_for_two_groups():
+    assert top_plate_width(9.0) == 8.82
+    assert top_plate_width(6.18) == 6.3
+    assert mim_params(unit_side=6.18).unit_side == 6.18
+    with pytest.raises(SizeError, match="too narrow for 3 TopMetal2 buses"):
+        mim_params(unit_side=9.0, rows=3, columns=3, assignment=("aba", "ccc", "aba"))
+    assert mim_params(unit_side=10.0, rows=3, columns=3, assignment=("aba", "ccc", "aba")).groups == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(rows=3), "the assignment matrix is 4 x 4, not 3 x 4"),
+    (dict(columns=5), "the assignment matrix is 4 x 4, not 4 x 5"),
+    (dict(assignment=("pnnp", "npp", "pnnp", "nppn")), "the assignment matrix is 4 x 3/4, not 4 x 4"),
+    (dict(rows=0, columns=0, assignment=()), "holds no unit"),
+    (dict(assignment=("pnpn", "pnpn", "pnpn", "pnpn")), "group 'p' is not common-centroid: its centroid is at row 1.5, column 1"),
+    (dict(assignment=("pnnp", "nppn", "pnnp", "npnp")), "is not common-centroid"),
+    (dict(assignment=("pppp",) * 4), "at least two groups, not 1"),
+    (dict(rows=2, columns=2, assignment=(("P", "n"), ("n", "P"))), "group name 'P' is not a valid port name"),
+    (dict(rows=2, columns=2, assignment=(("2p", "n"), ("n", "2p"))), "group name '2p' is not a valid port name"),
+    (dict(rows=2, columns=2, assignment=(("t-p", "n"), ("n", "t-p"))), "group name 't-p' is not a valid port name"),
+    (dict(rows=2, columns=2, assignment=((None, "n"), ("n", None))), "group name None is not a valid port name"),
+    (dict(dummy_rings=-1), "dummy rings cannot be negative"),
+])
+def test_mim_arrays_refused(changes, reason):
+    with pytest.raises(SizeError, match=reason):
+        mim_params(**changes)

@@ -12,7 +12,9 @@ PORTS = {
     "diff_pair_n": ["gp", "gn", "dp", "dn", "s", "vss"],
     "diff_pair_p": ["gp", "gn", "dp", "dn", "s", "vdd"],
     "current_mirror": ["ref", "out1", "out2", "out3", "vdd"],
+    "lo_quad": ["sp", "sn", "lop", "lon", "ifp", "ifn", "vss"],
     "guard_ring": ["d", "g", "s", "vss"],
+    "mim_array": ["tp", "tn", "bp", "bn", "vss"],
 }
 
 
@@ -63,7 +65,7 @@ def layouts(tmp_path_factory):
 
 def labels(layout, cell):
     found = set()
-    for (number, datatype) in (LAYERS["Metal1.text"], LAYERS["Metal2.text"], LAYERS["Metal3.text"]):
+    for (number, datatype) in (LAYERS[name] for name in LAYERS if name.endswith(".text")):
         index = layout.find_layer(number, datatype)
         if index is None:
             continue
@@ -81,7 +83,7 @@ def test_ports_labelled_in_top_cell(layouts, name):
     assert labels(layout, top) == set(PORTS[name])
 
 
-@pytest.mark.parametrize("name, kind", [("diff_pair_n", "p"), ("diff_pair_p", "n"), ("current_mirror", "n"),
+@pytest.mark.parametrize("name, kind", [("diff_pair_n", "p"), ("diff_pair_p", "n"), ("current_mirror", "n"), ("lo_quad", "p"),
                                         ("guard_ring", "p")])
 def test_ring_is_closed(layouts, name, kind):
     layout = layouts[name]
@@ -115,3 +117,15 @@ def test_mirror_devices(netlists):
     assert set(sizes) == {"xmref", "xmout1", "xmout2", "xmout3"}
     assert "ref ref s s" in sizes["xmref"]
     assert "w='32u'" in sizes["xmout2"] and "ng='8'" in sizes["xmout2"]
+
+
+def test_quad_devices(netlists):
+    core = netlists["lo_quad"]["lo_quad_core"]
+    assert core[0] == ["sp", "sn", "lop", "lon", "ifp", "ifn", "b"]
+    lines = {line.split()[0]: line.split()[1:5] for line in core[1]}
+    assert lines == {
+        "xms1": ["ifp", "lop", "sp", "b"],
+        "xms2": ["ifn", "lon", "sp", "b"],
+        "xms3": ["ifp", "lon", "sn", "b"],
+        "xms4": ["ifn", "lop", "sn", "b"],
+    }

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from ..kit import RULES
 from ..params import PairParams
-from .devices import GATE_TAP, STRIP_WIDTH, gate_bar, mos_unit
 from .draw import Block, Rect, place, rect, snap, via
+from .rows import DUMMY, Row, gate_stub, place_row, strip_to_track, tie_dummy, unit_row
 
 ROW_PATTERN = "ABBA"
 JOIN_W = 0.4
@@ -13,8 +13,7 @@ JOIN_W = 0.4
 class Floorplan:
     """Rows, tracks and joins of the upper half; y = 0 runs through the source track."""
 
-    row: list
-    positions: list
+    row: Row
     activ_y: float
     source: Rect
     drain_a: Rect
@@ -30,76 +29,41 @@ class Floorplan:
         return Rect(x0, span.y0, -x0, span.y1)
 
 
-def _floorplan(unit, dummy, source_w, drain_w, gate_w, space, unit_gap, rail_w):
-    row = list(ROW_PATTERN)
-    if dummy:
-        row = ["D"] + row + ["D"]
-    widths = [(dummy if kind == "D" else unit).width for kind in row]
-    total = sum(widths) + unit_gap * (len(row) - 1)
-    x = -snap(total / 2)
-    positions = []
-    for width in widths:
-        positions.append(x)
-        x = snap(x + width + unit_gap)
-    units_left = positions[0]
-    units_right = positions[-1] + widths[-1]
-
+def _floorplan(row, source_w, drain_w, gate_w, space, rail_w):
     source = Rect(0, -source_w / 2, 0, source_w / 2)
     drain_b = Rect(0, source.y1 + space, 0, source.y1 + space + drain_w)
     drain_a = Rect(0, drain_b.y1 + space, 0, drain_b.y1 + space + drain_w)
     activ_y = snap(drain_a.y1 + 0.4)
-    bar_top = activ_y + unit.height + RULES["gat_extension"] + 0.28
+    bar_top = activ_y + row.unit.height + RULES["gat_extension"] + 0.28
     gate_a = Rect(0, bar_top + space, 0, bar_top + space + gate_w)
     gate_b = Rect(0, gate_a.y1 + space, 0, gate_a.y1 + space + gate_w)
 
     # joins to the turned half on Metal3, then the bulk rail, left of the units
-    drain_join_x = snap(min(units_left, -units_right) - 0.6 - JOIN_W / 2)
+    drain_join_x = snap(min(row.left, -row.right) - 0.6 - JOIN_W / 2)
     gate_join_x = snap(drain_join_x - JOIN_W - 0.4)
     gate_join = Rect(gate_join_x - JOIN_W / 2, -gate_b.y1, gate_join_x + JOIN_W / 2, gate_a.y1)
     drain_join = Rect(drain_join_x - JOIN_W / 2, -drain_b.y1, drain_join_x + JOIN_W / 2, drain_a.y1)
     rail_x1 = snap(gate_join.x0 - 0.3)
     rail = Rect(rail_x1 - rail_w, -gate_b.y1, rail_x1, gate_b.y1)
-    return Floorplan(row, positions, activ_y, source, drain_a, drain_b, gate_a, gate_b, gate_join, drain_join, rail)
+    return Floorplan(row, activ_y, source, drain_a, drain_b, gate_a, gate_b, gate_join, drain_join, rail)
 
 
-def _draw_half(half, plan, unit, dummy, device):
+def _draw_half(half, plan, device):
     for span in (plan.source, plan.drain_a, plan.drain_b, plan.gate_a, plan.gate_b):
         rect(half, "Metal2", plan.track(span))
     rect(half, "Metal1", plan.rail)
 
-    for kind, x0 in zip(plan.row, plan.positions):
-        drawn = dummy if kind == "D" else unit
-        origin_x = x0 - drawn.activ.x0
-        origin_y = plan.activ_y - drawn.activ.y0
-        place(half, drawn.cell, origin_x, origin_y)
-        bar = gate_bar(half, drawn, origin_x, origin_y)
-
-        # dummies shorted to the bulk rail on their side
-        if kind == "D":
-            block = Rect(origin_x + drawn.strips[0].x0, plan.activ_y, origin_x + drawn.strips[-1].x1, bar.y1)
-            rect(half, "Metal1", block)
-            tie_y1 = plan.activ_y + min(1.0, drawn.height)
-            if x0 < 0:
-                rect(half, "Metal1", Rect(plan.rail.x0, plan.activ_y, block.x1, tie_y1))
-            else:
-                rect(half, "Metal1", Rect(block.x0, plan.activ_y, -plan.rail.x0, tie_y1))
+    for kind, drawn, x0, origin_x, bar in place_row(half, plan.row, plan.activ_y):
+        if kind == DUMMY:
+            tie_dummy(half, drawn, origin_x, plan.activ_y, bar, plan.rail)
             continue
 
-        # strips down to the source and drain tracks
+        # strips down to the source and drain tracks, gate up to its track
         drain_track = plan.drain_a if kind == "A" else plan.drain_b
         for target, strips in ((plan.source, drawn.sources()), (drain_track, drawn.drains())):
             for strip in strips:
-                middle = origin_x + strip.cx
-                extension = Rect(middle - STRIP_WIDTH / 2, target.y0, middle + STRIP_WIDTH / 2, plan.activ_y)
-                rect(half, "Metal1", extension)
-                via(half, Rect(extension.x0, target.y0, extension.x1, target.y1), 1, margin_x=RULES["via_in_metal"])
-
-        # gate up to its track
-        gate_track = plan.gate_a if kind == "A" else plan.gate_b
-        middle = x0 + drawn.width / 2
-        stub = Rect(middle - GATE_TAP / 2, bar.y0, middle + GATE_TAP / 2, gate_track.y1)
-        rect(half, "Metal1", stub)
-        via(half, Rect(stub.x0, gate_track.y0, stub.x1, gate_track.y1), 1)
+                strip_to_track(half, origin_x + strip.cx, target, plan.activ_y)
+        gate_stub(half, x0 + drawn.width / 2, bar, plan.gate_a if kind == "A" else plan.gate_b)
 
     # this half's A tracks meet the turned half's B tracks, which carry the A devices there
     rect(half, "Metal3", plan.gate_join)
@@ -110,7 +74,7 @@ def _draw_half(half, plan, unit, dummy, device):
         via(half, Rect(join.x0, -lower.y1, join.x1, -lower.y0), 2)
 
     if device == "pmos":
-        row_x0 = plan.positions[0] - 0.18
+        row_x0 = plan.row.left - 0.18
         row_x1 = -row_x0
         bar_top = plan.gate_a.y0 - 0.3
         rect(half, "pSD", Rect(row_x0, plan.activ_y - 0.30, row_x1, bar_top + 0.05))
@@ -124,14 +88,12 @@ def diff_pair(layout, params: PairParams, name=None, source_w=1.0, drain_w=0.5, 
     """
     name = name or f"diff_pair_{params.device}_core"
     cell = layout.create_cell(name)
-    unit = mos_unit(layout, params.device, params.finger_w, params.length, params.unit_fingers)
-    dummy = None
-    if params.dummies_per_end:
-        dummy = mos_unit(layout, params.device, params.finger_w, params.length, params.dummies_per_end)
-    plan = _floorplan(unit, dummy, source_w, drain_w, gate_w, track_space, unit_gap, rail_w)
+    row = unit_row(layout, params.device, params.finger_w, params.length, params.unit_fingers,
+                   params.dummies_per_end, ROW_PATTERN, unit_gap)
+    plan = _floorplan(row, source_w, drain_w, gate_w, track_space, rail_w)
 
     half = layout.create_cell(f"{name}_half")
-    _draw_half(half, plan, unit, dummy, params.device)
+    _draw_half(half, plan, params.device)
     place(cell, half)
     place(cell, half, rotate=True)
 

@@ -1,7 +1,7 @@
 from ..kit import RULES
 from ..params import MirrorParams
-from .devices import STRIP_WIDTH, gate_bar, mos_unit
-from .draw import Block, Rect, place, rect, snap, via
+from .draw import Block, Rect, rect, snap, via
+from .rows import DUMMY, place_row, strip_to_track, tie_dummy, unit_row
 
 JOIN_W = 0.4
 
@@ -26,23 +26,10 @@ def mirror(layout, params: MirrorParams, name=None, track_w=0.5, source_w=1.0, t
     """
     name = name or f"mirror_{params.device}_core"
     cell = layout.create_cell(name)
-    unit = mos_unit(layout, params.device, params.finger_w, params.length, 2)
-    dummy = None
-    if params.dummies_per_end:
-        dummy = mos_unit(layout, params.device, params.finger_w, params.length, params.dummies_per_end)
-
-    row = unit_order(params)
-    if dummy:
-        row = ["dummy"] + row + ["dummy"]
-    widths = [(dummy if group == "dummy" else unit).width for group in row]
-    total = sum(widths) + unit_gap * (len(row) - 1)
-    x = -snap(total / 2)
-    positions = []
-    for width in widths:
-        positions.append(x)
-        x = snap(x + width + unit_gap)
-    left = positions[0]
-    right = positions[-1] + widths[-1]
+    row = unit_row(layout, params.device, params.finger_w, params.length, 2, params.dummies_per_end,
+                   unit_order(params), unit_gap)
+    left = row.left
+    right = row.right
 
     # drain tracks in group order below the row, then the source track
     activ_y = 0.0
@@ -61,32 +48,16 @@ def mirror(layout, params: MirrorParams, name=None, track_w=0.5, source_w=1.0, t
 
     gates = []
     pads = []
-    for group, x0 in zip(row, positions):
-        drawn = dummy if group == "dummy" else unit
-        origin_x = x0 - drawn.activ.x0
-        origin_y = activ_y - drawn.activ.y0
-        place(cell, drawn.cell, origin_x, origin_y)
-        bar = gate_bar(cell, drawn, origin_x, origin_y)
-
-        # dummies shorted to the rail on their side
-        if group == "dummy":
-            block = Rect(origin_x + drawn.strips[0].x0, activ_y, origin_x + drawn.strips[-1].x1, bar.y1)
-            rect(cell, "Metal1", block)
-            if x0 < 0:
-                rect(cell, "Metal1", Rect(rail.x1, activ_y, block.x1, bar.y1))
-            else:
-                rect(cell, "Metal1", Rect(block.x0, activ_y, -rail.x1, bar.y1))
-            pads.append(block)
+    for group, drawn, x0, origin_x, bar in place_row(cell, row, activ_y):
+        if group == DUMMY:
+            pads.append(tie_dummy(cell, drawn, origin_x, activ_y, bar, rail))
             continue
         gates.append(bar)
 
         # sources to the source track, the drain to its group's track
         for strips, target in ((drawn.sources(), source), (drawn.drains(), tracks[group])):
             for strip in strips:
-                middle = origin_x + strip.cx
-                extension = Rect(middle - STRIP_WIDTH / 2, target.y0, middle + STRIP_WIDTH / 2, activ_y)
-                rect(cell, "Metal1", extension)
-                via(cell, Rect(extension.x0, target.y0, extension.x1, target.y1), 1, margin_x=RULES["via_in_metal"])
+                strip_to_track(cell, origin_x + strip.cx, target, activ_y)
 
     # common gate along the bars, up to Metal2, and down to the reference drain on Metal3
     gate = Rect(gates[0].x0, gates[0].y0, gates[-1].x1, gates[0].y1)

@@ -1,0 +1,7 @@
+# bench conditions shared by the decks' .param lines and the post scripts
+LO_HZ = 2.44e9
+RF_HZ = 2.45e9
+IF_HZ = 10e6
+LO_PEAK_V = 0.4
+OFFSET_START_S = 40e-9
+OFFSET_PERIODS = 50

@@ -10,8 +10,8 @@ kit's SG13_dev PCells and draws its own wiring.
 | common-centroid differential pair with dummies | generated, DRC and LVS clean, extracted |
 | substrate guard ring (p+ on VSS, n+ in NWell on VDD) | generated, DRC and LVS clean, extracted |
 | cascode-free current mirror | generated, DRC and LVS clean, extracted |
-| LO switching quad | not built yet |
-| MiM capacitor array | not built yet |
+| LO switching quad | generated, DRC and LVS clean, extracted |
+| MiM capacitor array | generated, DRC and LVS clean, extracted |
 | Gilbert mixer | not built yet |
 
 The design is described in doc/primitives.rst, and the plan's review findings in doc/design_review.rst.
@@ -24,7 +24,8 @@ On a fresh machine with the tools listed below, two commands do everything:
     make test     # unit tests
 
 `make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell.
-`make check-guardring` runs the project's own guard-ring check on the built layouts. CI runs
+`make check-guardring` runs the project's own guard-ring check on the built layouts. `make study-quad` runs
+the quad's offset sensitivity study, which is kept out of CI. CI runs
 `bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
 configurations whole.
 
