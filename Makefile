@@ -6,7 +6,7 @@ BUILD := build
 # layouts that hold MOS devices, each of which needs its guard ring
 RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring
 
-.PHONY: all venv views spice gds check-guardring signoff test study-quad clean
+.PHONY: all venv views spice gds check-guardring signoff test study-quad study-mixer clean
 
 all: views signoff
 
@@ -36,6 +36,9 @@ signoff: views check-guardring
 # run once outside CI; its table goes into doc/primitives.rst
 study-quad: venv
 	$(PY) benches/quad_sensitivity.py --out $(BUILD)/study/quad_sensitivity
+
+study-mixer: spice
+	$(PY) benches/mixer_op.py --out $(BUILD)/study/mixer_op
 
 test: venv
 	$(PY) -m pytest -q tests

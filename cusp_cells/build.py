@@ -37,7 +37,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    names = args.cells or list(CELLS)
+    names = args.cells or [name for name in CELLS if args.view == "spice" or CELLS[name][1]]
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}")

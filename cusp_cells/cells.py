@@ -13,6 +13,7 @@ from .schematics.primitives import diff_pair as pair_schematic
 from .schematics.primitives import mim_array as mim_schematic
 from .schematics.primitives import mirror as mirror_schematic
 from .schematics.primitives import mos
+from .schematics.mixer import gilbert_mixer as gilbert_mixer_schematic
 from .schematics.primitives import quad as quad_schematic
 
 DRAWN_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
@@ -136,6 +137,7 @@ CELLS = {
         lambda layout: quad_cell_layout(layout, "lo_quad", design.LO_QUAD, design.NMOS_RING),
     ),
     "guard_ring": (guard_ring_schematic, guard_ring_layout),
+    "gilbert_mixer": (gilbert_mixer_schematic, None),
     "mim_array": (
         lambda: wrapped_schematic("mim_array", mim_schematic(design.COUPLING), "array"),
         lambda layout: mim_cell_layout(layout, "mim_array", design.COUPLING),

@@ -1,14 +1,17 @@
+from dataclasses import dataclass
+
 from .params import MimParams, MirrorParams, PairParams, QuadParams, RingParams
 
-# starting sizes of the mixer's pairs, at 0.9 mA (NMOS) and 0.55 mA (PMOS) a side
-TRANSCONDUCTOR = PairParams(device="nmos", finger_w=4.0, length=0.13, fingers_per_side=8, dummies_per_end=1)
+# the mixer's pairs, at 0.9 mA (NMOS) and 0.55 mA (PMOS) a side; the NMOS fingers match the bias replicas
+TRANSCONDUCTOR = PairParams(device="nmos", finger_w=2.0, length=0.13, fingers_per_side=16, dummies_per_end=1)
 BLEEDER = PairParams(device="pmos", finger_w=3.0, length=0.13, fingers_per_side=16, dummies_per_end=1)
 
 # LO switches, 16 um each
 LO_QUAD = QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=4, dummies_per_end=1)
 
-# bias mirror from the reference: reference, its return branch, the NMOS replica feed and the LO bias feed
-BIAS_MIRROR = MirrorParams(device="pmos", finger_w=4.0, length=0.5, ratios=(1, 1, 2, 1), dummies_per_end=1)
+# bias mirror from the reference: reference, its return branch, the NMOS bias feed, the switch-current
+# reference of the bleeding replica and the LO bias feed
+BIAS_MIRROR = MirrorParams(device="pmos", finger_w=4.0, length=0.5, ratios=(1, 1, 5, 2, 2), dummies_per_end=1)
 
 # RF coupling capacitors in two halves of eight 9 um units, about 1 pF each
 COUPLING = MimParams(
@@ -23,6 +26,39 @@ COUPLING = MimParams(
     ),
     dummy_rings=1,
 )
+
+# IF low-pass capacitors across the loads in two halves of eight 18 um units, about 4 pF each
+IF_FILTER = MimParams(unit_side=18.0, rows=4, columns=4, assignment=COUPLING.assignment, dummy_rings=1)
+
+
+@dataclass(frozen=True)
+class MixerParams:
+    """Sizes of the Gilbert mixer. MOS sizes are (finger width, length, fingers) and resistors (width, length), in um."""
+
+    transconductor: PairParams = TRANSCONDUCTOR
+    bleeder: PairParams = BLEEDER
+    quad: QuadParams = LO_QUAD
+    bias_mirror: MirrorParams = BIAS_MIRROR
+    coupling: MimParams = COUPLING
+    if_filter: MimParams = IF_FILTER
+    load_r: tuple = (2.0, 8.6)
+    bias_r: tuple = (0.5, 3.5)
+    source_r: tuple = (0.5, 20.0)
+    reference_r: tuple = (0.5, 22.0)
+    reference_unit: tuple = (2.0, 1.0, 1)
+    reference_k: int = 4
+    cascode: tuple = (4.0, 0.13, 1)
+    n_replica: tuple = (2.0, 0.13, 1)
+    p_replica: tuple = (3.0, 0.13, 1)
+    switch_replica: tuple = (2.0, 0.13, 1)
+    startup_p: tuple = (0.5, 8.0, 1)
+    startup_n: tuple = (4.0, 0.13, 1)
+    startup_kick: tuple = (1.0, 0.13, 1)
+    logic_p: tuple = (1.0, 0.13, 1)
+    logic_n: tuple = (0.5, 0.13, 1)
+
+
+MIXER = MixerParams()
 
 NMOS_RING = RingParams(kind="p", width=1.0, contact_rows=2)
 PMOS_RING = RingParams(kind="n", width=1.0, contact_rows=2)

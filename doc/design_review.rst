@@ -45,15 +45,19 @@ First review
      - serious
      - Short conversion and two-tone windows, fewer and wider fingers (the pair test cells use 4 µm and 3 µm
        fingers), and the cost per time point measured on the first extracted mixer.
-     - partly: .ci/run prints the time of every step and of the whole run. Open: the measured cost per point in
-       the mixer's design notes
+     - partly: .ci/run prints the time of every step and of the whole run, and the mixer's design notes give
+       the cost per point of the conversion and two-tone benches on the schematic. Open: the cost on the
+       extracted netlist
    * - R5
      - The hand model of the gain predicts 18.3 dB where the FFT gives 13.0 dB, so any tolerance wide enough for
        the design also passes a factor of 2 error in the gain script.
      - serious
      - The gain script is checked against a behavioural multiplier of known gain and against ngspice ``fourier``
        on the same waveform, within 0.1 dB. The hand model stays in the design notes and gates nothing.
-     - open: unit tests of the gain measurement
+     - tests/test_measure_mixer.py: an ideal multiplier of conversion gain 2 through the conversion bench, its
+       IF amplitude against ngspice ``fourier`` within 0.1 dB, and a cubic of known intercept through the
+       two-tone bench. The hand model is in the mixer's design notes, within 1.5 dB at three corners and 2.3 dB
+       off at ss_hot
    * - M1
      - With capacitance-only extraction the pair, mirror and quad balance figures read zero for any wiring.
      - minor
@@ -78,12 +82,15 @@ First review
      - minor
      - The NMOS mirror takes its reference at the transconductor's VDS, or a common-mode loop sets the bleeding
        current.
-     - open: operating-point table of the mixer at every corner
+     - the NMOS bias diode mnr is held at the transconductor's VDS by a switch replica, and the bleeding
+       current is set by a replica loop. Operating-point table at every corner in the mixer's design notes
+       (schematic). Open: the crossing run
    * - M5
      - The quad source-node capacitance of about 140 fF costs 2.5 dB to 3.8 dB of gain.
      - minor
      - Included in the gain budget.
-     - open: conversion bench
+     - partly: the quad-node division in the mixer's gain model, and the conversion bench on the schematic.
+       Open: the conversion bench on the extracted mixer
 
 Second review
 -------------

@@ -92,8 +92,9 @@ The mirror is cascode-free, with every source on the rail that also holds the bu
 list is the reference, which is diode-connected inside the cell. Every group is drawn as two-finger units that
 own their source strips and carry their drain strip in the middle, two units for each step of the group's ratio.
 The units stand in one row as a palindrome with the reference in the middle and the outputs dealt outwards, so
-every group has its centroid at the middle of the row. For the ratios 1, 1, 2, 1 the row reads
-out2 out3 out1 out2 ref ref out2 out1 out3 out2, between one dummy at each end.
+every group has its centroid at the middle of the row. For the ratios 1, 1, 5, 2, 2 of the mixer's bias the row
+reads out2 out2 out2 out4 out3 out2 out1 out4 out3 out2 ref
+ref out2 out3 out4 out1 out2 out3 out4 out2 out2 out2, between one dummy at each end.
 
 Drain strips run down to one Metal2 track for each group, and source strips to a wider source track, which is
 tied to Metal1 rails at both ends. The gates are joined along a Metal1 line over the poly bars and taken down to
@@ -334,7 +335,7 @@ nothing in the substrate and has no ring.
      - Contents
      - Ports
    * - diff_pair_n
-     - NMOS transconductor pair, 8 fingers of 4 µm by 0.13 µm a side (32 µm), one dummy finger at each row end,
+     - NMOS transconductor pair, 16 fingers of 2 µm by 0.13 µm a side (32 µm), one dummy finger at each row end,
        p ring 1 µm wide
      - gp gn dp dn s vss
    * - diff_pair_p
@@ -345,8 +346,9 @@ nothing in the substrate and has no ring.
      - NMOS LO switches, 4 fingers of 4 µm by 0.13 µm each (16 µm), one dummy finger at each row end, p ring
      - sp sn lop lon ifp ifn vss
    * - current_mirror
-     - PMOS bias mirror with ratios 1, 1, 2, 1 (reference, its return branch, the NMOS replica feed and the LO
-       bias feed), fingers of 4 µm by 0.5 µm, 16 µm for each unit of ratio, one dummy finger at each end, n ring
+     - PMOS bias mirror of the mixer with ratios 1, 1, 5, 2, 2 (reference, its return branch, the NMOS bias feed,
+       the switch-current reference and the LO bias feed), fingers of 4 µm by 0.5 µm, 16 µm for each unit of
+       ratio, one dummy finger at each end, n ring
      - ref out1 out2 out3 vdd
    * - guard_ring
      - one NMOS finger of 2 µm by 0.13 µm in a p ring
@@ -383,7 +385,7 @@ post script in cusp_cells/measure prints the figure.
        against their mean
    * - benches/mirror.sp
      - mirror.ratio_error_pct
-     - 25 µA drawn from ref, every output held at V(ref) by a follower
+     - 11 µA drawn from ref, the mixer's reference current at tt, every output held at V(ref) by a follower
      - each output's error against its drawn ratio, and the figure is the error of largest size with its sign
    * - benches/mimarray.sp
      - mimarray.ratio_error_pct

@@ -11,7 +11,7 @@ from cusp_cells.kit import LAYERS
 PORTS = {
     "diff_pair_n": ["gp", "gn", "dp", "dn", "s", "vss"],
     "diff_pair_p": ["gp", "gn", "dp", "dn", "s", "vdd"],
-    "current_mirror": ["ref", "out1", "out2", "out3", "vdd"],
+    "current_mirror": ["ref", "out1", "out2", "out3", "out4", "vdd"],
     "lo_quad": ["sp", "sn", "lop", "lon", "ifp", "ifn", "vss"],
     "guard_ring": ["d", "g", "s", "vss"],
     "mim_array": ["tp", "tn", "bp", "bn", "vss"],
@@ -56,7 +56,7 @@ def test_pair_devices(netlists, name, params):
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     drawn = {}
-    for name in CELLS:
+    for name in [name for name in CELLS if CELLS[name][1]]:
         layout = db.Layout()
         layout.read(str(write_gds(name, folder)))
         drawn[name] = layout
@@ -112,11 +112,11 @@ def test_pair_halves_are_turned_copies(layouts, name):
 
 def test_mirror_devices(netlists):
     core = netlists["current_mirror"]["mirror_pmos_core"]
-    assert core[0] == ["ref", "out1", "out2", "out3", "s"]
+    assert core[0] == ["ref", "out1", "out2", "out3", "out4", "s"]
     sizes = {line.split()[0]: line for line in core[1]}
-    assert set(sizes) == {"xmref", "xmout1", "xmout2", "xmout3"}
+    assert set(sizes) == {"xmref", "xmout1", "xmout2", "xmout3", "xmout4"}
     assert "ref ref s s" in sizes["xmref"]
-    assert "w='32u'" in sizes["xmout2"] and "ng='8'" in sizes["xmout2"]
+    assert "w='80u'" in sizes["xmout2"] and "ng='20'" in sizes["xmout2"]
 
 
 def test_quad_devices(netlists):
@@ -129,3 +129,20 @@ def test_quad_devices(netlists):
         "xms3": ["ifp", "lon", "sn", "b"],
         "xms4": ["ifn", "lop", "sn", "b"],
     }
+
+
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
+
+
+def test_mixer_ports_and_devices(netlists):
+    circuits = netlists["gilbert_mixer"]
+    assert circuits["gilbert_mixer"][0] == ["vdd", "vss", "en", "rfp", "rfn", "lop", "lon", "ifp", "ifn"]
+    for name, (ports, lines) in circuits.items():
+        for line in lines:
+            words = line.split()
+            assert words[0].startswith("x"), f"{name}: {line} is not an instance"
+            model = next(word for word in words[1:] if "=" not in word and word not in ports
+                         and (word in KIT_DEVICES or word in circuits))
+            assert model in KIT_DEVICES or model in circuits
+            if model in circuits:
+                assert not any(word.startswith("m=") for word in words), f"{name}: m= on {line}"

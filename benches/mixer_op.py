@@ -1,0 +1,159 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cusp_cells.design import MIXER  # noqa: E402
+
+# the kit's cap_cmim: area and edge capacitance, and the scale of each capacitor corner
+MIM_AREA_F = 1.5e-15
+MIM_EDGE_F = 40e-18
+CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+IF_LOAD_F = 1e-12
+
+DEVICES = {
+    "mn1": ("xmn1.xmp", "nmos"),
+    "mb1": ("xmb1.xmp", "pmos"),
+    "ms1": ("xms.xms1", "nmos"),
+}
+QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "cgg", "cdd", "css")
+NODES = ("xp", "vlo", "nbias", "m", "n1")
+
+DECK = """* gilbert_mixer operating point at {name}
+.lib {models}/cornerMOSlv.lib mos_{process}
+.lib {models}/cornerRES.lib res_{res}
+.lib {models}/cornerCAP.lib cap_{cap}
+.temp {temp}
+.param vdd={vdd}
+.include {netlist}
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vss vss 0 0
+vrfp rfp 0 0
+vrfn rfn 0 0
+vlop lop 0 0
+vlon lon 0 0
+rifp ifp 0 1g
+rifn ifn 0 1g
+xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
+.control
+op
+print -i(vsup) v(ifp) {nodes}
+print {devices}
+.endc
+.end
+"""
+
+
+def corners():
+    return tomllib.loads((ROOT / "signoff" / "mixer.limits.toml").read_text())["corner"]
+
+
+def operating_point(corner, folder, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = "\n".join(f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi")))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")
+    devices = " ".join(f"@n.xdut.{path}.nsg13_lv_{kind}[{quantity}]"
+                       for path, kind in DEVICES.values() for quantity in QUANTITIES)
+    deck = DECK.format(name=corner["name"], models=kit / "models", process=corner["process"],
+                       res=corner.get("res", "typ"), cap=corner.get("cap", "typ"), temp=corner["temp"],
+                       vdd=corner["vdd"], netlist=netlist, devices=devices,
+                       nodes=" ".join(f"v(xdut.{node})" for node in NODES))
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    values = dict(re.findall(r"^(\S+) = (\S+)$", done.stdout, re.M))
+    if done.returncode or "-i(vsup)" not in values:
+        raise RuntimeError(f"ngspice failed in {folder}")
+    found = {"idd": float(values["-i(vsup)"]), "ifcm": float(values["v(ifp)"])}
+    found.update({node: float(values[f"v(xdut.{node})"]) for node in NODES})
+    for name, (path, kind) in DEVICES.items():
+        for quantity in QUANTITIES:
+            found[f"{name}_{quantity}"] = abs(float(values[f"@n.xdut.{path}.nsg13_lv_{kind}[{quantity}]"]))
+    return found
+
+
+def slope_efficiency(point, lo_peak=0.8):
+    """Fundamental of a switch pair steered linearly over +-sqrt(2) Vov, against an ideal commutator."""
+    window = math.sqrt(2) * 2 * point["ms1_ids"] / point["ms1_gm"]
+    ratio = min(window / lo_peak, 1.0)
+    return (math.asin(ratio) + ratio * math.sqrt(1 - ratio * ratio)) / (2 * ratio)
+
+
+def hand_gain(point, load_ohm, coupling_f, if_f, rf_hz=2.45e9, if_hz=10e6):
+    """(2/pi)(gm,n + gm,p) RL, reduced by the input dividers, the quad-node division, the LO slope and the IF
+    pole, in dB."""
+    divider_n = coupling_f / (coupling_f + point["mn1_cgg"])
+    divider_p = coupling_f / (coupling_f + point["mb1_cgg"])
+    drive = point["mn1_gm"] * divider_n + point["mb1_gm"] * divider_p
+    switches = 2 * (point["ms1_gm"] + point["ms1_gds"])
+    node_c = point["mn1_cdd"] + point["mb1_cdd"] + 2 * point["ms1_css"]
+    lost = complex(point["mn1_gds"] + point["mb1_gds"], 2 * math.pi * rf_hz * node_c)
+    division = abs(switches / (switches + lost))
+    pole = 1 / math.sqrt(1 + (2 * math.pi * if_hz * load_ohm * if_f) ** 2)
+    slope = slope_efficiency(point)
+    return 20 * math.log10(2 / math.pi * drive * load_ohm * division * slope * pole), {
+        "divider_db": 20 * math.log10(drive / (point["mn1_gm"] + point["mb1_gm"])),
+        "division_db": 20 * math.log10(division),
+        "slope_db": 20 * math.log10(slope),
+        "pole_db": 20 * math.log10(pole),
+    }
+
+
+def mim(params, scale):
+    """Capacitance of one group of a MiM array, from its drawn units."""
+    side = params.unit_side
+    return scale * (MIM_AREA_F * side * side + MIM_EDGE_F * 4 * side) * params.units(params.groups[0])
+
+
+def rows(corner, point):
+    scale = CAP_SCALE[corner.get("cap", "typ")]
+    load = (corner["vdd"] - point["ifcm"]) / (2 * point["ms1_ids"])
+    coupling = mim(MIXER.coupling, scale)
+    if_f = mim(MIXER.if_filter, scale) + IF_LOAD_F
+    gain, parts = hand_gain(point, load, coupling, if_f)
+    return load, coupling, if_f, gain, parts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python benches/mixer_op.py")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "spice" / "gilbert_mixer.spice"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "study" / "mixer_op"))
+    args = parser.parse_args(argv)
+
+    table = list(corners())
+    with ThreadPoolExecutor(2) as pool:
+        points = list(pool.map(lambda corner: operating_point(corner, Path(args.out) / corner["name"],
+                                                             args.netlist), table))
+    print("| corner | MN1 mA | VDS V | VDSAT V | MB1 mA | VSD V | VDSAT V | switch mA | quad node V | LO bias V "
+          "| IF CM V | supply mA |")
+    print("|---" * 12 + "|")
+    for corner, point in zip(table, points):
+        print(f"| {corner['name']} | {point['mn1_ids'] * 1e3:.3f} | {point['mn1_vds']:.3f} | {point['mn1_vdss']:.3f} "
+              f"| {point['mb1_ids'] * 1e3:.3f} | {point['mb1_vds']:.3f} | {point['mb1_vdss']:.3f} "
+              f"| {2 * point['ms1_ids'] * 1e3:.3f} | {point['xp']:.3f} | {point['vlo']:.3f} | {point['ifcm']:.3f} "
+              f"| {point['idd'] * 1e3:.3f} |")
+    print()
+    print("| corner | gm,n mS | gm,p mS | RL ohm | input dividers dB | quad node dB | LO slope dB | IF pole dB "
+          "| hand gain dB |")
+    print("|---" * 9 + "|")
+    for corner, point in zip(table, points):
+        load, coupling, if_f, gain, parts = rows(corner, point)
+        print(f"| {corner['name']} | {point['mn1_gm'] * 1e3:.2f} | {point['mb1_gm'] * 1e3:.2f} | {load:.0f} "
+              f"| {parts['divider_db']:.2f} | {parts['division_db']:.2f} | {parts['slope_db']:.2f} "
+              f"| {parts['pole_db']:.2f} | {gain:.2f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
