@@ -396,10 +396,10 @@ post script in cusp_cells/measure prints the figure.
        positive, fails
 
 The measurements were compared once with a second simulation and with a hand calculation, in the unit tests
-(``make test``). For a schematic pair with 2 Ω added to the source of side p, the sweep gives 2085.6 µV, a servo
-loop that holds both drain currents equal gives 2085.4 µV, and I·R alone gives 1800 µV, the rest being body
-effect. For mirror stand-ins drawn with whole fingers added or removed, the errors come out at −25 %, +12.5 % and
-+25 % within 0.001 %, and agree within 0.001 % with a second deck that holds the outputs with fixed sources.
+(``make test``). For a pair of 32 µm devices with 2 Ω added to the source of side p, the sweep gives 2085.6 µV,
+a servo loop that holds both drain currents equal gives 2085.4 µV, and I·R alone gives 1800 µV, the rest being
+body effect. For mirror stand-ins drawn with whole fingers added or removed, the errors come out at −25 %, ±5 %
+and +25 % within 0.001 %, and agree within 0.001 % with a second deck that holds the outputs with fixed sources.
 For a MiM stand-in with eight cap_cmim units of 9 µm by 9 µm from tp to bp, eight of 9 µm by 9.5 µm from tn to
 bn and one more unit from tp to bn, the bench gives 983.52 fF and 1037.84 fF, a ratio error of −5.234 %. Both
 capacitances agree within 0.001 % with the hand values from the drawn areas and edges and the kit's cap_cmim
@@ -442,9 +442,8 @@ equally. The pair's fault therefore draws the two halves apart.
 Sign-off results
 ----------------
 
-The figures below are from a whole ``signoff run signoff/primitives.toml`` of 2026-12-22 on the tree that
-added the LO quad and the MiM array, which ended in SIGNOFF PASS. The same figures were printed by the
-clean-clone CI run of that commit.
+The figures below are from ``signoff run signoff/primitives.toml`` in the clean-clone CI run of 2026-12-22 of
+the commit that added the mixer schematic, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -456,9 +455,9 @@ clean-clone CI run of that commit.
      - DRC
      - LVS
    * - diff_pair_n
-     - 17.36 × 19.78
-     - 343.38
-     - 39.28
+     - 21.44 × 15.78
+     - 338.32
+     - 49.55
      - clean
      - 2 devices, 6 ports match
    * - diff_pair_p
@@ -468,9 +467,9 @@ clean-clone CI run of that commit.
      - clean
      - 2 devices, 6 ports match
    * - current_mirror
-     - 35.84 × 12.84
-     - 460.19
-     - 47.95
+     - 67.76 × 13.64
+     - 924.25
+     - 112.74
      - clean
      - 4 devices, 5 ports match
    * - lo_quad
@@ -503,16 +502,16 @@ clean-clone CI run of that commit.
      - ff_hot
    * - pair_offset (µV)
      - ±500
-     - 0.028
-     - 0.028
-     - 0.028
-     - 0.028
+     - 0.0047
+     - 0.0047
+     - 0.0046
+     - 0.0047
    * - mirror_ratio (%)
      - ±2
-     - 0.025
-     - 0.023
-     - 0.029
-     - 0.023
+     - 0.076
+     - 0.068
+     - 0.089
+     - 0.067
    * - quad_balance (%)
      - at most 1
      - 0.028
@@ -526,7 +525,7 @@ clean-clone CI run of that commit.
      - 0.000
      - 0.000
 
-With the planted wiring faults the rows read 8529 µV to 8680 µV (pair), −6.7 % to −8.4 % (mirror), 2.16 % to
+With the planted wiring faults the rows read 8800 µV to 8953 µV (pair), −16.2 % to −20.2 % (mirror), 2.16 % to
 5.93 % (quad) and 1.37 % to 1.67 % (MiM array). The on-resistance of ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at
 ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot. Both halves of the MiM array read 989.87 fF at tt, 1087.31 fF at ss_hot, 1086.82 fF at
 ff_cold and 892.86 fF at ff_hot, the same to the last printed digit, because the extracted wiring of one half is
