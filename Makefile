@@ -6,7 +6,7 @@ BUILD := build
 # layouts that hold MOS devices, each of which needs its guard ring
 RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring
 
-.PHONY: all venv views spice gds check-guardring signoff test study-quad study-mixer clean
+.PHONY: all venv views spice gds check-guardring signoff test study-quad study-mixer study-crossings clean
 
 all: views signoff
 
@@ -39,6 +39,9 @@ study-quad: venv
 
 study-mixer: spice
 	$(PY) benches/mixer_op.py --out $(BUILD)/study/mixer_op
+
+study-crossings: spice
+	$(PY) benches/crossings.py --out $(BUILD)/study/crossings
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -1,8 +1,6 @@
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from cusp_cells import simulate  # noqa: E402
 from cusp_cells.design import MIXER  # noqa: E402
 
 # the kit's cap_cmim: area and edge capacitance, and the scale of each capacitor corner
@@ -27,13 +26,7 @@ DEVICES = {
 QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "cgg", "cdd", "css")
 NODES = ("xp", "vlo", "nbias", "m", "n1")
 
-DECK = """* gilbert_mixer operating point at {name}
-.lib {models}/cornerMOSlv.lib mos_{process}
-.lib {models}/cornerRES.lib res_{res}
-.lib {models}/cornerCAP.lib cap_{cap}
-.temp {temp}
-.param vdd={vdd}
-.include {netlist}
+DECK = """.include {netlist}
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vss vss 0 0
@@ -49,7 +42,6 @@ op
 print -i(vsup) v(ifp) {nodes}
 print {devices}
 .endc
-.end
 """
 
 
@@ -58,23 +50,16 @@ def corners():
 
 
 def operating_point(corner, folder, netlist):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    osdi = "\n".join(f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi")))
-    (folder / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")
     devices = " ".join(f"@n.xdut.{path}.nsg13_lv_{kind}[{quantity}]"
                        for path, kind in DEVICES.values() for quantity in QUANTITIES)
-    deck = DECK.format(name=corner["name"], models=kit / "models", process=corner["process"],
-                       res=corner.get("res", "typ"), cap=corner.get("cap", "typ"), temp=corner["temp"],
-                       vdd=corner["vdd"], netlist=netlist, devices=devices,
+    deck = DECK.format(netlist=netlist, vdd=corner["vdd"], devices=devices,
                        nodes=" ".join(f"v(xdut.{node})" for node in NODES))
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    values = dict(re.findall(r"^(\S+) = (\S+)$", done.stdout, re.M))
-    if done.returncode or "-i(vsup)" not in values:
-        raise RuntimeError(f"ngspice failed in {folder}")
+    header = simulate.header(corner["process"], corner["temp"], corner["vdd"], corner.get("res", "typ"),
+                             corner.get("cap", "typ"))
+    output = simulate.run(folder, f"gilbert_mixer operating point at {corner['name']}", header, deck)
+    values = dict(re.findall(r"^(\S+) = (\S+)$", output, re.M))
+    if "-i(vsup)" not in values:
+        raise RuntimeError(f"no operating point in {folder}")
     found = {"idd": float(values["-i(vsup)"]), "ifcm": float(values["v(ifp)"])}
     found.update({node: float(values[f"v(xdut.{node})"]) for node in NODES})
     for name, (path, kind) in DEVICES.items():

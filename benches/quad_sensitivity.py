@@ -1,6 +1,4 @@
 import argparse
-import os
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from cusp_cells import simulate  # noqa: E402
 from cusp_cells.design import LO_QUAD  # noqa: E402
 from cusp_cells.measure import offset  # noqa: E402
 from cusp_cells.measure.conditions import LO_HZ, LO_PEAK_V, OFFSET_PERIODS, OFFSET_START_S  # noqa: E402
@@ -18,10 +17,7 @@ LOAD_OHM = 1e3
 IF_LOAD_F = 1e-12
 LO_BIAS_V = 0.9
 
-DECK = """* quad alone, {corner}: ms1 drawn with {fingers} of {full} fingers, ideal tail currents and loads
-.lib {models}/cornerMOSlv.lib mos_{process}
-.temp {temp}
-vsup vdd 0 {vdd}
+DECK = """vsup vdd 0 {vdd}
 xms1 ifp lop sp 0 sg13_lv_nmos w={ms1_w}u l={length}u ng={fingers} m=1
 xms2 ifn lon sp 0 sg13_lv_nmos w={w}u l={length}u ng={full} m=1
 xms3 ifp lon sn 0 sg13_lv_nmos w={w}u l={length}u ng={full} m=1
@@ -40,7 +36,6 @@ set wr_vecnames
 tran {step} {stop}
 wrdata offset.dat v(ifp) v(ifn)
 .endc
-.end
 """
 
 
@@ -50,23 +45,14 @@ def corners():
 
 
 def run_case(folder, corner, fingers):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    osdi = "\n".join(f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi")))
-    (folder / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")
     params = LO_QUAD
     deck = DECK.format(
-        corner=corner["name"], models=kit / "models", process=corner["process"], temp=corner["temp"],
         vdd=corner["vdd"], fingers=fingers, full=params.fingers_per_switch, length=params.length,
         ms1_w=round(params.finger_w * fingers, 4), w=params.width, current=SWITCH_CURRENT, load=LOAD_OHM,
         cload=IF_LOAD_F, bias=LO_BIAS_V, peak=LO_PEAK_V, negative_peak=-LO_PEAK_V, lo=LO_HZ,
         step=1 / LO_HZ / 40, stop=OFFSET_START_S + (OFFSET_PERIODS + 1) / LO_HZ)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise RuntimeError(f"ngspice failed in {folder}")
+    title = f"quad alone, {corner['name']}: ms1 drawn with {fingers} of {params.fingers_per_switch} fingers"
+    simulate.run(folder, title, simulate.header(corner["process"], corner["temp"], corner["vdd"]), deck)
     return offset.measure(folder)["vos_mv"]
 
 

@@ -13,9 +13,9 @@ LO_QUAD = QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=4, dummies_pe
 # reference of the bleeding replica and the LO bias feed
 BIAS_MIRROR = MirrorParams(device="pmos", finger_w=4.0, length=0.5, ratios=(1, 1, 5, 2, 2), dummies_per_end=1)
 
-# RF coupling capacitors in two halves of eight 9 um units, about 1 pF each
+# RF and LO coupling capacitors in two halves of eight 6.5 um units, about 0.52 pF each
 COUPLING = MimParams(
-    unit_side=9.0,
+    unit_side=6.5,
     rows=4,
     columns=4,
     assignment=(
@@ -50,7 +50,8 @@ class MixerParams:
     cascode: tuple = (4.0, 0.13, 1)
     n_replica: tuple = (2.0, 0.13, 1)
     p_replica: tuple = (3.0, 0.13, 1)
-    switch_replica: tuple = (2.0, 0.13, 1)
+    switch_replica: tuple = (1.0, 0.13, 1)
+    lo_diode: tuple = (2.0, 0.13, 1)
     startup_p: tuple = (0.5, 8.0, 1)
     startup_n: tuple = (4.0, 0.13, 1)
     startup_kick: tuple = (1.0, 0.13, 1)

@@ -24,14 +24,16 @@ First review
      - serious
      - The networks are budgeted with t = τ·ln(gm·RL·ΔVg/(0.01·V_IF)) at ff_cold. Bias resistors are 10 kΩ or
        less as drawn and fed from low-impedance points, or bypassed by EN-timed switches. The ff_cold corner
-       takes cap wcs.
-     - open: enable bench at every corner on the extracted mixer
+       takes cap wcs. The coupling capacitors are 0.52 pF, which the small gate capacitance allows.
+     - partly: the enable bench at every corner on the schematic, 111 ns to 130 ns, and 92 ns to 148 ns at the
+       crossings. Open: the extracted mixer
    * - R2
      - A settling figure taken from IF peaks resolves only half an IF period and depends on the IF phase at EN.
      - serious
      - The error at t is v(t) minus v(t + k·100 ns) in the last period, and the figure is the last instant at
        which it exceeds 1 %.
-     - open: unit tests of the settling measurement against a single-pole source and a step at a known instant
+     - tests/test_measure_enable.py: single-pole stand-ins through the enable bench with the differential and
+       the common mode last, and synthetic steps at a known instant in both orders
    * - R3
      - The quad_asymmetric fault with one finger fewer moves the mean offset by only 5 mV to 18 mV, so mean plus
        3σ stays inside ±30 mV.
@@ -70,12 +72,14 @@ First review
      - A miss found at a crossing outside CI cannot stand as a sign-off row, because nothing fails under it.
      - minor
      - Such a miss is listed as crossing:CORNER:ROW with its figure and run, or the corner is added.
-     - open: crossing study report
+     - partly: the crossings of the mixer schematic (mixer design notes, Crossings) met every row, so no
+       crossing row is listed. Open: the extracted mixer
    * - M3
      - The supply current peaks at ss, 85 °C and 1.32 V, which was neither a corner nor a crossing.
      - minor
      - Added to the crossings, and the bias ratio is bounded there.
-     - open: crossing study
+     - the crossing run on the schematic: 2.62 mA at ss, 85 °C, 1.32 V, and 2.83 mA at ff, 85 °C, 1.32 V with
+       bcs resistors, the highest of all. Open: the extracted mixer
    * - M4
      - The bias mirror's diode runs at a higher VDS than the transconductor, so the switches carry 0.11 mA to
        0.17 mA instead of 0.35 mA.
@@ -112,19 +116,21 @@ held for the plan as written.
        whole enable run. The error against the run's own last period is then near zero, so settle_ns reads about
        0 and passes, while every other bench starts from an enabled operating point.
      - serious
-     - The enable bench fails unless its final 10 MHz IF amplitude and IF common mode agree within 1 % with the
-       conversion bench at the same corner.
-     - open: listed as mixer:spec:enable_settle in signoff/pending until the enable bench exists
+     - The enable bench runs the mixer a second time with en high from the operating point, and fails unless
+       its final 10 MHz IF amplitude and IF common mode agree within 1 % with that run.
+     - tests/test_measure_enable.py: a stand-in that never wakes after an en edge reads 0 ns of settling, and
+       the bench fails it
    * - S2
      - In power-down at 1.32 V the IF pins and quad drains sit at VDD while the LO bias is pulled to VSS, so the
        LO swings each switch gate to about −0.4 V and the gate-to-drain voltage peaks near 1.7 V on 1.2 V
        devices.
      - serious
      - In power-down the LO bias is pulled to VDD. The transconductor is off and still blocks the current, and
-       the switch gates stay within about 0.4 V of their channels. signoff/mixer.toml holds a goal
+       the switch gates stay within about 0.4 V of their channels. signoff/mixer.toml holds a figure
        powerdown.oxide_v of at most 1.32 V, the largest voltage across a quad switch's gate oxide in the
-       power-down bench.
-     - open: listed as mixer:goals:powerdown.oxide_v in signoff/pending until the power-down bench exists
+       power-down bench, as its own row oxide_stress.
+     - the oxide_stress row reads 0.38 V to 0.39 V on the schematic at every corner. Open: the extracted
+       mixer
    * - S3
      - The mixer's extraction mode was not set, so with capacitance alone 5 Ω of VSS wiring could take a quarter
        or more of the switch current unseen, and a late change to rc would upset the CI budget.

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from cusp_cells import simulate
 from cusp_cells.design import COUPLING
 from cusp_cells.measure import mimarray
 from cusp_cells.measure.table import MeasureError, main
@@ -93,10 +94,10 @@ def test_three_groups_are_refused(tmp_path):
 
 def kit_coefficients():
     """cap_cmim's area (F/um2) and edge (F/um) coefficients at the typical corner, from the kit's model files."""
-    corner = (ngspice.KIT / "models" / "cornerCAP.lib").read_text()
+    corner = (simulate.models() / "cornerCAP.lib").read_text()
     section = re.search(r"(?ims)^\.LIB cap_typ\s*$(.*?)^\.ENDL cap_typ", corner)[1]
     area = float(re.search(r"(?im)^\.param cap_carea\s*=\s*(\S+)", section)[1])
-    model = (ngspice.KIT / "models" / "capacitors_mod.lib").read_text()
+    model = (simulate.models() / "capacitors_mod.lib").read_text()
     edge = float(re.search(r"(?i)\.model cmim_core C \(.*\bCJSW=([0-9.eE+-]+)", model)[1])
     return area, edge
 

@@ -121,6 +121,22 @@ def test_slope_window(tmp_path, rise, passes):
             twotone.measure(tmp_path)
 
 
+@pytest.mark.parametrize("low, high, passes", [
+    ((50.0, 65.0), (40.0, 58.0), True),
+    ((65.0, 50.0), (58.0, 40.0), True),
+    ((50.0, 65.0), (42.6, 50.0), False),
+    ((65.0, 50.0), (50.0, 42.6), False),
+])
+def test_slope_is_judged_on_the_worse_side(tmp_path, low, high, passes):
+    # the side 50 dB down sets the figure; the side 65 dB down rises 2.4 dB/dB in the passing cases
+    write_levels(tmp_path, low, high)
+    if passes:
+        assert twotone.measure(tmp_path)["iip3_dbm"] == pytest.approx(-5.0, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="not third order"):
+            twotone.measure(tmp_path)
+
+
 def test_missing_level_fails(tmp_path):
     write_twotone(tmp_path, twotone.LOW, -30.0, (50.0, 50.0))
     with pytest.raises(MeasureError, match="no such file"):

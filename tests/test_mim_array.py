@@ -39,7 +39,8 @@ def test_units_and_dummies(built):
     core = layout.cell("mim_array_core")
     mim = db.Region(core.begin_shapes_rec(layout.find_layer(36, 0)))
     assert mim.count() == 36
-    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in mim.each())} == {(9000, 9000)}
+    side = round(design.COUPLING.unit_side * 1000)
+    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in mim.each())} == {(side, side)}
 
 
 def test_schematic_holds_the_active_units(built):
@@ -50,7 +51,8 @@ def test_schematic_holds_the_active_units(built):
     assert len(lines) == 16
     assert sum(" tp bp cap_cmim " in line for line in lines) == 8
     assert sum(" tn bn cap_cmim " in line for line in lines) == 8
-    assert all("w='9u' l='9u'" in line for line in lines)
+    side = f"{design.COUPLING.unit_side:g}u"
+    assert all(f"w='{side}' l='{side}'" in line for line in lines)
 
 
 def test_three_groups_are_routed():

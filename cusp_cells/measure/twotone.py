@@ -40,13 +40,18 @@ def intercept(pin_dbm, fundamental_db, product_db):
     return pin_dbm + (fundamental_db - product_db) / 2
 
 
+def worse_side(pin_dbm, found):
+    """The side with the lower input intercept; the lower side of equal ones."""
+    return min(("lower", "upper"), key=lambda side: intercept(pin_dbm, *found[side]))
+
+
 def worst_intercept(pin_dbm, found):
     """The lower of the two sides' input intercepts, in dBm."""
-    return min(intercept(pin_dbm, *found[side]) for side in ("lower", "upper"))
+    return intercept(pin_dbm, *found[worse_side(pin_dbm, found)])
 
 
 def slope(low, high):
-    """Rise of the worse product per dB of input between the two levels."""
+    """Rise of each side's product per dB of input between the two levels."""
     (pin_low, found_low), (pin_high, found_high) = low, high
     if pin_high - pin_low < 1.0:
         raise MeasureError(f"the two levels are {pin_high - pin_low:.3g} dB apart, too close for a slope")
@@ -58,10 +63,14 @@ def measure(folder):
     low = sides(read_table(folder / LOW, COLUMNS))
     high = sides(read_table(folder / HIGH, COLUMNS))
     rises = slope(low, high)
-    for rise in rises:
-        if abs(rise - SLOPE) > SLOPE_TOLERANCE:
-            raise MeasureError(f"the product rises {rise:.3g} dB/dB between the levels, outside {SLOPE:g} +- "
-                               f"{SLOPE_TOLERANCE:g}, so the intercept is not third order")
+
+    # Only the side that gives the figure must be third order. Near a cancellation the other side's product
+    # can be tens of dB lower and rise at any rate without bearing on the figure.
+    side = worse_side(*low)
+    rise = rises[0] if side == "lower" else rises[1]
+    if abs(rise - SLOPE) > SLOPE_TOLERANCE:
+        raise MeasureError(f"the {side} product rises {rise:.3g} dB/dB between the levels, outside {SLOPE:g} +- "
+                           f"{SLOPE_TOLERANCE:g}, so the intercept is not third order")
     return {
         "iip3_dbm": worst_intercept(*low),
         "iip3_high_dbm": worst_intercept(*high),

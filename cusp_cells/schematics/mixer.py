@@ -54,17 +54,20 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
     add("mpd_m", device("pmos", params.logic_p), d="m", g="en", s="vdd", b="vdd")
     add("mpd_lo", device("pmos", params.logic_p), d="vlo", g="en", s="vdd", b="vdd")
 
-    # NMOS bias from a diode held at the transconductor's drain voltage by a switch replica
+    # NMOS bias from a diode held near the transconductor's drain voltage
     add("mcn", device("nmos", params.cascode), d="nbias", g="vlo", s="xr", b="vss")
     add("mnr", device("nmos", params.n_replica), d="xr", g="nbias", s="vss", b="vss")
 
-    # replica of one side: the bleeding gate settles where the replica switch carries its share
+    # Replica of one side: the bleeding gate settles where the replica switches carry their share. They take
+    # their gates from the quad's own gates, so the LO lifts the replica node as it lifts the quad node. The
+    # NMOS bias keeps its cascode on the quiet LO bias, because LO on the NMOS gates raises the IM3 products.
     add("mnr2", device("nmos", params.n_replica), d="yr", g="nbias", s="vss", b="vss")
     add("mbr", device("pmos", params.p_replica), d="yr", g="m", s="vdd", b="vdd")
-    add("mcr", device("nmos", params.switch_replica), d="m", g="vlo", s="yr", b="vss")
+    add("mcr_p", device("nmos", params.switch_replica), d="m", g="glp", s="yr", b="vss")
+    add("mcr_n", device("nmos", params.switch_replica), d="m", g="gln", s="yr", b="vss")
 
     # LO bias: a switch replica over a resistor that sets the quad's source voltage
-    add("msl", device("nmos", params.switch_replica), d="vlo", g="vlo", s="xl", b="vss")
+    add("msl", device("nmos", params.lo_diode), d="vlo", g="vlo", s="xl", b="vss")
     add("rx", resistor("rppd", params.source_r), p="xl", n="xe", b="vss")
     add("men_x", device("nmos", params.logic_n), d="xe", g="en", s="vss", b="vss")
 

@@ -1,0 +1,65 @@
+import argparse
+import importlib
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cusp_cells import simulate  # noqa: E402
+
+# the crossings that the specification's corners leave out
+CROSSINGS = [
+    {"name": "ss_cold_low", "process": "ss", "temp": -40, "vdd": 1.08, "res": "bcs", "cap": "wcs"},
+    {"name": "ff_hot_low", "process": "ff", "temp": 85, "vdd": 1.08, "res": "wcs", "cap": "bcs"},
+    {"name": "ss_hot_high", "process": "ss", "temp": 85, "vdd": 1.32, "res": "bcs", "cap": "wcs"},
+    {"name": "sf", "process": "sf", "temp": 27, "vdd": 1.2, "res": "typ", "cap": "typ"},
+    {"name": "fs", "process": "fs", "temp": 27, "vdd": 1.2, "res": "typ", "cap": "typ"},
+    {"name": "ss_hot_passives", "process": "ss", "temp": 85, "vdd": 1.08, "res": "wcs", "cap": "bcs"},
+    {"name": "ff_cold_passives", "process": "ff", "temp": -40, "vdd": 1.32, "res": "bcs", "cap": "bcs"},
+    {"name": "ff_hot_passives", "process": "ff", "temp": 85, "vdd": 1.32, "res": "bcs", "cap": "wcs"},
+]
+BENCHES = {
+    "conversion": ("gain_db", "idd_ma"),
+    "twotone": ("iip3_dbm",),
+    "enable": ("settle_ns",),
+    "powerdown": ("idd_ua", "oxide_v"),
+}
+
+
+def run(corner, bench, netlist, out):
+    folder = Path(out) / f"{corner['name']}_{bench}"
+    header = simulate.header(corner["process"], corner["temp"], corner["vdd"], corner["res"], corner["cap"])
+    try:
+        simulate.run(folder, f"{bench} at {corner['name']}", header, f".include {netlist}",
+                     simulate.body(ROOT / "benches" / f"{bench}.sp"))
+        figures = importlib.import_module(f"cusp_cells.measure.{bench}").measure(folder)
+        return {name: f"{figures[name]:.2f}" for name in BENCHES[bench]}
+    except Exception as error:
+        return {name: f"fails: {str(error).splitlines()[0][:60]}" for name in BENCHES[bench]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python benches/crossings.py")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "spice" / "gilbert_mixer.spice"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "study" / "crossings"))
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    jobs = [(corner, bench) for corner in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(lambda job: run(*job, args.netlist, args.out), jobs))
+    found = {}
+    for (corner, bench), figures in zip(jobs, results):
+        found.setdefault(corner["name"], {}).update({f"{bench}.{name}": value for name, value in figures.items()})
+    columns = [f"{bench}.{name}" for bench, names in BENCHES.items() for name in names]
+    print("| crossing | " + " | ".join(columns) + " |")
+    print("|---" * (len(columns) + 1) + "|")
+    for corner in CROSSINGS:
+        print(f"| {corner['name']} | " + " | ".join(found[corner["name"]][column] for column in columns) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+* offset: EN high, the LO running and no RF, the differential IF voltage over whole LO periods
+.param lo_emf=0.4
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vss vss 0 0
+rrfp rfp 0 25
+rrfn rfn 0 25
+vlop lop_s 0 sin(0 {lo_emf} 2.44g)
+vlon lon_s 0 sin(0 {-lo_emf} 2.44g)
+rlop lop_s lop 50
+rlon lon_s lon 50
+cifp ifp 0 1p
+cifn ifn 0 1p
+xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 62n 0 10p
+wrdata offset.dat v(ifp) v(ifn)
+.endc
+.end

@@ -12,7 +12,7 @@ kit's SG13_dev PCells and draws its own wiring.
 | cascode-free current mirror | generated, DRC and LVS clean, extracted |
 | LO switching quad | generated, DRC and LVS clean, extracted |
 | MiM capacitor array | generated, DRC and LVS clean, extracted |
-| Gilbert mixer | schematic generated, gain, IIP3 and current met on it at every corner; enable benches and layout not built yet |
+| Gilbert mixer | schematic generated, all six rows met on it at every corner; layout not drawn yet |
 
 The design is described in doc/primitives.rst and doc/mixer.rst, and the plan's review findings in
 doc/design_review.rst.
@@ -26,8 +26,8 @@ On a fresh machine with the tools listed below, two commands do everything:
 
 `make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell.
 `make check-guardring` runs the project's own guard-ring check on the built layouts. `make study-quad` runs
-the quad's offset sensitivity study and `make study-mixer` the mixer's operating points and gain model, both
-kept out of CI. CI runs
+the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model, and
+`make study-crossings` the mixer's benches at the corners that the specification leaves out, all kept out of CI. CI runs
 `bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
 configurations whole.
 
