@@ -354,8 +354,8 @@ nothing in the substrate and has no ring.
      - one NMOS finger of 2 µm by 0.13 µm in a p ring
      - d g s vss
    * - mim_array
-     - RF coupling capacitors in two halves p and n, 4 × 4 units of 9 µm by 9 µm with eight in each half
-       (983.5 fF drawn), one ring of dummies, extracted with capacitance alone
+     - RF and LO coupling capacitors in two halves p and n, 4 × 4 units of 6.5 µm by 6.5 µm with eight in each
+       half (515.3 fF drawn), one ring of dummies, extracted with capacitance alone
      - tp tn bp bn vss
 
 Balance benches
@@ -433,7 +433,7 @@ Planted faults
    * - mim_wiring_unbalanced
      - p's bars carried on at the left, the bottom-plate bar as a Metal5 lead round the left side and back under
        the top-plate bar, and the top-plate bar as a TopMetal1 lead down the left side over it, so that the two
-       run one over the other for about 120 µm
+       run one over the other down the left side of the array
      - spec:mim_ratio
 
 Because the pair is drawn as one half and its turned copy, any change inside the half reaches both sides
@@ -443,7 +443,7 @@ Sign-off results
 ----------------
 
 The figures below are from ``signoff run signoff/primitives.toml`` in the clean-clone CI run of 2026-12-22 of
-the commit that added the mixer schematic, which ended in SIGNOFF PASS.
+the commit that added the mixer's enable, power-down and offset benches, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -485,9 +485,9 @@ the commit that added the mixer schematic, which ended in SIGNOFF PASS.
      - clean
      - 1 device, 4 ports match
    * - mim_array
-     - 65.70 × 75.70
-     - 4973.5
-     - 205.59
+     - 50.70 × 60.70
+     - 3077.5
+     - 145.36
      - clean
      - 16 devices, 5 ports match
 
@@ -526,7 +526,7 @@ the commit that added the mixer schematic, which ended in SIGNOFF PASS.
      - 0.000
 
 With the planted wiring faults the rows read 8800 µV to 8953 µV (pair), −16.2 % to −20.2 % (mirror), 2.16 % to
-5.93 % (quad) and 1.37 % to 1.67 % (MiM array). The on-resistance of ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at
-ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot. Both halves of the MiM array read 989.87 fF at tt, 1087.31 fF at ss_hot, 1086.82 fF at
-ff_cold and 892.86 fF at ff_hot, the same to the last printed digit, because the extracted wiring of one half is
+5.93 % (quad) and 2.05 % to 2.50 % (MiM array). The on-resistance of ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at
+ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot. Both halves of the MiM array read 519.89 fF at tt, 570.71 fF at ss_hot, 570.46 fF at
+ff_cold and 469.29 fF at ff_hot, the same to the last printed digit, because the extracted wiring of one half is
 a turned copy of the other's.
