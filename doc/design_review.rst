@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, against the requirements alone, and later by a second
-review of the plan and the specification. The findings and what the project does about them are kept here. A
-covering test or run marked open does not exist yet.
+The findings below come from the design review of the architecture, held before design work against the
+requirements alone, and from a second review of the plan and the specification. The table keeps what the project
+does about each. A covering test or run marked open does not exist yet.
 
 First review
 ------------

@@ -74,7 +74,7 @@ def test_bad_input_fails(tmp_path):
     ("mirror_skewed_last.sp", {"out1": 0.0, "out2": -5.0, "out3": 0.0, "out4": 25.0, "worst": 25.0}),
 ])
 def test_bench_against_finger_counts_and_fixed_holds(tmp_path, case, expected):
-    """Stand-ins with whole fingers added or taken away: the errors are exactly known by hand."""
+    """Stand-ins with whole fingers added or taken away, whose errors follow exactly from the finger counts."""
     bench_folder = tmp_path / "bench"
     fixed_folder = tmp_path / "fixed"
     bench_folder.mkdir()

@@ -58,7 +58,7 @@ def test_bad_input_fails(tmp_path, text, reason):
 
 
 def test_bench_against_known_switches(tmp_path):
-    """Ideal switches of known on-resistance through the real bench: each value and the spread by hand."""
+    """Ideal switches of known on-resistance through the real bench, against each value and their spread."""
     ngspice.run(tmp_path, ROOT / "tests" / "cases" / "quad_switches.sp", ROOT / "benches" / "quad.sp")
     figures = quad.measure(tmp_path)
     for switch, value in (("ms1", 100.0), ("ms2", 100.5), ("ms3", 100.0), ("ms4", 101.01)):

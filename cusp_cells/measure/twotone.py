@@ -1,6 +1,7 @@
 import math
 import sys
 
+from .conditions import LO_HZ
 from .spectrum import amplitude, dbm_50, window
 from .table import MeasureError, main, read_table
 
@@ -10,7 +11,6 @@ COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"]
 START_S = 50e-9
 STOP_S = 250e-9
 TONES_HZ = (2.450e9, 2.455e9)
-LO_HZ = 2.440e9
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.5
 
