@@ -1,18 +1,31 @@
-PYTHON ?= python3
+# hdl21 7.0.0 installs only below Python 3.13 and the studies read TOML with tomllib (3.11), so the venv is made
+# from the first Python 3.11 or 3.12 on PATH, 3.11 first because CI was timed on it
+PYTHON_RANGE := import sys; sys.exit(not (3, 11) <= sys.version_info[:2] <= (3, 12))
+ifndef PYTHON
+PYTHON := $(firstword $(foreach candidate,python3.11 python3.12 python3,\
+	$(shell $(candidate) -c '$(PYTHON_RANGE)' >/dev/null 2>&1 && echo $(candidate))))
+endif
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 
 # layouts that hold MOS devices, each of which needs its guard ring
-RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring
+RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring size_guard_ring_long size_guard_ring_fingers \
+	size_guard_ring_pmos
 
-.PHONY: all venv views spice gds check-guardring signoff test study-quad study-mixer study-crossings clean
+.PHONY: all print-python venv views spice gds check-guardring signoff test study-quad study-mixer study-crossings study-prelayout clean
 
 all: views signoff
+
+print-python:
+	@echo $(PYTHON)
 
 venv: $(VENV)/stamp
 
 $(VENV)/stamp: requirements.txt
+	@test -n "$(PYTHON)" || { echo "no Python 3.11 or 3.12 on PATH (hdl21 7.0.0 needs Python below 3.13); set PYTHON=..." >&2; exit 1; }
+	@$(PYTHON) -c '$(PYTHON_RANGE)' || { echo "$(PYTHON) is not Python 3.11 or 3.12 (hdl21 7.0.0 needs Python below 3.13)" >&2; exit 1; }
+	@echo "venv from $(PYTHON) ($$($(PYTHON) --version))"
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -42,6 +55,11 @@ study-mixer: spice
 
 study-crossings: spice
 	$(PY) benches/crossings.py --out $(BUILD)/study/crossings
+
+# the primitives' own extracted netlists give most of the wiring estimate
+study-prelayout: views
+	signoff extract signoff/primitives.toml diff_pair_n diff_pair_p lo_quad mim_array
+	$(PY) benches/prelayout.py --out $(BUILD)/study/prelayout
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -1,4 +1,5 @@
-* enable: EN rises at 10 ns with the LO and a -30 dBm tone running, from the power-down operating point
+* enable: EN rises at 10 ns with the LO and a -30 dBm tone running, from the power-down operating point, with the
+* quad's nets kept for the oxide figure
 .param prf_dbm=-30
 .param rf_emf={sqrt(2*50*1e-3*10**(prf_dbm/10))}
 .param lo_emf=0.4
@@ -21,8 +22,8 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 set wr_singlescale
 set wr_vecnames
 tran 10p 500n 0 10p
-linearize v(ifp) v(ifn) v(en)
-wrdata enable.dat v(ifp) v(ifn) v(en)
+linearize v(ifp) v(ifn) v(en) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
+wrdata enable.dat v(ifp) v(ifn) v(en) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
 reset
 alterparam en_start=1
 reset

@@ -20,7 +20,7 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 set wr_singlescale
 set wr_vecnames
 tran 10p 142n 0 10p
-linearize i(vsup) v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln)
-wrdata powerdown.dat i(vsup) v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln)
+linearize i(vsup) v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
+wrdata powerdown.dat i(vsup) v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
 .endc
 .end

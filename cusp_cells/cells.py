@@ -1,14 +1,18 @@
+from dataclasses import dataclass
+
 import hdl21 as h
 
 from . import design
-from .layouts.devices import gate_bar, mos_unit
+from .layouts.devices import STRIP_WIDTH, gate_bar, mos_unit
 from .layouts.diff_pair import diff_pair as pair_layout
-from .layouts.draw import Rect, label, layer, place
+from .layouts.draw import Rect, label, layer, place, rect, snap
 from .layouts.guard_ring import guard_ring
 from .layouts.mim import mim_array as mim_layout
 from .layouts.mirror import mirror as mirror_layout
 from .layouts.quad import quad as quad_layout
-from .params import MimParams, MirrorParams, PairParams, QuadParams, RingParams
+from .layouts.rows import strip_to_track
+from .params import (MimParams, MirrorParams, PairParams, QuadParams, RingParams, SizeError, check_device,
+                     check_finger, check_length)
 from .schematics.primitives import diff_pair as pair_schematic
 from .schematics.primitives import mim_array as mim_schematic
 from .schematics.primitives import mirror as mirror_schematic
@@ -17,7 +21,34 @@ from .schematics.mixer import gilbert_mixer as gilbert_mixer_schematic
 from .schematics.primitives import quad as quad_schematic
 
 DRAWN_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
-PROBE_DEVICE = dict(device="nmos", finger_w=2.0, length=0.13, fingers=1)
+
+
+@dataclass(frozen=True)
+class ProbeParams:
+    """The MOS device of a guard-ring test cell, which sits in the ring of its type."""
+
+    device: str = "nmos"
+    finger_w: float = 2.0
+    length: float = 0.13
+    fingers: int = 1
+
+    def __post_init__(self):
+        check_device(self.device)
+        check_finger(self.finger_w)
+        check_length(self.length)
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise SizeError(f"fingers must be a positive whole number, not {self.fingers!r}")
+
+    @property
+    def width(self):
+        return round(self.finger_w * self.fingers, 4)
+
+    @property
+    def ring(self):
+        return design.NMOS_RING if self.device == "nmos" else design.PMOS_RING
+
+
+PROBE_DEVICE = ProbeParams()
 
 
 def drawn_bbox(cell):
@@ -43,13 +74,13 @@ def wrapped_schematic(name, core, instance, supply=None, tied=()):
     return module
 
 
-def guard_ring_schematic():
-    module = h.Module(name="guard_ring")
-    for port in ("d", "g", "s", "vss"):
+def guard_ring_schematic(probe: ProbeParams = PROBE_DEVICE, name="guard_ring"):
+    supply = probe.ring.supply
+    module = h.Module(name=name)
+    for port in ("d", "g", "s", supply):
         module.add(h.Port(name=port))
-    device = mos(PROBE_DEVICE["device"], PROBE_DEVICE["finger_w"] * PROBE_DEVICE["fingers"],
-                 PROBE_DEVICE["length"], PROBE_DEVICE["fingers"])
-    module.add(device(d=module.d, g=module.g, s=module.s, b=module.vss), name="m1")
+    device = mos(probe.device, probe.width, probe.length, probe.fingers)
+    module.add(device(d=module.d, g=module.g, s=module.s, b=getattr(module, supply)), name="m1")
     return module
 
 
@@ -85,25 +116,55 @@ def ringed_layout(layout, name, core, ring: RingParams, tied=("b",)):
     return top
 
 
-def guard_ring_layout(layout, ring: RingParams = design.NMOS_RING):
-    top = layout.create_cell("guard_ring")
-    device = mos_unit(layout, PROBE_DEVICE["device"], PROBE_DEVICE["finger_w"], PROBE_DEVICE["length"],
-                      PROBE_DEVICE["fingers"])
-    x = -device.activ.cx
-    y = -device.activ.cy
+def probe_ports(cell, device, x, y, track_w=0.5, track_space=0.3):
+    """Source and drain ports of the probe placed at (x, y).
+
+    A net of one strip is labelled on that strip. The strips of a larger net run down to a Metal2 track of its
+    own below the Activ, with the drain track nearest.
+    """
+    ports = {}
+    activ_y = y + device.activ.y0
+    track_top = activ_y - 0.4
+    for port, strips in (("d", device.drains()), ("s", device.sources())):
+        if len(strips) == 1:
+            ports[port] = ("Metal1", strips[0].moved(x, y))
+            continue
+        middles = [x + strip.cx for strip in strips]
+        track = Rect(middles[0] - STRIP_WIDTH / 2, track_top - track_w, middles[-1] + STRIP_WIDTH / 2, track_top)
+        rect(cell, "Metal2", track)
+        for middle in middles:
+            strip_to_track(cell, middle, track, activ_y)
+        ports[port] = ("Metal2", track)
+        track_top = track.y0 - track_space
+    return ports
+
+
+def guard_ring_layout(layout, probe: ProbeParams = PROBE_DEVICE, name="guard_ring"):
+    """The probe centred in the ring of its type, with its strips joined by net and its gates by one bar."""
+    top = layout.create_cell(name)
+    ring = probe.ring
+    device = mos_unit(layout, probe.device, probe.finger_w, probe.length, probe.fingers)
+
+    # the origin is snapped before any edge is taken from it
+    x = snap(-device.activ.cx)
+    y = snap(-device.activ.cy)
+    ports = probe_ports(top, device, x, y)
     place(top, device.cell, x, y)
     bar = gate_bar(top, device, x, y)
     inner = drawn_bbox(top).grown(design.RING_MARGIN + 0.3)
     ring_block = guard_ring(layout, ring, inner, name="guard_ring_ring")
     place(top, ring_block.cell)
 
-    source, drain = device.strips
-    label(top, "s", "Metal1", Rect(x + source.x0, y + source.y0, x + source.x1, y + source.y1))
-    label(top, "d", "Metal1", Rect(x + drain.x0, y + drain.y0, x + drain.x1, y + drain.y1))
-    label(top, "g", "Metal1", bar)
-    for port, (metal, area) in ring_block.ports.items():
-        label(top, port, metal, area)
+    ports["g"] = ("Metal1", bar)
+    ports.update(ring_block.ports)
+    for port in ("s", "d", "g", ring.supply):
+        label(top, port, *ports[port])
     return top
+
+
+def guard_ring_cell(name, probe: ProbeParams):
+    """Schematic and layout builders of a guard-ring test cell named name around probe."""
+    return (lambda: guard_ring_schematic(probe, name), lambda layout: guard_ring_layout(layout, probe, name))
 
 
 def mim_cell_layout(layout, name, params: MimParams):
@@ -136,10 +197,19 @@ CELLS = {
         lambda: wrapped_schematic("lo_quad", quad_schematic(design.LO_QUAD), "quad", NMOS_SUPPLY, ("b",)),
         lambda layout: quad_cell_layout(layout, "lo_quad", design.LO_QUAD, design.NMOS_RING),
     ),
-    "guard_ring": (guard_ring_schematic, guard_ring_layout),
+    "guard_ring": guard_ring_cell("guard_ring", PROBE_DEVICE),
     "gilbert_mixer": (gilbert_mixer_schematic, None),
     "mim_array": (
         lambda: wrapped_schematic("mim_array", mim_schematic(design.COUPLING), "array"),
         lambda layout: mim_cell_layout(layout, "mim_array", design.COUPLING),
     ),
 }
+
+# Size-corner cells. The guard-ring probes are the parameter sets that once broke the generator: an Activ of
+# 1.555 um puts the centred origin halfway between grid points, and several fingers give several strips a net.
+SIZE_PROBES = {
+    "size_guard_ring_long": ProbeParams(length=0.875),
+    "size_guard_ring_fingers": ProbeParams(fingers=3),
+    "size_guard_ring_pmos": ProbeParams(device="pmos", finger_w=1.5, length=0.13, fingers=4),
+}
+CELLS.update({name: guard_ring_cell(name, probe) for name, probe in SIZE_PROBES.items()})

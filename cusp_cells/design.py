@@ -2,9 +2,10 @@ from dataclasses import dataclass
 
 from .params import MimParams, MirrorParams, PairParams, QuadParams, RingParams
 
-# the mixer's pairs, at 0.9 mA (NMOS) and 0.55 mA (PMOS) a side; the NMOS fingers match the bias replicas
-TRANSCONDUCTOR = PairParams(device="nmos", finger_w=2.0, length=0.13, fingers_per_side=16, dummies_per_end=1)
-BLEEDER = PairParams(device="pmos", finger_w=3.0, length=0.13, fingers_per_side=16, dummies_per_end=1)
+# The mixer's transconductor and bleeding pairs. Their fingers match the bias replicas', and they
+# are 4 um wide so that the transconductor keeps its saturation margin at the quad node's resting voltage.
+TRANSCONDUCTOR = PairParams(device="nmos", finger_w=4.0, length=0.13, fingers_per_side=16, dummies_per_end=1)
+BLEEDER = PairParams(device="pmos", finger_w=4.0, length=0.13, fingers_per_side=16, dummies_per_end=1)
 
 # LO switches, 16 um each
 LO_QUAD = QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=4, dummies_per_end=1)
@@ -13,9 +14,25 @@ LO_QUAD = QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=4, dummies_pe
 # reference of the bleeding replica and the LO bias feed
 BIAS_MIRROR = MirrorParams(device="pmos", finger_w=4.0, length=0.5, ratios=(1, 1, 5, 2, 2), dummies_per_end=1)
 
-# RF and LO coupling capacitors in two halves of eight 6.5 um units, about 0.52 pF each
+# RF and LO coupling capacitors in two halves of eight 6.5 um units, about 0.52 pF each. A mismatch of the halves
+# barely moves the input divider, but coupling between them loads it, so the halves are drawn apart with a
+# grounded shield between them rather than interleaved.
 COUPLING = MimParams(
     unit_side=6.5,
+    rows=4,
+    columns=4,
+    assignment=(
+        ("p", "p", "n", "n"),
+        ("p", "p", "n", "n"),
+        ("p", "p", "n", "n"),
+        ("p", "p", "n", "n"),
+    ),
+    dummy_rings=1,
+)
+
+# IF low-pass capacitors across the loads in two halves of eight 18 um units, about 4 pF each
+IF_FILTER = MimParams(
+    unit_side=18.0,
     rows=4,
     columns=4,
     assignment=(
@@ -26,9 +43,6 @@ COUPLING = MimParams(
     ),
     dummy_rings=1,
 )
-
-# IF low-pass capacitors across the loads in two halves of eight 18 um units, about 4 pF each
-IF_FILTER = MimParams(unit_side=18.0, rows=4, columns=4, assignment=COUPLING.assignment, dummy_rings=1)
 
 
 @dataclass(frozen=True)
@@ -44,12 +58,12 @@ class MixerParams:
     load_r: tuple = (2.0, 8.6)
     bias_r: tuple = (0.5, 3.5)
     source_r: tuple = (0.5, 20.0)
-    reference_r: tuple = (0.5, 22.0)
+    reference_r: tuple = (0.5, 23.0)
     reference_unit: tuple = (2.0, 1.0, 1)
     reference_k: int = 4
     cascode: tuple = (4.0, 0.13, 1)
-    n_replica: tuple = (2.0, 0.13, 1)
-    p_replica: tuple = (3.0, 0.13, 1)
+    n_replica: tuple = (4.0, 0.13, 1)
+    p_replica: tuple = (4.0, 0.13, 1)
     switch_replica: tuple = (1.0, 0.13, 1)
     lo_diode: tuple = (2.0, 0.13, 1)
     startup_p: tuple = (0.5, 8.0, 1)
@@ -57,6 +71,7 @@ class MixerParams:
     startup_kick: tuple = (1.0, 0.13, 1)
     logic_p: tuple = (1.0, 0.13, 1)
     logic_n: tuple = (0.5, 0.13, 1)
+    lo_rest: tuple = (0.15, 20.0, 1)
 
 
 MIXER = MixerParams()

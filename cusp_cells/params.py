@@ -183,9 +183,16 @@ def top_plate_width(side):
     return round(cuts * RULES["vmim_pitch"], 4)
 
 
+DUMMY = "."
+
+
 @dataclass(frozen=True)
 class MimParams:
-    """MiM array: assignment[row][column] names the group of each active unit, with the first row on top."""
+    """MiM array: assignment[row][column] names the group of each unit, or "." for a dummy, first row on top.
+
+    Every group is common-centroid, or else the array is split: two groups apart on either side of the vertical
+    axis, each the mirror image of the other, with a grounded shield between them.
+    """
 
     unit_side: float
     rows: int
@@ -205,23 +212,32 @@ class MimParams:
         for group in self.groups:
             if not isinstance(group, str) or not PORT_NAME.fullmatch(group):
                 raise SizeError(f"group name {group!r} is not a valid port name "
-                                "(lower case letters, digits and _, starting with a letter)")
+                                f"(lower case letters, digits and _, starting with a letter) or {DUMMY!r} for a dummy")
         if len(self.groups) < 2:
             raise SizeError(f"an array needs at least two groups, not {len(self.groups)}")
-
-        # The centroid test is done on doubled sums so that it stays exact.
-        for group in self.groups:
-            places = self.places(group)
-            row_sum = sum(row for row, _ in places)
-            column_sum = sum(column for _, column in places)
-            if 2 * row_sum != len(places) * (self.rows - 1) or 2 * column_sum != len(places) * (self.columns - 1):
-                raise SizeError(
-                    f"group '{group}' is not common-centroid: its centroid is at row {row_sum / len(places):g}, "
-                    f"column {column_sum / len(places):g}, not at the array centre "
-                    f"({(self.rows - 1) / 2:g}, {(self.columns - 1) / 2:g})"
-                )
         if self.dummy_rings < 0:
             raise SizeError(f"dummy rings cannot be negative ({self.dummy_rings})")
+
+        off_centre = [group for group in self.groups if not self.centred(group)]
+        reason = self.split_fault() if off_centre else None
+        if reason:
+            rows, columns = zip(*self.places(off_centre[0]))
+            raise SizeError(
+                f"group '{off_centre[0]}' is not common-centroid: its centroid is at row {sum(rows) / len(rows):g}, "
+                f"column {sum(columns) / len(columns):g}, not at the array centre "
+                f"({(self.rows - 1) / 2:g}, {(self.columns - 1) / 2:g}), and the array is not split into mirrored "
+                f"halves either, because {reason}"
+            )
+
+        # The dummy ring carries vss to the inner dummies and to the shield of a split array.
+        if self.dummy_rings == 0 and self.places(DUMMY):
+            raise SizeError("dummy units inside the array need a dummy ring to tie them to vss")
+        for row, column in self.places(DUMMY):
+            if (row, column) not in self.joined_dummies():
+                raise SizeError(f"the dummy at row {row}, column {column} is not joined to the dummy ring "
+                                "through neighbouring dummies")
+        if self.dummy_rings == 0 and off_centre:
+            raise SizeError("a split array needs a dummy ring to tie its shield to vss")
 
         # Every group's top plates are taken up to a TopMetal2 bus of its own over every column.
         plate = top_plate_width(self.unit_side)
@@ -233,10 +249,56 @@ class MimParams:
                 f"TopMetal2 buses of {RULES['tm2_width']:g} um at {RULES['tm2_space']:g} um spacing"
             )
 
+    def centred(self, group):
+        """Whether the group's centroid is the centre of the array, on doubled sums so that it stays exact."""
+        places = self.places(group)
+        return (2 * sum(row for row, _ in places) == len(places) * (self.rows - 1)
+                and 2 * sum(column for _, column in places) == len(places) * (self.columns - 1))
+
+    @property
+    def split(self):
+        """Two groups apart and mirrored about the vertical axis, rather than common-centroid."""
+        return not all(self.centred(group) for group in self.groups)
+
+    def split_fault(self):
+        """Why the array is not two groups apart and mirrored about the vertical axis, or None if it is."""
+        if len(self.groups) != 2:
+            return f"it holds {len(self.groups)} groups, not two"
+        for group in self.groups:
+            sides = {(2 * column > self.columns - 1) - (2 * column < self.columns - 1)
+                     for _, column in self.places(group)}
+            if 0 in sides:
+                return f"group '{group}' has units on the vertical axis"
+            if len(sides) > 1:
+                return f"group '{group}' has units on both sides of the vertical axis"
+        first, second = self.groups
+        image = {first: second, second: first, DUMMY: DUMMY}
+        for row, names in enumerate(self.assignment):
+            for column, name in enumerate(names):
+                mirror = self.columns - 1 - column
+                if names[mirror] != image[name]:
+                    return (f"row {row}, column {column} holds '{name}' and its mirror image at column {mirror} "
+                            f"holds '{names[mirror]}', not '{image[name]}'")
+        return None
+
+    def joined_dummies(self):
+        """Dummies that reach the dummy ring through dummies beside them in a row or a column."""
+        dummies = set(self.places(DUMMY))
+        found = {(row, column) for row, column in dummies
+                 if row in (0, self.rows - 1) or column in (0, self.columns - 1)}
+        reached = list(found)
+        while reached:
+            row, column = reached.pop()
+            for neighbour in ((row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)):
+                if neighbour in dummies and neighbour not in found:
+                    found.add(neighbour)
+                    reached.append(neighbour)
+        return found
+
     @property
     def groups(self):
         """Group names in the order in which they first appear, row by row."""
-        return list(dict.fromkeys(group for row in self.assignment for group in row))
+        return list(dict.fromkeys(group for row in self.assignment for group in row if group != DUMMY))
 
     def places(self, group):
         return [(row, column) for row, names in enumerate(self.assignment) for column, name in enumerate(names)

@@ -34,7 +34,8 @@ def body(path):
 
 def run(folder, title, *parts, timeout=900):
     """Run ngspice in folder on a deck of the given parts, one thread, and return what it printed."""
-    folder = Path(folder)
+    # ngspice runs in the folder, so the deck's path must not be relative to the caller's
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = "\n".join(f"osdi {path}" for path in sorted((models().parent / "osdi").glob("*.osdi")))
     (folder / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")

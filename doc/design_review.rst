@@ -78,7 +78,7 @@ First review
      - The supply current peaks at ss, 85 °C and 1.32 V, which was neither a corner nor a crossing.
      - minor
      - Added to the crossings, and the bias ratio is bounded there.
-     - the crossing run on the schematic: 2.62 mA at ss, 85 °C, 1.32 V, and 2.83 mA at ff, 85 °C, 1.32 V with
+     - the crossing run on the schematic: 2.58 mA at ss, 85 °C, 1.32 V, and 2.79 mA at ff, 85 °C, 1.32 V with
        bcs resistors, the highest of all. Open: the extracted mixer
    * - M4
      - The bias mirror's diode runs at a higher VDS than the transconductor, so the switches carry 0.11 mA to
@@ -129,8 +129,8 @@ held for the plan as written.
        the switch gates stay within about 0.4 V of their channels. signoff/mixer.toml holds a figure
        powerdown.oxide_v of at most 1.32 V, the largest voltage across a quad switch's gate oxide in the
        power-down bench, as its own row oxide_stress.
-     - the oxide_stress row reads 0.38 V to 0.39 V on the schematic at every corner. Open: the extracted
-       mixer
+     - the pull to VDD itself failed the kit's rating and was replaced (P10, P11). oxide_stress reads 0.93 V to
+       1.08 V on the schematic at every corner. Open: the extracted mixer
    * - S3
      - The mixer's extraction mode was not set, so with capacitance alone 5 Ω of VSS wiring could take a quarter
        or more of the switch current unseen, and a late change to rc would upset the CI budget.
@@ -138,3 +138,121 @@ held for the plan as written.
      - signoff/mixer.toml extracts gilbert_mixer with ``parasitics = "rc"`` from its first layout, and the CI
        budget is taken from the time per point measured on that netlist.
      - configuration in place. Open: the measured time per point
+
+Review of the schematic before the layout
+-----------------------------------------
+
+These cases came from a second simulation written apart from the project's benches, a review of the schematic
+with a wiring estimate, a random draw of generator parameters and a run of the project as a new user would make
+it. P10 came up while mending P5. The changes made for P2, P3 and P10 were then reviewed by one reviewer who had
+only the requirements, the plan and a description of the changes, and P11 and P12 are that review's findings.
+The mixer's figures are in its design notes
+(Wiring estimate, Transconductor headroom, Enable, Benches and Results), from the runs that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - P1
+     - From the operating point the IF at ss_hot still carries about 50 µV of start-up transient at 50 ns to
+       70 ns, as large as the third-order products, so the upper product read −92.1 dBV against −88.0 dBV settled
+       and the reported 3.6 dB/dB rise was the transient. With tones 5 MHz apart both product bins are shared with
+       even-order products, which a layout imbalance would leak to the IF.
+     - serious
+     - The two-tone bench waits 150 ns, then reads two 400 ns windows and fails unless each product agrees within
+       0.5 dB between them and both sides rise 3 ± 0.5 dB/dB. The second tone is at 2.4525 GHz, so the products
+       at 7.5 MHz and 15 MHz share no bin with a product of second or fourth order.
+     - tests/test_measure_mixer.py: a cubic with a quickly decaying IF transient read at its hand value, one with
+       a lasting transient rejected, and a source with second- and third-order terms read at its cubic's
+       intercept. The twotone bench at every corner in CI
+   * - P2
+     - The transconductor ran 14 mV to 63 mV above its saturation voltage at rest. With a wiring estimate the
+       gain at ss_hot fell to 11.95 dB and the ff_cold products rose only 2.1 dB/dB to 2.4 dB/dB.
+     - serious
+     - The slope was the bench transient of P1: with the settled bench and the estimate the products rise
+       2.87 dB/dB to 3.01 dB/dB. The pairs were widened to 4 µm fingers at the same current and the reference
+       resistor lengthened from 22 µm to 23 µm. With the LO running the transconductor stays 0.10 V to 0.16 V above
+       its saturation voltage over the whole LO cycle (42 mV to 90 mV at rest). The quad node was not raised,
+       because at 1.08 V that costs the switches more gain than the transconductor wins.
+     - ``make study-prelayout``: every row met at every corner with the project's estimate and with the review's,
+       gain at ss_hot 13.25 dB and 13.19 dB. ``make study-mixer`` for the operating points
+   * - P3
+     - The mimarray bench measured each half only into its own bottom plate, so the 21.4 fF between the two
+       halves' top-plate buses, which lowers the RF input divider from 0.97 to about 0.88 with the estimate, was
+       seen by no row.
+     - serious
+     - The bench measures the coupling from each half's top plate into the other half's plates, and the own row
+       mim_coupling holds it to 1 % of a half. The coupling capacitors are drawn with their halves apart and a
+       grounded shield between them, which the generator draws from the assignment. They couple by 1.70 fF.
+     - signoff/primitives.toml: mim_coupling 0.30 % to 0.36 %, and the fault mim_coupling_interleaved reads
+       4.15 % to 5.05 %
+   * - P4
+     - 1 fF from each LO gate net to its RF gate net moved the IF offset by −6.6 mV at ff_hot on the schematic, so
+       about 2 fF on both sides used up the offset margin.
+     - minor
+     - The sensitivity is part of the prelayout study, and the layout section of the mixer's notes takes the rule
+       that it gives.
+     - ``make study-prelayout``, variants lo_rf_*: −3.5 mV to −4.5 mV for 1 fF on both sides with the estimate,
+       0.00 mV for balanced coupling
+   * - P5
+     - oxide_stress held only \|VGS\| and \|VGD\|, although a gate above an off channel puts its voltage to the bulk
+       across the oxide.
+     - minor
+     - The row holds the largest of \|VGS\|, \|VGD\| and, while VGS and VGD are both below 0.55 V, \|VGB\|, against the
+       kit's 1.6 V.
+     - tests/test_measure_powerdown.py: synthetic cases at each edge, stand-ins, and the schematic at ff_hot as
+       drawn (meets the rating) and with the LO bias pulled to VDD or to VSS (both fail it, see P10)
+   * - P6
+     - After the LO starts the power-down current decays slowly, so the window from 100 ns reads 9 nA at tt
+       against 5.25 nA at the operating point.
+     - minor
+     - None to the bench, because a settled window would make the run 6.6 times longer. The figure reads at most
+       4.2 nA high, against a 2 µA limit, and the notes say so.
+     - runs of 2 µs and 3 µs on the schematic (mixer notes, Benches)
+   * - P7
+     - A guard-ring probe of 0.875 µm length put its origin halfway between grid points. The placement and a
+       label edge rounded it apart, and DRC found a 5 nm Pin.e sliver. A probe of 3 fingers crashed.
+     - minor
+     - One snapping function rounds every coordinate, halves up, and a placement origin is snapped before any
+       edge is taken from it. The probe takes its device, sizes and finger count, and joins its strips by net.
+     - tests/test_snapping.py, and the cells size_guard_ring_long, size_guard_ring_fingers and
+       size_guard_ring_pmos in signoff/primitives.toml, clean in DRC and LVS
+   * - P8
+     - diff_pair_p, the bleeding pair, was measured by no bench.
+     - minor
+     - The pair bench runs both pairs at their mixer currents, and pair.vos_uv is the larger offset of the two.
+     - tests/test_measure_pair.py, and pair_offset in signoff/primitives.toml
+   * - P9
+     - .ci/run and the Makefile used whatever python3 came first on PATH, and Debian's 3.13 cannot install
+       hdl21 7.0.0.
+     - minor
+     - The Makefile picks the first Python 3.11 or 3.12 on PATH and stops with a message where there is none.
+     - .ci/run prints the interpreter it uses
+   * - P10
+     - With the LO running in power-down the quad's gates swung 0.39 V around VDD behind the bias resistors and
+       peaked at 1.69 V against the bulk at 1.32 V, over the kit's 1.6 V, with the channel below threshold.
+     - serious
+     - At first PMOS switches clamped the gate nets to VDD in power-down (1.47 V), which P11 showed not to hold.
+       The LO bias now rests at 0.55 V to 0.70 V between a long PMOS diode and two long NMOS diodes, switched in
+       by en, which draw 9 nA to 66 nA.
+     - oxide_stress on the schematic, 0.93 V to 1.08 V, and tests/test_measure_powerdown.py with the LO bias
+       pulled to VDD and to VSS (both fail the rating)
+   * - P11
+     - With the clamps of P10, the gates still rested at VDD when en rose, and the LO returned at full swing before
+       the bias resistors had moved them. A gate reached 1.77 V to 1.81 V against the bulk for about 1 ns at
+       ff_cold, ff_hot and ss at 85 °C and 1.32 V, and 1.70 V without the clamps. No row looked at the enable run.
+     - serious
+     - The rest level of P10, close to the operating bias, and an own row oxide_stress_enable that holds the
+       oxide figure over the whole enable run.
+     - oxide_stress_enable on the schematic, 0.97 V to 1.16 V, and tests/test_measure_enable.py
+   * - P12
+     - With the wider transconductor of P2 the supply current at ff, 85 °C and 1.32 V with bcs resistors rose to
+       2.93 mA, 74 µA under the 3 mA limit.
+     - minor
+     - The reference resistor was lengthened from 22 µm to 23 µm, which takes about 3 % off every current.
+     - the crossing run of the schematic (mixer notes, Crossings)

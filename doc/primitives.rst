@@ -6,6 +6,10 @@ Hdl21 module, which ihp-hdl21 maps onto the kit's devices and netlists as SPICE.
 kit's SG13_dev PCells with klayout.db and draws all wiring itself. A size that the kit cannot draw is refused when
 the parameter object is made, so neither view is ever written for it.
 
+Every coordinate is snapped to the 5 nm grid by one function, which takes a value halfway between grid points up.
+A placement origin is snapped before any edge is taken from it, so a shape and a label drawn at the same offset
+land on the same grid point.
+
 Differential pair
 -----------------
 
@@ -241,10 +245,10 @@ MiM capacitor array
 -------------------
 
 The array places the kit's cmim PCell as square units on a regular grid, 2.1 µm apart. An assignment matrix names
-the group of every active unit, with its first row drawn on top, and rings of dummy units surround the active
-ones. Every group must have its centroid at the centre of the array. The dummies' plates are joined along the
-rings, and their top plates are tied to their bottom plates through TopVia1 in the gaps between them. LVS
-therefore drops the dummies, and they are brought out as vss.
+the group of every unit, or holds "." for a dummy, with its first row drawn on top, and rings of dummy units
+surround the active ones. The dummies' plates are joined along the rings and to the dummies inside the array, which
+must reach the ring through other dummies, and their top plates are tied to their bottom plates through TopVia1 in
+the gaps between them. LVS therefore drops the dummies, and they are brought out as vss.
 
 Each group's top plates rise through TopVia2 to a TopMetal2 bus of its own over every column, and its bottom
 plates drop through Via4 to a Metal4 bus of its own under the column. Via4 must stay 0.81 µm off the MIM, so the
@@ -255,9 +259,73 @@ order in which they first appear in the matrix, take their top plates up and the
 others go the other way. Routing between the units on TopMetal1 and Metal5 would need gaps of about 8 µm, because
 of TopMetal1's width and spacing of 1.64 µm.
 
-In the test cell the assignment reads p n n p over n p p n, twice. A half turn about the centre of the array maps
-every p unit onto an n unit, and because the two groups are routed in opposite directions it also maps the whole
-p wiring onto the n wiring. The two halves therefore carry equal wiring capacitance, whatever the extraction.
+Every group must have its centroid at the centre of the array, unless the array is split. In a common-centroid
+array such as p n n p over n p p n, twice, a half turn about the centre maps every p unit onto an n unit, and
+because the two groups are routed in opposite directions it also maps the whole p wiring onto the n wiring. The
+two halves therefore carry equal wiring capacitance, whatever the extraction.
+
+A split array holds two groups apart on either side of the vertical axis, each the mirror image of the other, for
+example columns p p n n, or p p . n n with a column of dummies between the halves. Both halves take their top
+plates up and their bottom plates down, their bars share one row above and one row below the array, and each
+half's TopMetal2 buses keep to the side of the column away from the axis. The mirror image about the axis maps
+the whole p wiring onto the n wiring. A grounded shield is drawn on the axis, so that no bus or bar of one half
+runs beside or over the other half's:
+
+* a TopMetal2 strip 2 µm wide from the bottom dummy row to the top of the top-plate bars, tied through TopVia2 to
+  the dummy plates under it and to the TopMetal1 strip,
+* a TopMetal1 strip between the top-plate bars, joined to the top dummy row,
+* a Metal5 strip 1 µm wide between the bottom-plate bars, joined to the bottom dummy row,
+* a Metal4 strip 1 µm wide between the Metal4 buses, from the bottom-plate bars up to the top dummy row, tied to
+  the Metal5 strip through Via4 beside the bars.
+
+The long strips are kept at the minimum width, because TopMetal2 must stay 5 µm from a line wider than 2.5 µm
+over a parallel run of more than 50 µm, and Metal4 and TopMetal2 wider than 30 µm need slits. A split array needs
+a dummy ring to tie its shield to vss.
+
+The split gives up the interleaving's matching against gradients for a low coupling between the halves. It suits
+the mixer's RF and LO coupling capacitors, whose two halves feed the two gates of a pair in antiphase. A
+capacitance Cx from one half's top plate into the other half's plates loads each gate with about 2 Cx and lowers
+the input divider by about 2 Cx/Cc, while a mismatch of 1 % between the halves moves the divider by only 0.03 %.
+The IF filter capacitors sit across the loads, where their halves' coupling only adds to the filter, and keep the
+common-centroid pattern.
+
+The test cell holds the coupling capacitors, split as p p n n in every row. The figures below are from
+``signoff sim signoff/primitives.toml mimarray --corner X`` on 2026-12-23, the interleaved row on the cell as it
+was drawn before the split, and from ``signoff extract`` for the wiring capacitances. The ratio error reads
+0.000 % at every corner in both.
+
+.. list-table:: Coupling between the halves of the test cell
+   :header-rows: 1
+
+   * - Assignment
+     - Size (µm)
+     - tp to tn (fF)
+     - tp to bn (fF)
+     - coupling_pct, tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - p n n p over n p p n, twice
+     - 50.70 × 60.70
+     - 21.39
+     - 2.29
+     - 4.554
+     - 4.149
+     - 4.151
+     - 5.045
+   * - p p n n, shielded
+     - 50.70 × 55.70
+     - 1.55
+     - 0.15
+     - 0.326
+     - 0.297
+     - 0.297
+     - 0.361
+
+The remaining 1.70 fF grows with the length of the columns next to the axis (2.55 fF for six rows of
+p p p p n n n n), and the cell without the shield reads 1.88 fF. With a column of dummies between the halves
+(p p . n n, 59.30 µm × 55.70 µm), which puts their units 10.7 µm apart, Magic extracts no capacitance between
+them.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -273,9 +341,10 @@ p wiring onto the n wiring. The two halves therefore carry equal wiring capacita
      - active units in each column and in each row
      - zero, or not the shape of the assignment matrix
    * - ``assignment``
-     - group name of each active unit, first row on top
-     - fewer than two groups, a name that is not a port name in lower case, or a group whose centroid is not the
-       centre of the array
+     - group name of each unit, or "." for a dummy, first row on top
+     - fewer than two groups, a name that is not a port name in lower case, a group whose centroid is not the
+       centre of the array unless the array is split into two mirrored halves apart on either side of the vertical
+       axis, a split array without a dummy ring, or a dummy that does not reach the ring through other dummies
    * - ``dummy_rings``
      - rings of dummy units around the active array
      - negative
@@ -289,7 +358,7 @@ p wiring onto the n wiring. The two halves therefore carry equal wiring capacita
    * - tp, tn (t and the group name)
      - TopMetal1
      - top plates of a group, on a bar beyond the top row for groups in even places and beyond the bottom row for
-       the others
+       the others, and beyond the top row for both halves of a split array
    * - bp, bn (b and the group name)
      - Metal5
      - bottom plates of a group, on a bar on the other side from its top plates
@@ -328,6 +397,12 @@ and mirror cells are extracted with wire resistance (``parasitics = "rc"``), bec
 unbalance them. Each core sits in its guard ring, whose inner edge meets the core's rails. The MiM array holds
 nothing in the substrate and has no ring.
 
+The guard-ring test cell's probe is set by its device, finger width, length and fingers. An NMOS probe sits in a
+p ring on vss and a PMOS probe in an n ring on vdd. A net of one strip is labelled on its Metal1 strip. The strips
+of a larger net are joined on a Metal2 track below the Activ, with the drain track nearest, and one poly bar joins
+the gates. The three size_guard_ring cells are the parameter sets that once broke the generator (an off-grid
+sliver of 5 nm, and a crash on three fingers), kept as cells of the primitives' sign-off.
+
 .. list-table:: Test cells
    :header-rows: 1
 
@@ -335,7 +410,7 @@ nothing in the substrate and has no ring.
      - Contents
      - Ports
    * - diff_pair_n
-     - NMOS transconductor pair, 16 fingers of 2 µm by 0.13 µm a side (32 µm), one dummy finger at each row end,
+     - NMOS transconductor pair, 16 fingers of 4 µm by 0.13 µm a side (64 µm), one dummy finger at each row end,
        p ring 1 µm wide
      - gp gn dp dn s vss
    * - diff_pair_p
@@ -349,13 +424,24 @@ nothing in the substrate and has no ring.
      - PMOS bias mirror of the mixer with ratios 1, 1, 5, 2, 2 (reference, its return branch, the NMOS bias feed,
        the switch-current reference and the LO bias feed), fingers of 4 µm by 0.5 µm, 16 µm for each unit of
        ratio, one dummy finger at each end, n ring
-     - ref out1 out2 out3 vdd
+     - ref out1 out2 out3 out4 vdd
    * - guard_ring
-     - one NMOS finger of 2 µm by 0.13 µm in a p ring
+     - one NMOS finger of 2 µm by 0.13 µm in a p ring (the default probe)
      - d g s vss
+   * - size_guard_ring_long
+     - one NMOS finger of 2 µm by 0.875 µm in a p ring, whose 1.555 µm Activ puts the centred origin halfway
+       between grid points
+     - d g s vss
+   * - size_guard_ring_fingers
+     - three NMOS fingers of 2 µm by 0.13 µm in a p ring
+     - d g s vss
+   * - size_guard_ring_pmos
+     - four PMOS fingers of 1.5 µm by 0.13 µm in an n ring
+     - d g s vdd
    * - mim_array
      - RF and LO coupling capacitors in two halves p and n, 4 × 4 units of 6.5 µm by 6.5 µm with eight in each
-       half (515.3 fF drawn), one ring of dummies, extracted with capacitance alone
+       half (515.3 fF drawn), split as p p n n with a grounded shield between the halves, one ring of dummies,
+       extracted with capacitance alone
      - tp tn bp bn vss
 
 Balance benches
@@ -373,10 +459,14 @@ post script in cusp_cells/measure prints the figure.
      - Measurement
    * - benches/pair.sp
      - pair.vos_uv
-     - 1.8 mA tail into s, gates at 0.75·VDD ± vin/2, both drains held at the gate common mode, vin swept from
-       −50 mV to 50 mV in 0.25 mV steps
-     - the vin at which the drain currents are equal, by linear interpolation. A sweep without a crossing, a
-       difference that does not rise with vin, or a garbled table fails
+     - diff_pair_n with a 1.8 mA tail sink into VSS and diff_pair_p with a 1.1 mA tail source from VDD (0.9 mA
+       and 0.55 mA a side). A loop sets each pair's gate common mode so that its tail node sits on its rail, as
+       the mixer's sources do. Gates at that common mode ± vin/2, both drains held at it, vin swept from −50 mV to
+       50 mV in 0.25 mV steps
+     - for each pair the vin (gp − gn) at which the drain currents are equal, by linear interpolation
+       (vos_n_uv, vos_p_uv), and the figure is the offset of larger size with its sign. The difference must rise
+       with vin for the NMOS pair and fall for the PMOS pair. A sweep without a crossing, a difference that runs
+       the other way, or a garbled table fails
    * - benches/quad.sp
      - quad.ron_spread_pct
      - sp and sn held at 0.35 V, ifp and ifn 10 mV above, one LO phase at VDD and the other at VSS, then the
@@ -388,22 +478,28 @@ post script in cusp_cells/measure prints the figure.
      - 11 µA drawn from ref, the mixer's reference current at tt, every output held at V(ref) by a follower
      - each output's error against its drawn ratio, and the figure is the error of largest size with its sign
    * - benches/mimarray.sp
-     - mimarray.ratio_error_pct
+     - mimarray.ratio_error_pct, mimarray.coupling_pct
      - top plates at 0.75·VDD and bottom plates at 0 V, 1 V of AC at 10 MHz on the top plate of one half with
        every other node at AC ground, then on the other half
-     - each half's capacitance as the current into its bottom plate over 2πf·V, and the figure is the error of
-       the p to n ratio against the drawn ratio. A missing, short or garbled table, or a capacitance that is not
-       positive, fails
+     - each half's capacitance as the current into its bottom plate over 2πf·V, and the ratio figure is the
+       error of the p to n ratio against the drawn ratio. A half's coupling is the current into the other half's
+       top and bottom plates over 2πf·V, and coupling_pct is the larger of the two couplings, each against its
+       own half (coupling_ff is the larger in fF). A missing, short or garbled table, a capacitance that is not
+       positive, or a negative coupling fails
 
 The measurements were compared once with a second simulation and with a hand calculation, in the unit tests
-(``make test``). For a pair of 32 µm devices with 2 Ω added to the source of side p, the sweep gives 2085.6 µV,
-a servo loop that holds both drain currents equal gives 2085.4 µV, and I·R alone gives 1800 µV, the rest being
-body effect. For mirror stand-ins drawn with whole fingers added or removed, the errors come out at −25 %, ±5 %
+(``make test``). For stand-ins with 2 Ω added to the source of side p in a pair of 32 µm NMOS devices and 5 Ω
+added there in a pair of 48 µm PMOS devices, the sweep gives 2108.7 µV and −3344.0 µV. Servo loops that hold
+each pair's drain currents equal give 2108.4 µV and −3343.4 µV, and I·R alone gives 1800 µV and −2750 µV, the
+rest being body effect. The PMOS offset is negative because side p's current falls as its gate rises. For mirror stand-ins drawn with whole fingers added or removed, the errors come out at −25 %, ±5 %
 and +25 % within 0.001 %, and agree within 0.001 % with a second deck that holds the outputs with fixed sources.
 For a MiM stand-in with eight cap_cmim units of 9 µm by 9 µm from tp to bp, eight of 9 µm by 9.5 µm from tn to
 bn and one more unit from tp to bn, the bench gives 983.52 fF and 1037.84 fF, a ratio error of −5.234 %. Both
 capacitances agree within 0.001 % with the hand values from the drawn areas and edges and the kit's cap_cmim
-coefficients of 1.5 fF/µm² and 40 aF/µm, and the unit across the halves does not show in either.
+coefficients of 1.5 fF/µm² and 40 aF/µm, and the unit across the halves does not show in either. It shows as
+p's coupling instead, 122.94 fF within 0.001 %, and n's coupling reads 0. For matched stand-in halves with 3 fF
+from tp to tn, 1.5 fF from tp to bn and 0.5 fF from tn to bp, the bench gives couplings of 4.5 fF and 3.5 fF within
+0.001 %, and the 7 fF from bp to bn and 4 fF from tp to vss in the same deck do not count.
 
 Planted faults
 --------------
@@ -435,6 +531,10 @@ Planted faults
        the top-plate bar, and the top-plate bar as a TopMetal1 lead down the left side over it, so that the two
        run one over the other down the left side of the array
      - spec:mim_ratio
+   * - mim_coupling_interleaved
+     - the coupling capacitors drawn with the common-centroid assignment of the IF filter, which puts a TopMetal2
+       bus of each half side by side over every column and over the other half's top plates
+     - spec:mim_coupling
 
 Because the pair is drawn as one half and its turned copy, any change inside the half reaches both sides
 equally. The pair's fault therefore draws the two halves apart.
@@ -442,8 +542,8 @@ equally. The pair's fault therefore draws the two halves apart.
 Sign-off results
 ----------------
 
-The figures below are from ``signoff run signoff/primitives.toml`` in the clean-clone CI run of 2026-12-22 of
-the commit that added the mixer's enable, power-down and offset benches, which ended in SIGNOFF PASS.
+The figures below are from ``signoff run signoff/primitives.toml`` of 2026-12-23 on the change that widened the
+mixer's pairs and split the coupling capacitors, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -455,27 +555,27 @@ the commit that added the mixer's enable, power-down and offset benches, which e
      - DRC
      - LVS
    * - diff_pair_n
-     - 21.44 × 15.78
-     - 338.32
-     - 49.55
+     - 21.44 × 19.78
+     - 424.08
+     - 58.92
      - clean
      - 2 devices, 6 ports match
    * - diff_pair_p
-     - 21.86 × 18.20
-     - 397.85
-     - 57.52
+     - 21.86 × 20.20
+     - 441.57
+     - 62.53
      - clean
      - 2 devices, 6 ports match
    * - current_mirror
      - 67.76 × 13.64
      - 924.25
-     - 112.74
+     - 112.7
      - clean
-     - 4 devices, 5 ports match
+     - 5 devices, 6 ports match
    * - lo_quad
      - 24.16 × 21.68
      - 523.79
-     - 70.37
+     - 70.36
      - clean
      - 4 devices, 7 ports match
    * - guard_ring
@@ -485,11 +585,29 @@ the commit that added the mixer's enable, power-down and offset benches, which e
      - clean
      - 1 device, 4 ports match
    * - mim_array
-     - 50.70 × 60.70
-     - 3077.5
-     - 145.36
+     - 50.70 × 55.70
+     - 2824.0
+     - 98.59
      - clean
      - 16 devices, 5 ports match
+   * - size_guard_ring_long
+     -
+     - 32.96
+     - 0.84
+     - clean
+     - 1 device, 4 ports match
+   * - size_guard_ring_fingers
+     -
+     - 43.04
+     - 2.43
+     - clean
+     - 1 device, 4 ports match
+   * - size_guard_ring_pmos
+     -
+     - 49.82
+     - 3.82
+     - clean
+     - 1 device, 4 ports match
 
 .. list-table:: Balance rows
    :header-rows: 1
@@ -502,10 +620,10 @@ the commit that added the mixer's enable, power-down and offset benches, which e
      - ff_hot
    * - pair_offset (µV)
      - ±500
-     - 0.0047
-     - 0.0047
-     - 0.0046
-     - 0.0047
+     - 0.0067
+     - 0.0068
+     - 0.0068
+     - 0.0066
    * - mirror_ratio (%)
      - ±2
      - 0.076
@@ -524,9 +642,17 @@ the commit that added the mixer's enable, power-down and offset benches, which e
      - 0.000
      - 0.000
      - 0.000
+   * - mim_coupling (%)
+     - at most 1
+     - 0.326
+     - 0.297
+     - 0.297
+     - 0.361
 
-With the planted wiring faults the rows read 8800 µV to 8953 µV (pair), −16.2 % to −20.2 % (mirror), 2.16 % to
-5.93 % (quad) and 2.05 % to 2.50 % (MiM array). The on-resistance of ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at
-ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot. Both halves of the MiM array read 519.89 fF at tt, 570.71 fF at ss_hot, 570.46 fF at
-ff_cold and 469.29 fF at ff_hot, the same to the last printed digit, because the extracted wiring of one half is
-a turned copy of the other's.
+The pair figure is the NMOS pair's at every corner. The PMOS pair reads −0.0047 µV, −0.0050 µV, −0.0046 µV and
+−0.0041 µV. With the planted wiring faults the rows read 8899 µV to 9124 µV (pair), −16.2 % to −20.2 % (mirror),
+2.16 % to 5.93 % (quad), 1.64 % to 1.99 % (MiM ratio) and 4.15 % to 5.05 % (MiM coupling). The on-resistance of
+ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot. Both halves of
+the MiM array read 520.68 fF at tt, 571.50 fF at ss_hot, 571.24 fF at ff_cold and 470.08 fF at ff_hot, the same
+to the last printed digit, because the extracted wiring of one half is the mirror image of the other's, and the
+halves couple by 1.70 fF.

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from cusp_cells.measure import enable, offset, powerdown
+from cusp_cells.measure import enable, offset
 from cusp_cells.measure.table import MeasureError
 from tests import ngspice
 
@@ -56,7 +56,7 @@ def test_en_must_rise():
 @pytest.mark.parametrize("text, reason", [
     (None, "no such file"),
     ("time v(ifp) v(ifn)\n0 1 1\n1e-11 1 1\n", "no column v\\(en\\)"),
-    ("time v(ifp) v(ifn) v(en)\n0 1 1 0\n1e-11 1 q 0\n", "not a number"),
+    (" ".join(enable.RUN_COLUMNS) + "\n0 1 1 0 1 1 1 1 0\n1e-11 1 q 0 1 1 1 1 0\n", "not a number"),
 ])
 def test_bad_enable_input_fails(tmp_path, text, reason):
     if text is not None:
@@ -84,24 +84,60 @@ def test_mixer_that_never_wakes_fails(tmp_path):
         enable.measure(tmp_path)
 
 
-def test_powerdown_against_meas_avg_and_hand(tmp_path):
-    output = ngspice.run(tmp_path, CASES / "mixer_leaky.sp", ROOT / "benches" / "powerdown.sp",
-                         CASES / "powerdown_direct.sp")
-    figures = powerdown.measure(tmp_path)
-    # meas avg reads the window's edges from the raw points, so the 12 uA LO ripple leaves it a few nA off
-    assert figures["idd_ua"] == pytest.approx(-ngspice.printed(output, "idd_direct") * 1e6, abs=0.01)
-    assert figures["idd_ua"] == pytest.approx(1.5, abs=0.001)
-    assert figures["oxide_v"] == pytest.approx(0.4, abs=0.01)
-
-
-def test_powerdown_limits_and_bad_input(tmp_path):
-    assert powerdown.oxide_voltage({"time": [0.0, 1.0], "v(xdut.glp)": [1.72, 1.33], "v(xdut.xp)": [1.32, 0.0],
-                                    "v(ifp)": [1.32, 1.32], "v(xdut.gln)": [1.32, 1.32], "v(ifn)": [1.32, 1.32],
-                                    "v(xdut.xn)": [1.32, 1.32]}, 0.0, 1.0) == pytest.approx(1.33)
-    with pytest.raises(MeasureError, match="no such file"):
-        powerdown.measure(tmp_path)
-
-
 def test_offset_against_meas_avg(tmp_path):
     output = ngspice.run(tmp_path, CASES / "offset_known.sp")
     assert offset.measure(tmp_path)["vos_mv"] == pytest.approx(ngspice.printed(output, "direct_vos_mv"), abs=0.005)
+
+
+def enable_table(gate, stop=500e-9, vdd=1.2, start=10e-9):
+    """An enable run that is settled from start, with the quad nodes and the IF at VDD, so that a gate counts
+    against VSS, and a gate that follows gate(time)."""
+    time = [index * STEP for index in range(int(round(stop / STEP)) + 1)]
+    tone = [0.025 * math.sin(2 * math.pi * 1e7 * moment) if moment > start else 0.0 for moment in time]
+    return {"time": time, "v(en)": [vdd if moment > start else 0.0 for moment in time],
+            "v(ifp)": [vdd + value for value in tone], "v(ifn)": [vdd - value for value in tone],
+            "v(xdut.xp)": [vdd] * len(time), "v(xdut.xn)": [vdd] * len(time), "v(vss)": [0.0] * len(time),
+            "v(xdut.glp)": [gate(moment) for moment in time], "v(xdut.gln)": [0.8] * len(time)}
+
+
+def write_enable(folder, table):
+    reference = enable_table(lambda moment: 0.8, stop=150e-9, start=-1.0)
+    for name, columns, source in ((enable.DATA, enable.RUN_COLUMNS, table), (enable.REFERENCE, enable.COLUMNS, reference)):
+        rows = zip(*(source[column] for column in columns))
+        (folder / name).write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row)
+                                                                          for row in rows) + "\n")
+
+
+@pytest.mark.parametrize("spike", [0.3999, 0.4001])
+def test_gate_spike_after_en_is_read(tmp_path, spike):
+    """A gate 1.2 V + spike above VSS for 1 ns just after en rises, with the channel off against the drains."""
+    table = enable_table(lambda moment: 1.2 + spike if 10.5e-9 <= moment <= 11.5e-9 else 0.8)
+    write_enable(tmp_path, table)
+    figure = enable.measure(tmp_path)["oxide_v"]
+    assert figure == pytest.approx(1.2 + spike, abs=1e-9)
+    assert (figure > 1.6) == (spike > 0.4)
+
+
+def test_gate_stress_before_en_is_read(tmp_path):
+    table = enable_table(lambda moment: 1.45 if moment < 5e-9 else 0.8)
+    write_enable(tmp_path, table)
+    assert enable.measure(tmp_path)["oxide_v"] == pytest.approx(1.45, abs=1e-9)
+
+
+def test_enable_run_without_quad_nets_fails(tmp_path):
+    table = enable_table(lambda moment: 0.8)
+    write_enable(tmp_path, table)
+    text = (tmp_path / enable.DATA).read_text().replace("v(xdut.gln)", "v(xdut.other)")
+    (tmp_path / enable.DATA).write_text(text)
+    with pytest.raises(MeasureError, match="no column v\\(xdut.gln\\)"):
+        enable.measure(tmp_path)
+
+
+def test_gate_kick_through_the_bench(tmp_path):
+    """The stand-in's gates peak at VDD plus the LO while en is low: the figure, ngspice's own max and the hand
+    value agree."""
+    output = ngspice.run(tmp_path, CASES / "mixer_gate_kick.sp", ROOT / "benches" / "enable.sp", CASES / "enable_gates.sp")
+    figure = enable.measure(tmp_path)["oxide_v"]
+    peak = max(ngspice.printed(output, "glp_peak"), ngspice.printed(output, "gln_peak"))
+    assert figure == pytest.approx(peak, abs=0.002)
+    assert figure == pytest.approx(1.2 + 0.4 * 1e6 / (1e6 + 50), abs=0.002)

@@ -3,10 +3,20 @@ import pytest
 
 from cusp_cells import design
 from cusp_cells.build import write_gds, write_spice
-from cusp_cells.layouts.draw import new_layout
+from cusp_cells.kit import RULES
+from cusp_cells.layouts.draw import layer, new_layout
 from cusp_cells.layouts.mim import mim_array, mim_unit
 from cusp_cells.params import MimParams, top_plate_width
 from tests.test_views import subcircuits
+
+INTERLEAVED = MimParams(unit_side=6.5, rows=4, columns=4, assignment=("pnnp", "nppn", "pnnp", "nppn"))
+DUMMY_COLUMN = MimParams(unit_side=6.5, rows=4, columns=5, assignment=("pp.nn",) * 4)
+SPLITS = [
+    design.COUPLING,
+    DUMMY_COLUMN,
+    MimParams(unit_side=9.0, rows=3, columns=2, assignment=("pn",) * 3, dummy_rings=2),
+    MimParams(unit_side=12.0, rows=2, columns=6, assignment=("nn..pp", "n....p")),
+]
 
 
 @pytest.mark.parametrize("side", [6.18, 9.0, 12.35, 20.0])
@@ -24,14 +34,62 @@ def built(tmp_path_factory):
     return layout, subcircuits(write_spice("mim_array", folder).read_text())
 
 
-def test_halves_are_turned_copies(built):
+def differing_layers(cell, trans):
+    """Layers on which the cell and its image under trans differ."""
+    layout = cell.layout()
+    differing = []
+    for index in layout.layer_indexes():
+        drawn = db.Region(cell.begin_shapes_rec(index))
+        if not (drawn ^ drawn.transformed(trans)).is_empty():
+            differing.append(layout.get_info(index).to_s())
+    return differing
+
+
+def mirror_axis(cell):
+    box = cell.bbox()
+    return db.Trans(db.Trans.M90, box.left + box.right, 0), (box.left + box.right) / 2
+
+
+def test_split_halves_are_mirror_images(built):
     layout, _ = built
     core = layout.cell("mim_array_core")
+    assert design.COUPLING.split
+    assert differing_layers(core, mirror_axis(core)[0]) == []
+
+
+def test_interleaved_halves_are_turned_copies():
+    layout = new_layout()
+    core = mim_array(layout, INTERLEAVED).cell
     box = core.bbox()
-    turn = db.Trans(2, False, box.left + box.right, box.bottom + box.top)
-    for index in layout.layer_indexes():
-        drawn = db.Region(core.begin_shapes_rec(index))
-        assert (drawn ^ drawn.transformed(turn)).is_empty(), layout.get_info(index)
+    assert differing_layers(core, db.Trans(2, False, box.left + box.right, box.bottom + box.top)) == []
+
+
+@pytest.mark.parametrize("params", SPLITS)
+def test_shield_parts_the_halves(params):
+    """On the bus layers only the shield crosses the axis, and it keeps the bus spacing from either half."""
+    layout = new_layout()
+    block = mim_array(layout, params)
+    core = block.cell
+    mirror, axis = mirror_axis(core)
+    assert differing_layers(core, mirror) == []
+
+    top_bars = [block.ports[params.top_port(group)][1] for group in params.groups]
+    bottom_bars = [block.ports[params.bottom_port(group)][1] for group in params.groups]
+    for bars in (top_bars, bottom_bars):
+        assert bars[0].x1 * 1000 < axis < bars[1].x0 * 1000
+        assert bars[0].y0 == bars[1].y0
+
+    shields = {}
+    for name, space in (("TopMetal2", RULES["tm2_space"]), ("Metal4", RULES["mx_space"])):
+        drawn = db.Region(core.begin_shapes_rec(layer(layout, name))).merged()
+        crossing = [polygon for polygon in drawn.each() if polygon.bbox().left < axis < polygon.bbox().right]
+        assert len(crossing) == 1, name
+        shields[name] = crossing[0].bbox()
+        sides = [polygon.bbox() for polygon in drawn.each() if polygon.bbox() != shields[name]]
+        assert all(side.right <= shields[name].left - space * 1000 or side.left >= shields[name].right + space * 1000
+                   for side in sides), name
+    assert shields["TopMetal2"].top == round(top_bars[0].y1 * 1000)
+    assert shields["Metal4"].bottom == round(bottom_bars[0].y0 * 1000)
 
 
 def test_units_and_dummies(built):

@@ -147,7 +147,24 @@ def test_mim_groups_and_ports():
     ("nppn", "pppp", "pppp", "nppn"),
 ])
 def test_mim_common_centroid_patterns(assignment):
-    assert mim_params(assignment=assignment).groups
+    params = mim_params(assignment=assignment)
+    assert sorted(params.groups) == ["n", "p"] and not params.split
+
+
+@pytest.mark.parametrize("rows, columns, assignment", [
+    (4, 4, ("ppnn",) * 4),
+    (4, 5, ("pp.nn",) * 4),
+    (4, 4, ("nnpp",) * 4),
+    (2, 6, ("pp..nn", "p....n")),
+    (3, 2, ("pn", "pn", "pn")),
+])
+def test_mim_split_patterns(rows, columns, assignment):
+    params = mim_params(rows=rows, columns=columns, assignment=assignment)
+    assert params.split
+    first, second = params.groups
+    assert params.units(first) == params.units(second)
+    assert all(column < (columns - 1) / 2 for _, column in params.places(first))
+    assert all(column > (columns - 1) / 2 for _, column in params.places(second))
 
 
 @pytest.mark.parametrize("side, reason", [
@@ -177,12 +194,27 @@ def test_mim_smallest_side_for_two_groups():
     (dict(assignment=("pnnp", "npp", "pnnp", "nppn")), "the assignment matrix is 4 x 3/4, not 4 x 4"),
     (dict(rows=0, columns=0, assignment=()), "holds no unit"),
     (dict(assignment=("pnpn", "pnpn", "pnpn", "pnpn")), "group 'p' is not common-centroid: its centroid is at row 1.5, column 1"),
+    (dict(assignment=("pnpn", "pnpn", "pnpn", "pnpn")), "because group 'p' has units on both sides of the vertical axis"),
     (dict(assignment=("pnnp", "nppn", "pnnp", "npnp")), "is not common-centroid"),
+    (dict(assignment=("ppnn", "ppnn", "ppnn", "p.n.")), "row 3, column 0 holds 'p' and its mirror image at column 3 holds "
+                                                        "'.', not 'n'"),
+    (dict(assignment=("pp.n", "ppnn", "ppnn", "ppnn")), "row 0, column 1 holds 'p' and its mirror image at column 2 holds "
+                                                        "'.', not 'n'"),
+    (dict(assignment=("ppnn", "p.nn", "ppn.", "ppnn")), "row 1, column 1 holds '.' and its mirror image at column 2 holds "
+                                                        "'n', not '.'"),
+    (dict(columns=3, assignment=("pnn", "pnn", "pnn", "pnn")), "because group 'n' has units on the vertical axis"),
+    (dict(assignment=("aabb", "aabb", "ccdd", "ccdd")), "because it holds 4 groups, not two"),
+    (dict(assignment=("ppnn",) * 4, dummy_rings=0), "a split array needs a dummy ring to tie its shield to vss"),
+    (dict(columns=5, assignment=("pp.nn",) * 4, dummy_rings=0), "dummy units inside the array need a dummy ring"),
+    (dict(rows=3, columns=3, unit_side=10.0, assignment=("aba", "b.b", "aba")),
+     "the dummy at row 1, column 1 is not joined to the dummy ring"),
     (dict(assignment=("pppp",) * 4), "at least two groups, not 1"),
     (dict(rows=2, columns=2, assignment=(("P", "n"), ("n", "P"))), "group name 'P' is not a valid port name"),
     (dict(rows=2, columns=2, assignment=(("2p", "n"), ("n", "2p"))), "group name '2p' is not a valid port name"),
     (dict(rows=2, columns=2, assignment=(("t-p", "n"), ("n", "t-p"))), "group name 't-p' is not a valid port name"),
     (dict(rows=2, columns=2, assignment=((None, "n"), ("n", None))), "group name None is not a valid port name"),
+    (dict(rows=2, columns=2, assignment=(("-", "n"), ("n", "-"))), "group name '-' is not a valid port name"),
+    (dict(assignment=("....",) * 4), "at least two groups, not 0"),
     (dict(dummy_rings=-1), "dummy rings cannot be negative"),
 ])
 def test_mim_arrays_refused(changes, reason):

@@ -5,8 +5,11 @@ import pytest
 
 from cusp_cells import design
 from cusp_cells.build import write_gds, write_spice
-from cusp_cells.cells import CELLS
+from cusp_cells.cells import CELLS, SIZE_PROBES, ProbeParams
+from cusp_cells.checks.guard_ring import check_file
 from cusp_cells.kit import LAYERS
+from cusp_cells.params import SizeError
+
 
 PORTS = {
     "diff_pair_n": ["gp", "gn", "dp", "dn", "s", "vss"],
@@ -15,6 +18,9 @@ PORTS = {
     "lo_quad": ["sp", "sn", "lop", "lon", "ifp", "ifn", "vss"],
     "guard_ring": ["d", "g", "s", "vss"],
     "mim_array": ["tp", "tn", "bp", "bn", "vss"],
+    "size_guard_ring_long": ["d", "g", "s", "vss"],
+    "size_guard_ring_fingers": ["d", "g", "s", "vss"],
+    "size_guard_ring_pmos": ["d", "g", "s", "vdd"],
 }
 
 
@@ -146,3 +152,99 @@ def test_mixer_ports_and_devices(netlists):
             assert model in KIT_DEVICES or model in circuits
             if model in circuits:
                 assert not any(word.startswith("m=") for word in words), f"{name}: m= on {line}"
+
+
+# guard-ring probes of other sizes and types
+
+@pytest.fixture(scope="module")
+def probe_views(tmp_path_factory):
+    """Netlist and layout of every probe case, built by name as a cell of the library would be."""
+    folder = tmp_path_factory.mktemp("probes")
+    return folder, {name: (write_spice(name, folder), write_gds(name, folder)) for name in SIZE_PROBES}
+
+
+def reached(layout, top, port):
+    """Metal1 that the port's label reaches through Via1 and Metal2, merged."""
+    shapes = {name: db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS[name]))).merged()
+              for name in ("Metal1", "Via1", "Metal2")}
+    found = {name: db.Region() for name in shapes}
+    for metal in ("Metal1", "Metal2"):
+        index = layout.find_layer(*LAYERS[f"{metal}.text"])
+        if index is not None:
+            found[metal] = shapes[metal].interacting(db.Texts(top.shapes(index)).with_text(port, False))
+    size = -1
+    while size != sum(region.count() for region in found.values()):
+        size = sum(region.count() for region in found.values())
+        found["Via1"] = shapes["Via1"].interacting(found["Metal1"] + found["Metal2"])
+        found["Metal2"] = shapes["Metal2"].interacting(found["Metal2"] + found["Via1"])
+        found["Metal1"] = shapes["Metal1"].interacting(found["Metal1"] + found["Via1"])
+    return found["Metal1"]
+
+
+@pytest.mark.parametrize("name", list(SIZE_PROBES))
+def test_probe_netlist(probe_views, name):
+    probe = SIZE_PROBES[name]
+    circuits = subcircuits(probe_views[1][name][0].read_text())
+    ports, lines = circuits[name]
+    assert ports == ["d", "g", "s", probe.ring.supply]
+    assert len(lines) == 1
+    assert f"d g s {probe.ring.supply}" in lines[0]
+    assert f"sg13_lv_{probe.device}" in lines[0]
+    assert f"w='{probe.width:g}u'" in lines[0] and f"l='{probe.length:g}u'" in lines[0]
+    assert f"ng='{probe.fingers}'" in lines[0]
+
+
+@pytest.mark.parametrize("name", list(SIZE_PROBES))
+def test_probe_layout(probe_views, name):
+    probe = SIZE_PROBES[name]
+    path = probe_views[1][name][1]
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    assert top.name == name
+    assert labels(layout, top) == {"d", "g", "s", probe.ring.supply}
+    for metal in ("Metal1", "Metal2"):
+        index = layout.find_layer(*LAYERS[f"{metal}.pin"])
+        if index is None:
+            continue
+        drawn = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS[metal])))
+        assert (db.Region(top.shapes(index)) - drawn).is_empty(), f"{metal}.pin off its metal"
+    kind = probe.device.upper()
+    ring = f"{'a p' if probe.device == 'nmos' else 'an n'} ring tied to {probe.ring.supply}"
+    report = check_file(path)
+    assert report.findings == []
+    assert report.summary().endswith(f"1 {kind} region in {ring}")
+
+
+@pytest.mark.parametrize("name", list(SIZE_PROBES))
+def test_probe_strips_joined_by_net(probe_views, name):
+    probe = SIZE_PROBES[name]
+    layout = db.Layout()
+    layout.read(str(probe_views[1][name][1]))
+    top = layout.top_cell()
+    activ = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["Activ"])))
+    gates = activ & db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["GatPoly"])))
+    device = activ.interacting(gates)
+    sources = reached(layout, top, "s")
+    drains = reached(layout, top, "d")
+    assert (sources & drains).is_empty()
+    assert (sources & device).merged().count() == probe.fingers // 2 + 1
+    assert (drains & device).merged().count() == (probe.fingers + 1) // 2
+
+
+@pytest.mark.parametrize("fields, reason", [
+    (dict(device="npn"), "device 'npn'"),
+    (dict(fingers=0), "fingers must be a positive whole number"),
+    (dict(fingers=2.0), "fingers must be a positive whole number"),
+    (dict(length=0.125), "length 0.125 um is under"),
+    (dict(finger_w=0.302), "off the 5 nm grid"),
+])
+def test_probe_refused(fields, reason):
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        ProbeParams(**fields)
+
+
+@pytest.mark.parametrize("device, kind, supply", [("nmos", "p", "vss"), ("pmos", "n", "vdd")])
+def test_probe_ring_follows_device(device, kind, supply):
+    ring = ProbeParams(device=device).ring
+    assert (ring.kind, ring.supply) == (kind, supply)

@@ -6,11 +6,14 @@ import klayout.db as db
 from ..kit import LAYERS, RULES, pcell_library
 
 DBU = 0.001
+GRID_UNITS = round(RULES["grid"] / DBU)
 
 
 def nm(value):
-    """um to database units, snapped to the 5 nm grid."""
-    return int(round(value / RULES["grid"])) * 5
+    """um to database units on the 5 nm grid, with a value halfway between grid points taken up."""
+    # Halves always go up, never to the even neighbour, so a shape and a label drawn at the same offset from a
+    # placed origin land on the same grid point. The tolerance keeps float error from deciding a half.
+    return math.floor(value / RULES["grid"] + 0.5 + 1e-6) * GRID_UNITS
 
 
 def snap(value):
@@ -56,6 +59,9 @@ class Rect:
 
     def box(self):
         return db.Box(nm(self.x0), nm(self.y0), nm(self.x1), nm(self.y1))
+
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
     def rotated(self):
         """Turned by 180 degrees about the origin."""

@@ -1,12 +1,15 @@
 import sys
 
 from .conditions import IF_HZ
+from .powerdown import COLUMNS as POWERDOWN_COLUMNS
+from .powerdown import oxide_stress
 from .spectrum import amplitude, window
 from .table import MeasureError, main, read_table
 
 DATA = "enable.dat"
 REFERENCE = "enable_reference.dat"
 COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(en)"]
+RUN_COLUMNS = COLUMNS + [name for name in POWERDOWN_COLUMNS if name.startswith("v(xdut.") or name == "v(vss)"]
 PERIOD_S = 100e-9
 STOP_S = 500e-9
 REFERENCE_WINDOW_S = (50e-9, 150e-9)
@@ -56,7 +59,7 @@ def final_state(table, start, stop):
 
 
 def measure(folder):
-    run = read_table(folder / DATA, COLUMNS)
+    run = read_table(folder / DATA, RUN_COLUMNS)
     reference = read_table(folder / REFERENCE, COLUMNS)
     time = run["time"]
     if time[-1] < STOP_S - 1e-12:
@@ -72,7 +75,10 @@ def measure(folder):
     if abs(amplitude_end / amplitude_on - 1) > TOLERANCE or abs(common_end / common_on - 1) > TOLERANCE:
         raise MeasureError(f"after enable the IF reads {amplitude_end * 1e3:.3g} mV at {common_end:.4g} V, but "
                            f"{amplitude_on * 1e3:.3g} mV at {common_on:.4g} V when enabled from the start")
-    return {"settle_ns": settle * 1e9, "if_mv": amplitude_end * 1e3, "if_cm_v": common_end}
+
+    # the whole run, because the gates move fastest in the nanoseconds after en rises
+    stress = oxide_stress(run, time[0], time[-1])
+    return {"settle_ns": settle * 1e9, "if_mv": amplitude_end * 1e3, "if_cm_v": common_end, "oxide_v": stress.volts}
 
 
 if __name__ == "__main__":

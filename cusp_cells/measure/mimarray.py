@@ -14,18 +14,30 @@ def ratio_error(first, second, drawn):
     return (first / second / drawn - 1) * 100
 
 
+def coupling(across, half):
+    """Capacitance from one half's top plate into the other half's plates, in percent of the half."""
+    if across < 0:
+        raise MeasureError(f"a coupling of {across:g} F is negative")
+    return across / half * 100
+
+
 def measure(folder, params=COUPLING):
     if len(params.groups) != 2:
         raise MeasureError(f"{len(params.groups)} groups drawn, two expected")
-    names = [f"c{group}" for group in params.groups]
-    table = read_table(folder / DATA, names, min_rows=1)
-    if len(table[names[0]]) != 1:
-        raise MeasureError(f"{len(table[names[0]])} frequencies, one expected")
-    values = [table[name][0] for name in names]
     first, second = params.groups
-    error = ratio_error(*values, params.units(first) / params.units(second))
-    figures = {f"{name}_ff": value * 1e15 for name, value in zip(names, values)}
+    halves = [f"c{first}", f"c{second}"]
+    across = [f"c{first}{second}", f"c{second}{first}"]
+    table = read_table(folder / DATA, halves + across, min_rows=1)
+    if len(table[halves[0]]) != 1:
+        raise MeasureError(f"{len(table[halves[0]])} frequencies, one expected")
+    values = {name: table[name][0] for name in halves + across}
+
+    error = ratio_error(values[halves[0]], values[halves[1]], params.units(first) / params.units(second))
+    shares = [coupling(values[name], values[half]) for name, half in zip(across, halves)]
+    figures = {f"{name}_ff": values[name] * 1e15 for name in halves + across}
     figures["ratio_error_pct"] = error
+    figures["coupling_ff"] = max(values[name] for name in across) * 1e15
+    figures["coupling_pct"] = max(shares)
     return figures
 
 

@@ -1,33 +1,32 @@
 import math
 import sys
 
-from .conditions import LO_HZ
+from .conditions import LO_HZ, TWOTONE_HZ, TWOTONE_SETTLE_S, TWOTONE_WINDOW_S
 from .spectrum import amplitude, dbm_50, window
 from .table import MeasureError, main, read_table
 
 LOW = "twotone_low.dat"
 HIGH = "twotone_high.dat"
 COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"]
-START_S = 50e-9
-STOP_S = 250e-9
-TONES_HZ = (2.450e9, 2.455e9)
+SIDES = ("lower", "upper")
+EARLIER = (TWOTONE_SETTLE_S, TWOTONE_SETTLE_S + TWOTONE_WINDOW_S)
+LATER = (TWOTONE_SETTLE_S + TWOTONE_WINDOW_S, TWOTONE_SETTLE_S + 2 * TWOTONE_WINDOW_S)
+DRIFT_DB = 0.5
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.5
 
 
-def sides(table, start=START_S, stop=STOP_S):
-    """Input power per tone, and for each side its fundamental and product at the IF, in dBm and dBm-equivalent."""
+def sides(table, start, stop):
+    """Input power per tone in dBm, and each side's fundamental and product at the IF in dBV, over one window."""
     picked, times = window(table, start, stop, COLUMNS[1:])
     output = [p - n for p, n in zip(picked["v(ifp)"], picked["v(ifn)"])]
     drive = [p - n for p, n in zip(picked["v(rfp)"], picked["v(rfn)"])]
-    first, second = TONES_HZ
-    inputs = [dbm_50(amplitude(drive, times, tone)) for tone in TONES_HZ]
-    low_if = first - LO_HZ
-    high_if = second - LO_HZ
+    first, second = TWOTONE_HZ
+    inputs = [dbm_50(amplitude(drive, times, tone)) for tone in TWOTONE_HZ]
+    fundamentals = {"lower": first - LO_HZ, "upper": second - LO_HZ}
     products = {"lower": 2 * first - second - LO_HZ, "upper": 2 * second - first - LO_HZ}
-    fundamentals = {"lower": low_if, "upper": high_if}
     found = {}
-    for side in ("lower", "upper"):
+    for side in SIDES:
         fundamental = amplitude(output, times, fundamentals[side])
         product = amplitude(output, times, products[side])
         if fundamental <= 0 or product <= 0:
@@ -36,13 +35,27 @@ def sides(table, start=START_S, stop=STOP_S):
     return sum(inputs) / 2, found
 
 
+def settled(path):
+    """The later window of one level, once each product agrees with the earlier window; and the largest drift."""
+    table = read_table(path, COLUMNS)
+    _, earlier = sides(table, *EARLIER)
+    pin_dbm, later = sides(table, *LATER)
+    drifts = {side: later[side][1] - earlier[side][1] for side in SIDES}
+    for side, drift in drifts.items():
+        if abs(drift) > DRIFT_DB:
+            raise MeasureError(f"{path.name}: the {side} product moves {drift:+.3g} dB from the window at "
+                               f"{EARLIER[0] * 1e9:g} ns to the one at {LATER[0] * 1e9:g} ns, more than "
+                               f"{DRIFT_DB:g} dB, so the run has not settled")
+    return (pin_dbm, later), max(abs(drift) for drift in drifts.values())
+
+
 def intercept(pin_dbm, fundamental_db, product_db):
     return pin_dbm + (fundamental_db - product_db) / 2
 
 
 def worse_side(pin_dbm, found):
     """The side with the lower input intercept; the lower side of equal ones."""
-    return min(("lower", "upper"), key=lambda side: intercept(pin_dbm, *found[side]))
+    return min(SIDES, key=lambda side: intercept(pin_dbm, *found[side]))
 
 
 def worst_intercept(pin_dbm, found):
@@ -55,28 +68,24 @@ def slope(low, high):
     (pin_low, found_low), (pin_high, found_high) = low, high
     if pin_high - pin_low < 1.0:
         raise MeasureError(f"the two levels are {pin_high - pin_low:.3g} dB apart, too close for a slope")
-    rises = [(found_high[side][1] - found_low[side][1]) / (pin_high - pin_low) for side in ("lower", "upper")]
-    return rises
+    return [(found_high[side][1] - found_low[side][1]) / (pin_high - pin_low) for side in SIDES]
 
 
 def measure(folder):
-    low = sides(read_table(folder / LOW, COLUMNS))
-    high = sides(read_table(folder / HIGH, COLUMNS))
+    low, low_drift = settled(folder / LOW)
+    high, high_drift = settled(folder / HIGH)
     rises = slope(low, high)
-
-    # Only the side that gives the figure must be third order. Near a cancellation the other side's product
-    # can be tens of dB lower and rise at any rate without bearing on the figure.
-    side = worse_side(*low)
-    rise = rises[0] if side == "lower" else rises[1]
-    if abs(rise - SLOPE) > SLOPE_TOLERANCE:
-        raise MeasureError(f"the {side} product rises {rise:.3g} dB/dB between the levels, outside {SLOPE:g} +- "
-                           f"{SLOPE_TOLERANCE:g}, so the intercept is not third order")
+    for side, rise in zip(SIDES, rises):
+        if abs(rise - SLOPE) > SLOPE_TOLERANCE:
+            raise MeasureError(f"the {side} product rises {rise:.3g} dB/dB between the levels, outside {SLOPE:g} +- "
+                               f"{SLOPE_TOLERANCE:g}, so it is not third order")
     return {
         "iip3_dbm": worst_intercept(*low),
         "iip3_high_dbm": worst_intercept(*high),
         "pin_dbm": low[0],
         "slope_lower": rises[0],
         "slope_upper": rises[1],
+        "drift_db": max(low_drift, high_drift),
     }
 
 

@@ -46,13 +46,21 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
     add("msu_n", device("nmos", params.startup_n), d="sg", g="n1", s="vss", b="vss")
     add("msu", device("nmos", params.startup_kick), d="pref", g="sg", s="n1", b="vss")
 
-    # power-down pulls: no bias current, LO bias held at VDD
+    # power-down pulls: no bias current
     add("mpd_sg", device("nmos", params.logic_n), d="sg", g="enb", s="vss", b="vss")
     add("mpd_ref", device("pmos", params.logic_p), d="pref", g="en", s="vdd", b="vdd")
     add("mpd_n1", device("nmos", params.logic_n), d="n1", g="enb", s="vss", b="vss")
     add("mpd_nb", device("nmos", params.logic_n), d="nbias", g="enb", s="vss", b="vss")
     add("mpd_m", device("pmos", params.logic_p), d="m", g="en", s="vdd", b="vdd")
-    add("mpd_lo", device("pmos", params.logic_p), d="vlo", g="en", s="vdd", b="vdd")
+
+    # The LO bias rests between two long diodes in power-down, not on a rail. The LO swings the quad's gates by
+    # 0.39 V around it, and the gates must stay within the kit's 1.6 V of the grounded bulk and of the drains at
+    # VDD, also in the nanoseconds after en rises, before the bias resistors have moved them.
+    add("mpd_lo_p", device("pmos", params.logic_p), d="lu", g="en", s="vdd", b="vdd")
+    add("mlo_up", device("pmos", params.lo_rest), d="vlo", g="vlo", s="lu", b="vdd")
+    add("mlo_dn1", device("nmos", params.lo_rest), d="vlo", g="vlo", s="lm_n", b="vss")
+    add("mlo_dn2", device("nmos", params.lo_rest), d="lm_n", g="lm_n", s="ld", b="vss")
+    add("mpd_lo_n", device("nmos", params.logic_n), d="ld", g="enb", s="vss", b="vss")
 
     # NMOS bias from a diode held near the transconductor's drain voltage
     add("mcn", device("nmos", params.cascode), d="nbias", g="vlo", s="xr", b="vss")

@@ -1,4 +1,4 @@
-* mim_array stand-in: the n half drawn with units 9.5 um long, and a unit from tp to bn that the bench must not see
+* mim_array stand-in: the n half drawn with units 9.5 um long, and a unit from tp to bn that only the coupling figure sees
 .subckt mim_array tp tn bp bn vss
 xp1 tp bp cap_cmim w=9u l=9u
 xp2 tp bp cap_cmim w=9u l=9u

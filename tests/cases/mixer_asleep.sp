@@ -10,4 +10,9 @@ rlop lop vss 1meg
 rlon lon vss 1meg
 rrfp rfp vss 1meg
 rrfn rfn vss 1meg
+* quad nets for the oxide figure: gates 0.4 V of LO around 0.8 V, quad nodes at VDD
+rxp vdd xp 1k
+rxn vdd xn 1k
+bglp glp vss v = 0.8 + v(lop)
+bgln gln vss v = 0.8 + v(lon)
 .ends

@@ -12,7 +12,7 @@ kit's SG13_dev PCells and draws its own wiring.
 | cascode-free current mirror | generated, DRC and LVS clean, extracted |
 | LO switching quad | generated, DRC and LVS clean, extracted |
 | MiM capacitor array | generated, DRC and LVS clean, extracted |
-| Gilbert mixer | schematic generated, all six rows met on it at every corner; layout not drawn yet |
+| Gilbert mixer | schematic generated, every row met on it at every corner, also with a wiring estimate; layout not drawn yet |
 
 The design is described in doc/primitives.rst and doc/mixer.rst, and the plan's review findings in
 doc/design_review.rst.
@@ -26,8 +26,10 @@ On a fresh machine with the tools listed below, two commands do everything:
 
 `make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell.
 `make check-guardring` runs the project's own guard-ring check on the built layouts. `make study-quad` runs
-the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model, and
-`make study-crossings` the mixer's benches at the corners that the specification leaves out, all kept out of CI. CI runs
+the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model,
+`make study-crossings` the mixer's benches at the corners that the specification leaves out, and
+`make study-prelayout` the mixer's benches with a wiring estimate taken from the primitives' extracted netlists.
+The studies are kept out of CI. CI runs
 `bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
 configurations whole.
 
@@ -38,7 +40,12 @@ configurations whole.
 | `signoff` | the project's sign-off: the kit's DRC, Magic and Netgen LVS, parasitic extraction and the testbenches at every corner |
 | KLayout, Magic, Netgen, ngspice | called by `signoff` |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | PCells, models, rule decks |
-| Python 3.11 | the venv in .venv, with the packages pinned in requirements.txt |
+| Python 3.11 or 3.12 | the venv in .venv, with the packages pinned in requirements.txt |
+
+The Makefile makes the venv from the first of python3.11, python3.12 and python3 on PATH that is Python 3.11 or
+3.12, and stops with a message when there is none. hdl21 7.0.0 does not install on Python 3.13, and the studies
+read TOML with tomllib, which came with 3.11. `make PYTHON=/path/to/python3.12 venv` picks another one, and
+`make print-python` shows the choice.
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, and SIGNOFF FAIL means that something not listed failed. The configurations are
