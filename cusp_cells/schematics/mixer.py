@@ -53,7 +53,7 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
     add("mpd_nb", device("nmos", params.logic_n), d="nbias", g="enb", s="vss", b="vss")
     add("mpd_m", device("pmos", params.logic_p), d="m", g="en", s="vdd", b="vdd")
 
-    # The LO bias rests between two long diodes in power-down, not on a rail. The LO swings the quad's gates by
+    # The LO bias rests between long diodes in power-down, not on a rail. The LO swings the quad's gates by
     # 0.39 V around it, and the gates must stay within the kit's 1.6 V of the grounded bulk and of the drains at
     # VDD, also in the nanoseconds after en rises, before the bias resistors have moved them.
     add("mpd_lo_p", device("pmos", params.logic_p), d="lu", g="en", s="vdd", b="vdd")
