@@ -144,8 +144,9 @@ Review of the schematic before the layout
 
 These cases came from a second simulation written apart from the project's benches, a review of the schematic
 with a wiring estimate, a random draw of generator parameters and a run of the project as a new user would make
-it. P10 came up while mending P5. The changes made for P2, P3 and P10 were then reviewed by one reviewer who had
-only the requirements, the plan and a description of the changes, and P11 and P12 are that review's findings.
+it. P10 came up while mending P5. The changes made for P2, P3 and P10 were then put to one reviewer who had only
+the requirements, the plan and a description of the changes, and who worked cases through them on the
+schematic (no Monte Carlo, no extracted netlist). P11 and P12 are that reviewer's findings.
 The mixer's figures are in its design notes
 (Wiring estimate, Transconductor headroom, Enable, Benches and Results), from the runs that they name.
 
