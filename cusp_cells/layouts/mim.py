@@ -23,10 +23,6 @@ class Unit:
     top: Rect
 
 
-def moved(area, dx, dy):
-    return Rect(area.x0 + dx, area.y0 + dy, area.x1 + dx, area.y1 + dy)
-
-
 def mim_unit(layout, side):
     cell = pcell(layout, "cmim", w=float(side), l=float(side))
     drawn = {}
@@ -36,7 +32,7 @@ def mim_unit(layout, side):
             raise RuntimeError(f"the kit's cmim PCell drew no {name} for a side of {side} um")
         drawn[name] = Rect.from_box(shapes.bbox())
     corner = drawn["MIM"]
-    shifted = {name: moved(area, -corner.x0, -corner.y0) for name, area in drawn.items()}
+    shifted = {name: area.moved(-corner.x0, -corner.y0) for name, area in drawn.items()}
     return Unit(cell, (-corner.x0, -corner.y0), shifted["MIM"], shifted["Metal5"], shifted["TopMetal1"])
 
 
@@ -176,7 +172,7 @@ def shield(cell, unit, dummies, top_row, bottom_row, top_bars, bottom_bars):
             Rect(topmetal2.x0, bottom_row.y0 + unit.top.y0, topmetal2.x1, bottom_row.y0 + unit.top.y1)]
     room = RULES["topvia2_size"] + 2 * RULES["topvia2_in_metal"]
     for box in dummies:
-        area = overlap(topmetal2, moved(unit.top, box.x0, box.y0))
+        area = overlap(topmetal2, unit.top.moved(box.x0, box.y0))
         if area and box.y0 > bottom_row.y0 and area.width + 1e-9 >= room:
             ties.append(area)
     for area in ties:
@@ -270,5 +266,5 @@ def mim_array(layout, params: MimParams, name=None):
                [ports[params.bottom_port(group)][1] for group in groups])
     if border:
         corner = mim(0, 0)
-        ports["vss"] = ("Metal5", moved(unit.bottom, corner.x0, corner.y0))
+        ports["vss"] = ("Metal5", unit.bottom.moved(corner.x0, corner.y0))
     return Block(cell, ports)
