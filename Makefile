@@ -11,9 +11,9 @@ BUILD := build
 
 # layouts that hold MOS devices, each of which needs its guard ring
 RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring size_guard_ring_long size_guard_ring_fingers \
-	size_guard_ring_pmos
+	size_guard_ring_pmos gilbert_mixer
 
-.PHONY: all print-python venv views spice gds check-guardring signoff test study-quad study-mixer study-crossings study-prelayout clean
+.PHONY: all print-python venv views spice gds check-guardring signoff test study-quad study-mixer study-crossings study-prelayout picture clean
 
 all: views signoff
 
@@ -60,6 +60,11 @@ study-crossings: spice
 study-prelayout: views
 	signoff extract signoff/primitives.toml diff_pair_n diff_pair_p lo_quad mim_array
 	$(PY) benches/prelayout.py --out $(BUILD)/study/prelayout
+
+PICTURES := diff_pair_n mim_array gilbert_mixer
+
+picture: gds
+	for name in $(PICTURES); do $(PY) doc/render_layout.py $(BUILD)/gds/$$name.gds doc/pictures/$$name.png || exit 1; done
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -1,4 +1,7 @@
 * conversion: one RF tone at -30 dBm against the LO, gain from the RF pins to the IF pins and supply current
+* KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
+.options klu
+* rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param prf_dbm=-30
 .param rf_emf={sqrt(2*50*1e-3*10**(prf_dbm/10))}
 .param lo_emf=0.4
@@ -20,6 +23,7 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 set wr_singlescale
 set wr_vecnames
 tran 10p 150n 0 10p
+rusage all
 linearize v(ifp) v(ifn) v(rfp) v(rfn) i(vsup)
 wrdata conversion.dat v(ifp) v(ifn) v(rfp) v(rfn) i(vsup)
 .endc

@@ -1,5 +1,8 @@
 * enable: EN rises at 10 ns with the LO and a -30 dBm tone running, from the power-down operating point, with the
 * quad's nets kept for the oxide figure
+* KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
+.options klu
+* rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param prf_dbm=-30
 .param rf_emf={sqrt(2*50*1e-3*10**(prf_dbm/10))}
 .param lo_emf=0.4
@@ -22,12 +25,14 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 set wr_singlescale
 set wr_vecnames
 tran 10p 500n 0 10p
+rusage all
 linearize v(ifp) v(ifn) v(en) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
 wrdata enable.dat v(ifp) v(ifn) v(en) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
 reset
 alterparam en_start=1
 reset
 tran 10p 150n 0 10p
+rusage all
 linearize v(ifp) v(ifn) v(en)
 wrdata enable_reference.dat v(ifp) v(ifn) v(en)
 .endc

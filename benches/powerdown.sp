@@ -1,4 +1,7 @@
 * powerdown: EN low with the LO and a -30 dBm tone running, supply current and the quad switches' oxide voltage
+* KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
+.options klu
+* rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param prf_dbm=-30
 .param rf_emf={sqrt(2*50*1e-3*10**(prf_dbm/10))}
 .param lo_emf=0.4
@@ -20,6 +23,7 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 set wr_singlescale
 set wr_vecnames
 tran 10p 142n 0 10p
+rusage all
 linearize i(vsup) v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
 wrdata powerdown.dat i(vsup) v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
 .endc

@@ -1,5 +1,8 @@
 * twotone: tones at 2.450 GHz and 2.4525 GHz against the LO, at two levels, for the third-order intercept
 * everything at the IF repeats every 400 ns, so 150 ns of settling is followed by two whole windows
+* KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
+.options klu
+* rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param ptone_dbm=-30
 .param tone_emf={sqrt(2*50*1e-3*10**(ptone_dbm/10))}
 .param lo_emf=0.4
@@ -23,12 +26,14 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 set wr_singlescale
 set wr_vecnames
 tran 10p 950n 0 10p
+rusage all
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata twotone_low.dat v(ifp) v(ifn) v(rfp) v(rfn)
 reset
 alterparam ptone_dbm=-25
 reset
 tran 10p 950n 0 10p
+rusage all
 linearize v(ifp) v(ifn) v(rfp) v(rfn)
 wrdata twotone_high.dat v(ifp) v(ifn) v(rfp) v(rfn)
 .endc

@@ -5,9 +5,10 @@ import hdl21 as h
 from . import design
 from .layouts.devices import STRIP_WIDTH, gate_bar, mos_unit
 from .layouts.diff_pair import diff_pair as pair_layout
-from .layouts.draw import Rect, label, layer, place, rect, snap
-from .layouts.guard_ring import guard_ring
+from .layouts.draw import Rect, drawn_bbox, label, new_layout, place, rect, snap
+from .layouts.guard_ring import guard_ring, ringed
 from .layouts.mim import mim_array as mim_layout
+from .layouts.mixer import gilbert_mixer as gilbert_mixer_layout
 from .layouts.mirror import mirror as mirror_layout
 from .layouts.quad import quad as quad_layout
 from .layouts.rows import strip_to_track
@@ -20,7 +21,6 @@ from .schematics.primitives import mos
 from .schematics.mixer import gilbert_mixer as gilbert_mixer_schematic
 from .schematics.primitives import quad as quad_schematic
 
-DRAWN_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
 
 
 @dataclass(frozen=True)
@@ -49,17 +49,6 @@ class ProbeParams:
 
 
 PROBE_DEVICE = ProbeParams()
-
-
-def drawn_bbox(cell):
-    layout = cell.layout()
-    box = None
-    for name in DRAWN_LAYERS:
-        part = cell.bbox(layer(layout, name))
-        if part.empty():
-            continue
-        box = part if box is None else box + part
-    return Rect.from_box(box)
 
 
 # schematics
@@ -100,20 +89,12 @@ def quad_cell_layout(layout, name, params: QuadParams, ring: RingParams):
 
 def ringed_layout(layout, name, core, ring: RingParams, tied=("b",)):
     """A core block inside its guard ring, whose inner edge meets the core's bulk rails."""
-    top = layout.create_cell(name)
-    place(top, core.cell)
-    rail = core.ports["b"][1]
-    extent = drawn_bbox(core.cell)
-    inner = Rect(rail.x0, extent.y0 - design.RING_MARGIN, -rail.x0, extent.y1 + design.RING_MARGIN)
-    ring_block = guard_ring(layout, ring, inner, name=f"{name}_ring")
-    place(top, ring_block.cell)
-
+    block = ringed(layout, name, core, ring, design.RING_MARGIN, drawn_bbox(core.cell))
     for port, (metal, area) in core.ports.items():
         if port not in tied:
-            label(top, port, metal, area)
-    for port, (metal, area) in ring_block.ports.items():
-        label(top, port, metal, area)
-    return top
+            label(block.cell, port, metal, area)
+    label(block.cell, ring.supply, *block.ports[ring.supply])
+    return block.cell
 
 
 def probe_ports(cell, device, x, y, track_w=0.5, track_space=0.3):
@@ -176,6 +157,13 @@ def mim_cell_layout(layout, name, params: MimParams):
     return top
 
 
+def mixer_schematic(params):
+    """The mixer's schematic, once its layout has been drawn in memory, so that sizes the layout cannot draw are
+    refused before either view is written."""
+    gilbert_mixer_layout(new_layout(), params)
+    return gilbert_mixer_schematic(params)
+
+
 NMOS_SUPPLY = design.NMOS_RING.supply
 PMOS_SUPPLY = design.PMOS_RING.supply
 
@@ -198,7 +186,7 @@ CELLS = {
         lambda layout: quad_cell_layout(layout, "lo_quad", design.LO_QUAD, design.NMOS_RING),
     ),
     "guard_ring": guard_ring_cell("guard_ring", PROBE_DEVICE),
-    "gilbert_mixer": (gilbert_mixer_schematic, None),
+    "gilbert_mixer": (lambda: mixer_schematic(design.MIXER), lambda layout: gilbert_mixer_layout(layout).cell),
     "mim_array": (
         lambda: wrapped_schematic("mim_array", mim_schematic(design.COUPLING), "array"),
         lambda layout: mim_cell_layout(layout, "mim_array", design.COUPLING),

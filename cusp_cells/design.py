@@ -11,8 +11,9 @@ BLEEDER = PairParams(device="pmos", finger_w=4.0, length=0.13, fingers_per_side=
 LO_QUAD = QuadParams(finger_w=4.0, length=0.13, fingers_per_switch=4, dummies_per_end=1)
 
 # bias mirror from the reference: reference, its return branch, the NMOS bias feed, the switch-current
-# reference of the bleeding replica and the LO bias feed
-BIAS_MIRROR = MirrorParams(device="pmos", finger_w=4.0, length=0.5, ratios=(1, 1, 5, 2, 2), dummies_per_end=1)
+# reference of the bleeding replica and the LO bias feed, in units of one 8 um finger, 16 um for each step of ratio
+BIAS_MIRROR = MirrorParams(device="pmos", finger_w=8.0, length=0.5, ratios=(1, 1, 5, 2, 2), dummies_per_end=1,
+                           unit_fingers=1)
 
 # RF and LO coupling capacitors in two halves of eight 6.5 um units, about 0.52 pF each. A mismatch of the halves
 # barely moves the input divider, but coupling between them loads it, so the halves are drawn apart with a

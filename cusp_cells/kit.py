@@ -28,7 +28,10 @@ LAYERS = {
     "nBuLay": (32, 0),
     "MIM": (36, 0),
     "Substrate": (40, 0),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
@@ -40,6 +43,8 @@ LAYERS = {
     "Vmim": (129, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
 }
 
 # design rules in um, from the kit's DRC deck defaults
@@ -88,6 +93,7 @@ RULES = {
     "topvia1_size": 0.42,
     "topvia1_space": 0.42,
     "topvia1_in_topmetal1": 0.42,
+    "topvia1_in_metal5": 0.10,
     "tm1_width": 1.64,
     "tm1_space": 1.64,
     "topvia2_size": 0.90,

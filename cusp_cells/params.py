@@ -136,11 +136,14 @@ class MirrorParams:
     length: float
     ratios: tuple
     dummies_per_end: int = 1
+    unit_fingers: int = 2
 
     def __post_init__(self):
         check_device(self.device)
         check_finger(self.finger_w)
         check_length(self.length)
+        if not isinstance(self.unit_fingers, int) or self.unit_fingers not in (1, 2):
+            raise SizeError(f"a mirror unit has one finger or two fingers about a shared drain, not {self.unit_fingers!r}")
         if len(self.ratios) < 2:
             raise SizeError("a mirror needs a reference and at least one output")
         for ratio in self.ratios:
@@ -157,8 +160,8 @@ class MirrorParams:
         return ["ref"] + [f"out{index}" for index in range(1, len(self.ratios))]
 
     def fingers(self, group):
-        """Fingers of one group: two units of two fingers for each step of its ratio."""
-        return 4 * self.ratios[self.groups.index(group)]
+        """Fingers of one group: two units, one either side of the middle, for each step of its ratio."""
+        return 2 * self.unit_fingers * self.ratios[self.groups.index(group)]
 
     def width(self, group):
         return round(self.finger_w * self.fingers(group), 4)

@@ -45,6 +45,9 @@ each side's tracks in the two halves.
    * - ``dummies_per_end``
      - dummy fingers at each row end
      - negative
+   * - ``unit_fingers``
+     - fingers of each unit, 1 or 2 (default 2)
+     - any other value
 
 .. list-table:: Ports
    :header-rows: 1
@@ -93,8 +96,9 @@ Current mirror
 --------------
 
 The mirror is cascode-free, with every source on the rail that also holds the bulk. The first entry of the ratio
-list is the reference, which is diode-connected inside the cell. Every group is drawn as two-finger units that
-own their source strips and carry their drain strip in the middle, two units for each step of the group's ratio.
+list is the reference, which is diode-connected inside the cell. Every group is drawn as units of one finger, or
+of two fingers that carry their drain strip in the middle, and each unit owns its source strips; there are two
+units for each step of the group's ratio.
 The units stand in one row as a palindrome with the reference in the middle and the outputs dealt outwards, so
 every group has its centroid at the middle of the row. For the ratios 1, 1, 5, 2, 2 of the mixer's bias the row
 reads out2 out2 out2 out4 out3 out2 out1 out4 out3 out2 ref
@@ -122,6 +126,9 @@ the reference track on Metal3 at the left end. The dummies' gates, sources and d
    * - ``dummies_per_end``
      - dummy fingers at each row end
      - negative
+   * - ``unit_fingers``
+     - fingers of each unit, 1 or 2 (default 2)
+     - any other value
 
 .. list-table:: Ports
    :header-rows: 1
@@ -414,7 +421,7 @@ sliver of 5 nm, and a crash on three fingers), kept as cells of the primitives' 
        p ring 1 µm wide
      - gp gn dp dn s vss
    * - diff_pair_p
-     - PMOS bleeding pair, 16 fingers of 3 µm by 0.13 µm a side (48 µm), one dummy finger at each row end, n ring
+     - PMOS bleeding pair, 16 fingers of 4 µm by 0.13 µm a side (64 µm), one dummy finger at each row end, n ring
        1 µm wide
      - gp gn dp dn s vdd
    * - lo_quad
@@ -422,8 +429,8 @@ sliver of 5 nm, and a crash on three fingers), kept as cells of the primitives' 
      - sp sn lop lon ifp ifn vss
    * - current_mirror
      - PMOS bias mirror of the mixer with ratios 1, 1, 5, 2, 2 (reference, its return branch, the NMOS bias feed,
-       the switch-current reference and the LO bias feed), fingers of 4 µm by 0.5 µm, 16 µm for each unit of
-       ratio, one dummy finger at each end, n ring
+       the switch-current reference and the LO bias feed), units of one finger of 8 µm by 0.5 µm, 16 µm for
+       each step of ratio, one dummy finger at each end, n ring
      - ref out1 out2 out3 out4 vdd
    * - guard_ring
      - one NMOS finger of 2 µm by 0.13 µm in a p ring (the default probe)

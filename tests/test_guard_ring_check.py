@@ -34,6 +34,10 @@ def test_label_on_metal3_through_vias_passes(tmp_path):
     assert findings(cases.label_on_metal3(tmp_path)) == []
 
 
+def test_label_on_metal5_through_vias_passes(tmp_path):
+    assert findings(cases.label_on_metal5(tmp_path)) == []
+
+
 def test_label_on_abutting_pad_passes(tmp_path):
     assert findings(cases.label_beside_ring(tmp_path, 0.0)) == []
 
@@ -85,6 +89,11 @@ def test_label_on_pad_5nm_from_ring(tmp_path):
 
 def test_label_on_metal3_without_via2(tmp_path):
     line = only(findings(cases.label_on_metal3(tmp_path, via2=False)))
+    assert "is not tied to vss" in line
+
+
+def test_label_on_metal5_without_via4(tmp_path):
+    line = only(findings(cases.label_on_metal5(tmp_path, via4=False)))
     assert "is not tied to vss" in line
 
 

@@ -96,6 +96,18 @@ def test_mirror_ratios_refused(ratios, reason):
         mirror_params(ratios=ratios)
 
 
+def test_mirror_single_finger_units():
+    params = mirror_params(finger_w=8.0, unit_fingers=1)
+    assert [params.fingers(group) for group in params.groups] == [2, 2, 4, 2]
+    assert params.width("out2") == 32.0
+
+
+@pytest.mark.parametrize("unit_fingers", [0, 3, 1.0])
+def test_mirror_unit_fingers_refused(unit_fingers):
+    with pytest.raises(SizeError, match="one finger or two fingers"):
+        mirror_params(unit_fingers=unit_fingers)
+
+
 def test_mirror_sizes_refused():
     with pytest.raises(SizeError, match="not a multiple of 10 nm"):
         mirror_params(finger_w=0.255)

@@ -122,7 +122,7 @@ def test_mirror_devices(netlists):
     sizes = {line.split()[0]: line for line in core[1]}
     assert set(sizes) == {"xmref", "xmout1", "xmout2", "xmout3", "xmout4"}
     assert "ref ref s s" in sizes["xmref"]
-    assert "w='80u'" in sizes["xmout2"] and "ng='20'" in sizes["xmout2"]
+    assert "w='80u'" in sizes["xmout2"] and "ng='10'" in sizes["xmout2"]
 
 
 def test_quad_devices(netlists):

@@ -10,8 +10,9 @@ from ..kit import LAYERS
 RING_FOR = {"NMOS": "p", "PMOS": "n"}
 SUPPLY = {"p": "vss", "n": "vdd"}
 ARTICLE = {"p": "a", "n": "an"}
-CHAIN = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
-LABEL_METALS = ("Metal1", "Metal2", "Metal3")
+CHAIN = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+         "TopMetal1", "TopVia2", "TopMetal2")
+LABEL_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 GAP_SEARCH_UM = 5.0
 
 

@@ -6,6 +6,7 @@ import klayout.db as db
 from ..kit import LAYERS, RULES, pcell_library
 
 DBU = 0.001
+DRAWN_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3")
 GRID_UNITS = round(RULES["grid"] / DBU)
 
 
@@ -161,3 +162,15 @@ def label(cell, name, metal, area):
     rect(cell, f"{metal}.pin", area)
     text = db.Text(name, db.Trans(nm(area.cx), nm(area.cy)))
     cell.shapes(layer(cell.layout(), f"{metal}.text")).insert(text)
+
+
+def drawn_bbox(cell):
+    """Bounding box of what a cell draws on the device and lower wiring layers, in um."""
+    layout = cell.layout()
+    box = None
+    for name in DRAWN_LAYERS:
+        part = cell.bbox(layer(layout, name))
+        if part.empty():
+            continue
+        box = part if box is None else box + part
+    return Rect.from_box(box)

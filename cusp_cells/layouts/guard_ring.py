@@ -2,7 +2,7 @@ import klayout.db as db
 
 from ..kit import RULES
 from ..params import RingParams
-from .draw import Block, Rect, contacts, layer, rect
+from .draw import Block, Rect, contacts, layer, place, rect
 
 CONTACT_MARGIN = RULES["cont_in_activ"]
 
@@ -42,3 +42,21 @@ def guard_ring(layout, params: RingParams, inner: Rect, name=None):
 
     port = Rect(outer.x0, inner.cy - params.width / 2, inner.x0, inner.cy + params.width / 2)
     return Block(cell, {params.supply: ("Metal1", port)})
+
+
+def ringed(layout, name, core, ring: RingParams, margin, extent):
+    """core placed in a guard ring whose inner edge meets its bulk rails, margin above and below extent.
+
+    Returns the core's ports, the ring's supply port, and the ring's inner and outer edges as "inner" and "outer".
+    """
+    top = layout.create_cell(name)
+    place(top, core.cell)
+    rail = core.ports["b"][1]
+    inner = Rect(rail.x0, extent.y0 - margin, -rail.x0, extent.y1 + margin)
+    ring_block = guard_ring(layout, ring, inner, name=f"{name}_ring")
+    place(top, ring_block.cell)
+    ports = dict(core.ports)
+    ports.update(ring_block.ports)
+    ports["inner"] = (None, inner)
+    ports["outer"] = (None, inner.grown(ring.width))
+    return Block(top, ports)

@@ -20,13 +20,13 @@ def unit_order(params: MirrorParams):
 
 def mirror(layout, params: MirrorParams, name=None, track_w=0.5, source_w=1.0, track_space=0.3, unit_gap=0.6,
            rail_w=0.6):
-    """One row of two-finger units, each with its own source strips and a drain strip in the middle.
+    """One row of units of one finger, or of two fingers about a drain strip, each with its own source strips.
 
     The order is a palindrome, so every group has its centroid at the middle of the row.
     """
     name = name or f"mirror_{params.device}_core"
     cell = layout.create_cell(name)
-    row = unit_row(layout, params.device, params.finger_w, params.length, 2, params.dummies_per_end,
+    row = unit_row(layout, params.device, params.finger_w, params.length, params.unit_fingers, params.dummies_per_end,
                    unit_order(params), unit_gap)
     left = row.left
     right = row.right

@@ -3,8 +3,10 @@ LO_HZ = 2.44e9
 RF_HZ = 2.45e9
 IF_HZ = 10e6
 LO_PEAK_V = 0.4
-OFFSET_START_S = 40e-9
-OFFSET_PERIODS = 50
+# The offset window opens before the samples have settled, which widens the mean +- 3 sigma bounds by 0.7 mV to
+# 1.5 mV against settled runs (mixer notes, Offset window), and saves 40 % of the extracted offset runs.
+OFFSET_START_S = 25e-9
+OFFSET_PERIODS = 30
 TWOTONE_HZ = (2.450e9, 2.4525e9)
 TWOTONE_SETTLE_S = 150e-9
 TWOTONE_WINDOW_S = 400e-9

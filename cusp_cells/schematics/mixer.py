@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import hdl21 as h
 from hdl21.prefix import µ
 
@@ -5,6 +7,7 @@ from .. import design
 from .primitives import diff_pair, mim_array, mirror, mos, quad
 
 PORTS = ("vdd", "vss", "en", "rfp", "rfn", "lop", "lon", "ifp", "ifn")
+BIAS_PORTS = ("vdd", "vss", "en", "nbias", "m", "vlo", "yr", "xr")
 
 
 def resistor(model, size):
@@ -18,66 +21,131 @@ def device(kind, size):
     return mos(kind, round(finger_w * fingers, 4), length, fingers)
 
 
-def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
-    module = h.Module(name=name)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    nets = {port: getattr(module, port) for port in PORTS}
+@dataclass(frozen=True)
+class Device:
+    """One instance: a MOS (finger width, length, fingers), an rppd resistor (width, length) or the bias mirror."""
+
+    name: str
+    kind: str
+    size: object
+    connections: dict
+
+
+def bias_devices(params=design.MIXER):
+    """The bias-and-enable block, in netlist order."""
+    logic_p = params.logic_p
+    logic_n = params.logic_n
+    reference_k = (params.reference_unit[0], params.reference_unit[1], params.reference_unit[2] * params.reference_k)
+    return (
+        # enable inverter
+        Device("men_p", "pmos", logic_p, dict(d="enb", g="en", s="vdd", b="vdd")),
+        Device("men_n", "nmos", logic_n, dict(d="enb", g="en", s="vss", b="vss")),
+
+        # constant-gm reference, its start-up and the bias mirror
+        Device("mref1", "nmos", params.reference_unit, dict(d="n1", g="n1", s="vss", b="vss")),
+        Device("mref2", "nmos", reference_k, dict(d="pref", g="n1", s="nr", b="vss")),
+        Device("rref", "rppd", params.reference_r, dict(p="nr", n="vss", b="vss")),
+        Device("mirror", "mirror", params.bias_mirror,
+               dict(ref="pref", out1="n1", out2="nbias", out3="m", out4="vlo", s="vdd")),
+        Device("msu_p", "pmos", params.startup_p, dict(d="sg", g="enb", s="vdd", b="vdd")),
+        Device("msu_n", "nmos", params.startup_n, dict(d="sg", g="n1", s="vss", b="vss")),
+        Device("msu", "nmos", params.startup_kick, dict(d="pref", g="sg", s="n1", b="vss")),
+
+        # power-down pulls: no bias current
+        Device("mpd_sg", "nmos", logic_n, dict(d="sg", g="enb", s="vss", b="vss")),
+        Device("mpd_ref", "pmos", logic_p, dict(d="pref", g="en", s="vdd", b="vdd")),
+        Device("mpd_n1", "nmos", logic_n, dict(d="n1", g="enb", s="vss", b="vss")),
+        Device("mpd_nb", "nmos", logic_n, dict(d="nbias", g="enb", s="vss", b="vss")),
+        Device("mpd_m", "pmos", logic_p, dict(d="m", g="en", s="vdd", b="vdd")),
+
+        # The LO bias rests between long diodes in power-down, not on a rail. The LO swings the quad's gates by
+        # 0.39 V around it, and the gates must stay within the kit's 1.6 V of the grounded bulk and of the drains at
+        # VDD, also in the nanoseconds after en rises, before the bias resistors have moved them.
+        Device("mpd_lo_p", "pmos", logic_p, dict(d="lu", g="en", s="vdd", b="vdd")),
+        Device("mlo_up", "pmos", params.lo_rest, dict(d="vlo", g="vlo", s="lu", b="vdd")),
+        Device("mlo_dn1", "nmos", params.lo_rest, dict(d="vlo", g="vlo", s="lm_n", b="vss")),
+        Device("mlo_dn2", "nmos", params.lo_rest, dict(d="lm_n", g="lm_n", s="ld", b="vss")),
+        Device("mpd_lo_n", "nmos", logic_n, dict(d="ld", g="enb", s="vss", b="vss")),
+
+        # NMOS bias from a diode held near the transconductor's drain voltage; the diode mnr itself sits with mn1
+        Device("mcn", "nmos", params.cascode, dict(d="nbias", g="vlo", s="xr", b="vss")),
+
+        # LO bias: a switch replica over a resistor that sets the quad's source voltage
+        Device("msl", "nmos", params.lo_diode, dict(d="vlo", g="vlo", s="xl", b="vss")),
+        Device("rx", "rppd", params.source_r, dict(p="xl", n="xe", b="vss")),
+        Device("men_x", "nmos", logic_n, dict(d="xe", g="en", s="vss", b="vss")),
+    )
+
+
+def supply_replicas(params=design.MIXER):
+    """The NMOS bias diode and the replica of one side. They sit on mn1's source track and mb1's supply strap, so
+    that a drop on either moves the replica with the device it copies.
+
+    Replica of one side: the bleeding gate settles where the replica switches carry their share. The NMOS bias
+    keeps its cascode on the quiet LO bias, because LO on the NMOS gates raises the IM3 products.
+    """
+    return (
+        Device("mnr", "nmos", params.n_replica, dict(d="xr", g="nbias", s="vss", b="vss")),
+        Device("mnr2", "nmos", params.n_replica, dict(d="yr", g="nbias", s="vss", b="vss")),
+        Device("mbr", "pmos", params.p_replica, dict(d="yr", g="m", s="vdd", b="vdd")),
+    )
+
+
+def switch_replicas(params=design.MIXER):
+    """Replica switches of the bleeding replica. They take their gates from the quad's own gates, so the LO
+    lifts the replica node as it lifts the quad node."""
+    return (
+        Device("mcr_p", "nmos", params.switch_replica, dict(d="m", g="glp", s="yr", b="vss")),
+        Device("mcr_n", "nmos", params.switch_replica, dict(d="m", g="gln", s="yr", b="vss")),
+    )
+
+
+def generator(row: Device):
+    if row.kind == "rppd":
+        return resistor("rppd", row.size)
+    if row.kind == "mirror":
+        return mirror(row.size)()
+    return device(row.kind, row.size)
+
+
+def netlister(module, ports):
+    """An add(instance, generator, **pins) for module, which creates each net at its first use."""
+    nets = {port: getattr(module, port) for port in ports}
 
     def net(name):
         if name not in nets:
             nets[name] = module.add(h.Signal(name=name))
         return nets[name]
 
-    def add(instance_name, generator, **connections):
-        module.add(generator(**{pin: net(node) for pin, node in connections.items()}), name=instance_name)
+    def add(instance_name, instance_generator, **connections):
+        pins = {pin: net(node) for pin, node in connections.items()}
+        module.add(instance_generator(**pins), name=instance_name)
 
-    # enable inverter
-    add("men_p", device("pmos", params.logic_p), d="enb", g="en", s="vdd", b="vdd")
-    add("men_n", device("nmos", params.logic_n), d="enb", g="en", s="vss", b="vss")
+    return add
 
-    # constant-gm reference, its start-up and the bias mirror
-    add("mref1", device("nmos", params.reference_unit), d="n1", g="n1", s="vss", b="vss")
-    reference_k = (params.reference_unit[0], params.reference_unit[1], params.reference_unit[2] * params.reference_k)
-    add("mref2", device("nmos", reference_k), d="pref", g="n1", s="nr", b="vss")
-    add("rref", resistor("rppd", params.reference_r), p="nr", n="vss", b="vss")
-    add("mirror", mirror(params.bias_mirror)(), ref="pref", out1="n1", out2="nbias", out3="m", out4="vlo", s="vdd")
-    add("msu_p", device("pmos", params.startup_p), d="sg", g="enb", s="vdd", b="vdd")
-    add("msu_n", device("nmos", params.startup_n), d="sg", g="n1", s="vss", b="vss")
-    add("msu", device("nmos", params.startup_kick), d="pref", g="sg", s="n1", b="vss")
 
-    # power-down pulls: no bias current
-    add("mpd_sg", device("nmos", params.logic_n), d="sg", g="enb", s="vss", b="vss")
-    add("mpd_ref", device("pmos", params.logic_p), d="pref", g="en", s="vdd", b="vdd")
-    add("mpd_n1", device("nmos", params.logic_n), d="n1", g="enb", s="vss", b="vss")
-    add("mpd_nb", device("nmos", params.logic_n), d="nbias", g="enb", s="vss", b="vss")
-    add("mpd_m", device("pmos", params.logic_p), d="m", g="en", s="vdd", b="vdd")
+def bias_block(params=design.MIXER, name="mixer_bias"):
+    """The bias-and-enable block alone, with its nets to the core as ports."""
+    module = h.Module(name=name)
+    for port in BIAS_PORTS:
+        module.add(h.Port(name=port))
+    add = netlister(module, BIAS_PORTS)
+    for row in bias_devices(params):
+        add(row.name, generator(row), **row.connections)
+    return module
 
-    # The LO bias rests between long diodes in power-down, not on a rail. The LO swings the quad's gates by
-    # 0.39 V around it, and the gates must stay within the kit's 1.6 V of the grounded bulk and of the drains at
-    # VDD, also in the nanoseconds after en rises, before the bias resistors have moved them.
-    add("mpd_lo_p", device("pmos", params.logic_p), d="lu", g="en", s="vdd", b="vdd")
-    add("mlo_up", device("pmos", params.lo_rest), d="vlo", g="vlo", s="lu", b="vdd")
-    add("mlo_dn1", device("nmos", params.lo_rest), d="vlo", g="vlo", s="lm_n", b="vss")
-    add("mlo_dn2", device("nmos", params.lo_rest), d="lm_n", g="lm_n", s="ld", b="vss")
-    add("mpd_lo_n", device("nmos", params.logic_n), d="ld", g="enb", s="vss", b="vss")
 
-    # NMOS bias from a diode held near the transconductor's drain voltage
-    add("mcn", device("nmos", params.cascode), d="nbias", g="vlo", s="xr", b="vss")
-    add("mnr", device("nmos", params.n_replica), d="xr", g="nbias", s="vss", b="vss")
+def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
+    module = h.Module(name=name)
+    for port in PORTS:
+        module.add(h.Port(name=port))
+    add = netlister(module, PORTS)
 
-    # Replica of one side: the bleeding gate settles where the replica switches carry their share. They take
-    # their gates from the quad's own gates, so the LO lifts the replica node as it lifts the quad node. The
-    # NMOS bias keeps its cascode on the quiet LO bias, because LO on the NMOS gates raises the IM3 products.
-    add("mnr2", device("nmos", params.n_replica), d="yr", g="nbias", s="vss", b="vss")
-    add("mbr", device("pmos", params.p_replica), d="yr", g="m", s="vdd", b="vdd")
-    add("mcr_p", device("nmos", params.switch_replica), d="m", g="glp", s="yr", b="vss")
-    add("mcr_n", device("nmos", params.switch_replica), d="m", g="gln", s="yr", b="vss")
-
-    # LO bias: a switch replica over a resistor that sets the quad's source voltage
-    add("msl", device("nmos", params.lo_diode), d="vlo", g="vlo", s="xl", b="vss")
-    add("rx", resistor("rppd", params.source_r), p="xl", n="xe", b="vss")
-    add("men_x", device("nmos", params.logic_n), d="xe", g="en", s="vss", b="vss")
+    # bias block, with the supply and switch replicas kept ahead of its LO bias rows in the netlist
+    rows = bias_devices(params)
+    split = [row.name for row in rows].index("msl")
+    for row in rows[:split] + supply_replicas(params) + switch_replicas(params) + rows[split:]:
+        add(row.name, generator(row), **row.connections)
 
     # bias resistors to the gates
     rhigh = resistor("rhigh", params.bias_r)

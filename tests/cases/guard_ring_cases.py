@@ -135,6 +135,20 @@ def label_on_metal3(folder, via2=True):
     return case.write(folder)
 
 
+def label_on_metal5(folder, via4=True):
+    """vss label on Metal5, taken up from the ring's Metal1 port through Via1 to Via3 and, if via4, Via4."""
+    case, block = _ringed("label_on_metal5", "nmos", "p")
+    _, area = block.ports["vss"]
+    for lower in (1, 2, 3):
+        via(case.top, area, lower)
+    if via4:
+        via(case.top, area, 4)
+    else:
+        rect(case.top, "Metal5", area)
+    label(case.top, "vss", "Metal5", area)
+    return case.write(folder)
+
+
 def bare_device(folder):
     case = Case("bare_device")
     case.device("nmos")

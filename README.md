@@ -12,7 +12,7 @@ kit's SG13_dev PCells and draws its own wiring.
 | cascode-free current mirror | generated, DRC and LVS clean, extracted |
 | LO switching quad | generated, DRC and LVS clean, extracted |
 | MiM capacitor array | generated, DRC and LVS clean, extracted |
-| Gilbert mixer | schematic generated, every row met on it at every corner, also with a wiring estimate; layout not drawn yet |
+| Gilbert mixer | schematic and layout generated, DRC and LVS clean, every row judged on the extracted layout at every corner |
 
 The design is described in doc/primitives.rst and doc/mixer.rst, and the plan's review findings in
 doc/design_review.rst.
@@ -29,7 +29,11 @@ On a fresh machine with the tools listed below, two commands do everything:
 the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model,
 `make study-crossings` the mixer's benches at the corners that the specification leaves out, and
 `make study-prelayout` the mixer's benches with a wiring estimate taken from the primitives' extracted netlists.
-The studies are kept out of CI. CI runs
+`make picture` renders the layouts of diff_pair_n, mim_array and gilbert_mixer to doc/pictures/ with KLayout.
+The studies are kept out of CI. After a sign-off run, `.venv/bin/python benches/sim_cost.py build/signoff/mixer`
+gives the points and seconds of every bench run from ngspice's rusage, and
+`.venv/bin/python benches/rail_resistance.py build/extracted/gilbert_mixer.spice` (after `signoff extract
+signoff/mixer.toml gilbert_mixer`) the supply resistance from each pin to the devices on it. CI runs
 `bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
 configurations whole.
 
