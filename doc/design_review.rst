@@ -25,8 +25,9 @@ First review
      - The networks are budgeted with t = τ·ln(gm·RL·ΔVg/(0.01·V_IF)) at ff_cold. Bias resistors are 10 kΩ or
        less as drawn and fed from low-impedance points, or bypassed by EN-timed switches. The ff_cold corner
        takes cap wcs. The coupling capacitors are 0.52 pF, which the small gate capacitance allows.
-     - partly: the enable bench at every corner on the schematic, 111 ns to 130 ns, and 92 ns to 148 ns at the
-       crossings. Open: the extracted mixer
+     - the enable bench on the extracted mixer at every corner, 155.1 ns to 190.7 ns (sign-off run of
+       2026-12-23), against 122.5 ns to 141.5 ns on the schematic. The row is met; the 120 ns margin goal is
+       missed at every corner. Open: the crossings of the extracted mixer
    * - R2
      - A settling figure taken from IF peaks resolves only half an IF period and depends on the IF phase at EN.
      - serious
@@ -47,9 +48,11 @@ First review
      - serious
      - Short conversion and two-tone windows, fewer and wider fingers (the pair test cells use 4 µm and 3 µm
        fingers), and the cost per time point measured on the first extracted mixer.
-     - partly: .ci/run prints the time of every step and of the whole run, and the mixer's design notes give
-       the cost per point of the conversion and two-tone benches on the schematic. Open: the cost on the
-       extracted netlist
+     - benches/sim_cost.py on the mixer's sign-off in the clean-clone CI run of 2026-12-23 on two cores:
+       3.3 ms a point, 5,327 core seconds for every bench at every corner with 30 offset samples each, after KLU,
+       one-finger mirror units and a shorter offset window (mixer notes, Simulation cost). That run took
+       2,897 s, 2,735 s of it in the mixer's sign-off. Open: the two mixer faults of the next step, which do not
+       fit the 12 minutes left
    * - R5
      - The hand model of the gain predicts 18.3 dB where the FFT gives 13.0 dB, so any tolerance wide enough for
        the design also passes a factor of 2 error in the gain script.
@@ -93,8 +96,8 @@ First review
      - The quad source-node capacitance of about 140 fF costs 2.5 dB to 3.8 dB of gain.
      - minor
      - Included in the gain budget.
-     - partly: the quad-node division in the mixer's gain model, and the conversion bench on the schematic.
-       Open: the conversion bench on the extracted mixer
+     - the conversion bench on the extracted mixer (sign-off run of 2026-12-23): 74 fF on each quad node and
+       12.35 dB to 14.03 dB, 2.0 dB to 2.3 dB under the schematic, and the quad-node division in the gain model
 
 Second review
 -------------
@@ -129,15 +132,17 @@ held for the plan as written.
        the switch gates stay within about 0.4 V of their channels. signoff/mixer.toml holds a figure
        powerdown.oxide_v of at most 1.32 V, the largest voltage across a quad switch's gate oxide in the
        power-down bench, as its own row oxide_stress.
-     - the pull to VDD itself failed the kit's rating and was replaced (P10, P11). oxide_stress reads 0.93 V to
-       1.08 V on the schematic at every corner. Open: the extracted mixer
+     - the pull to VDD itself failed the kit's rating and was replaced (P10, P11). oxide_stress reads 0.90 V to
+       1.05 V on the extracted mixer at every corner (sign-off run of 2026-12-23), 0.93 V to 1.08 V on the
+       schematic
    * - S3
      - The mixer's extraction mode was not set, so with capacitance alone 5 Ω of VSS wiring could take a quarter
        or more of the switch current unseen, and a late change to rc would upset the CI budget.
      - minor
      - signoff/mixer.toml extracts gilbert_mixer with ``parasitics = "rc"`` from its first layout, and the CI
        budget is taken from the time per point measured on that netlist.
-     - configuration in place. Open: the measured time per point
+     - the mixer's sign-off extracts with rc; 3.7 ms a point measured on that netlist (mixer notes, Simulation
+       cost)
 
 Review of the schematic before the layout
 -----------------------------------------
@@ -170,7 +175,8 @@ The mixer's figures are in its design notes
        at 7.5 MHz and 15 MHz share no bin with a product of second or fourth order.
      - tests/test_measure_mixer.py: a cubic with a quickly decaying IF transient read at its hand value, one with
        a lasting transient rejected, and a source with second- and third-order terms read at its cubic's
-       intercept. The twotone bench at every corner in CI
+       intercept. The twotone bench at every corner in CI, on the extracted mixer 2.96 dB/dB to 3.14 dB/dB with
+       the windows within 0.12 dB of each other (sign-off run of 2026-12-23)
    * - P2
      - The transconductor ran 14 mV to 63 mV above its saturation voltage at rest. With a wiring estimate the
        gain at ss_hot fell to 11.95 dB and the ff_cold products rose only 2.1 dB/dB to 2.4 dB/dB.
@@ -181,7 +187,8 @@ The mixer's figures are in its design notes
        its saturation voltage over the whole LO cycle (42 mV to 90 mV at rest). The quad node was not raised,
        because at 1.08 V that costs the switches more gain than the transconductor wins.
      - ``make study-prelayout``: every row met at every corner with the project's estimate and with the review's,
-       gain at ss_hot 13.25 dB and 13.19 dB. ``make study-mixer`` for the operating points
+       gain at ss_hot 13.25 dB and 13.19 dB. ``make study-mixer`` for the operating points. On the extracted
+       mixer every row is met, gain at ss_hot 12.35 dB (sign-off run of 2026-12-23)
    * - P3
      - The mimarray bench measured each half only into its own bottom plate, so the 21.4 fF between the two
        halves' top-plate buses, which lowers the RF input divider from 0.97 to about 0.88 with the estimate, was
@@ -199,7 +206,8 @@ The mixer's figures are in its design notes
      - The sensitivity is part of the prelayout study, and the layout section of the mixer's notes takes the rule
        that it gives.
      - ``make study-prelayout``, variants lo_rf_*: −3.5 mV to −4.5 mV for 1 fF on both sides with the estimate,
-       0.00 mV for balanced coupling
+       0.00 mV for balanced coupling. In the layout no RF net crosses an LO net, and the extracted offset
+       bounds lie within ±16.9 mV (sign-off run of 2026-12-23)
    * - P5
      - oxide_stress held only \|VGS\| and \|VGD\|, although a gate above an off channel puts its voltage to the bulk
        across the oxide.
@@ -241,8 +249,8 @@ The mixer's figures are in its design notes
      - At first PMOS switches clamped the gate nets to VDD in power-down (1.47 V), which P11 showed not to hold.
        The LO bias now rests at 0.55 V to 0.70 V between a long PMOS diode and two long NMOS diodes, switched in
        by en, which draw 9 nA to 66 nA.
-     - oxide_stress on the schematic, 0.93 V to 1.08 V, and tests/test_measure_powerdown.py with the LO bias
-       pulled to VDD and to VSS (both fail the rating)
+     - oxide_stress on the extracted mixer, 0.90 V to 1.05 V (sign-off run of 2026-12-23), and
+       tests/test_measure_powerdown.py with the LO bias pulled to VDD and to VSS (both fail the rating)
    * - P11
      - With the clamps of P10, the gates still rested at VDD when en rose, and the LO returned at full swing before
        the bias resistors had moved them. A gate reached 1.77 V to 1.81 V against the bulk for about 1 ns at
@@ -250,10 +258,12 @@ The mixer's figures are in its design notes
      - serious
      - The rest level of P10, close to the operating bias, and an own row oxide_stress_enable that holds the
        oxide figure over the whole enable run.
-     - oxide_stress_enable on the schematic, 0.97 V to 1.16 V, and tests/test_measure_enable.py
+     - oxide_stress_enable on the extracted mixer, 0.99 V to 1.20 V (sign-off run of 2026-12-23), and
+       tests/test_measure_enable.py
    * - P12
      - With the wider transconductor of P2 the supply current at ff, 85 °C and 1.32 V with bcs resistors rose to
        2.93 mA, 74 µA under the 3 mA limit.
      - minor
      - The reference resistor was lengthened from 22 µm to 23 µm, which takes about 3 % off every current.
-     - the crossing run of the schematic (mixer notes, Crossings)
+     - the crossing run of the schematic (mixer notes, Crossings). On the extracted mixer the supply current is
+       at most 2.21 mA at the four corners; its crossings are not run yet

@@ -379,9 +379,10 @@ Guard-ring check
 Extraction cannot show a missing guard ring, so ``make check-guardring`` reads every built layout that holds MOS
 devices with ``python -m cusp_cells.checks.guard_ring``. The check fails unless every NMOS Activ region lies in the
 hole of a closed p ring (pSD, outside NWell) and every PMOS region in the hole of a closed n ring (in NWell, no
-pSD), with contacts on the ring, a closed Metal1 loop over it, and a metal path from that loop through Via1 and
-Via2 to a ``vss`` or ``vdd`` label in the top cell. A missing file, a file that cannot be read, a layout with
-several top cells of which none is named after the file, and a layout without MOS devices each fail.
+pSD), with contacts on the ring, a closed Metal1 loop over it, and a metal path from that loop through the vias up
+to TopMetal2 to a ``vss`` or ``vdd`` label in the top cell, on any metal. A missing file, a file that cannot be
+read, a layout with several top cells of which none is named after the file, and a layout without MOS devices each
+fail.
 
 The findings name the device and its position. A device with no ring at all is reported as "guard ring missing".
 An open ring is reported with the position of its gap, and a ring of the wrong type or an untied ring is named as
@@ -393,7 +394,7 @@ Known limits of the check:
   no ring.
 * Poly across a ring makes the ring read as a device.
 * Any contact on the ring counts, so a ring contacted on one side only passes if its Metal1 loop is closed.
-* Connectivity is followed from Cont up to Metal3, and only labels of the top cell in lower case count.
+* Connectivity is followed from Cont up to TopMetal2, and only labels of the top cell in lower case count.
 * Spacing between the ring and the devices is left to DRC.
 
 Test cells

@@ -123,10 +123,15 @@ def test_sizes_follow_the_params():
     (dict(load_r=(30.0, 8.6)), "load resistor rlp spans"),
     (dict(transconductor=replace(design.TRANSCONDUCTOR, fingers_per_side=128)), "the transconductor mn1 in its ring"),
     (dict(quad=replace(design.LO_QUAD, fingers_per_switch=64)), "the LO quad in its ring"),
+    (dict(bias_r=(0.5, 5.5)), "bias resistor rbnp of 5.5 um does not fit"),
 ])
 def test_undrawable_sizes_are_refused(change, words):
     with pytest.raises(SizeError, match=words):
         mixer.gilbert_mixer(new_layout(), replace(design.MIXER, **change))
+
+
+def test_longest_bias_resistor_that_fits_is_drawn():
+    mixer.gilbert_mixer(new_layout(), replace(design.MIXER, bias_r=(0.5, 5.0)))
 
 
 def test_undrawable_sizes_write_no_view(tmp_path, monkeypatch):

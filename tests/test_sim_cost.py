@@ -22,7 +22,7 @@ def run_folder(tmp_path, logs):
 
 def test_two_analyses_are_summed(tmp_path):
     # tran of 2 ns and of 3 ns at 10 ps: 208 and 308 accepted points in the log the case holds
-    folder = run_folder(tmp_path, {("stand_in", "tt"): (CASES / "two_analyses.log").read_text()})
+    folder = run_folder(tmp_path, {("stand_in", "tt"): (CASES / "two_analyses.out").read_text()})
     runs = cost.read_runs(folder)
     (run,) = runs["stand_in"]
     assert run.points == 208 + 308

@@ -5,9 +5,9 @@ import klayout.db as db
 from .. import design
 from ..kit import RULES
 from ..schematics.mixer import BIAS_PORTS, bias_devices
-from .devices import GATE_TAP, MIN_M1_AREA, mos_unit
-from .draw import Block, Rect, contacts, layer, nm, pcell, place, rect, region, snap, via
-from .guard_ring import guard_ring
+from .devices import GATE_TAP, bar_span, contacted_bar, mos_unit
+from .draw import Block, Rect, drawn_bbox, nm, pcell, place, rect, region, snap, via
+from .guard_ring import guard_ring, ringed
 from .mirror import mirror as mirror_core
 from .rows import gate_stub, strip_to_track
 
@@ -109,28 +109,14 @@ def gate_pad(cell, unit, x, y):
     The bar starts where the kit's gates end, which for a finger under 0.3 um is short of the usual extension
     over the Activ, and its cuts are kept a Metal1 space clear of the strips rather than at a fixed height.
     """
-    first = unit.fingers[0]
-    last = unit.fingers[-1]
     bottom = y + max(finger.y1 for finger in unit.fingers)
     strips_top = y + max(strip.y1 for strip in unit.strips)
-    x0 = x + first.x0
-    x1 = x + last.x1
-    minimum = RULES["cont_size"] + 2 * (RULES["cont_in_poly"] + 0.02)
-    if x1 - x0 < minimum:
-        middle = (x0 + x1) / 2
-        x0, x1 = middle - minimum / 2, middle + minimum / 2
+    x0, x1 = bar_span(x, unit.fingers)
     cut_y0 = snap(max(bottom + RULES["cont_in_poly"], strips_top + RULES["m1_space"] + RULES["m1_cont_endcap"]))
     cut_y1 = cut_y0 + RULES["cont_size"]
     rect(cell, "GatPoly", Rect(x0, bottom, x1, cut_y1 + RULES["cont_in_poly"]))
     cut_row = Rect(x0 + RULES["cont_in_poly"], cut_y0, x1 - RULES["cont_in_poly"], cut_y1)
-    contacts(cell, cut_row, 0.0)
-    metal = cut_row.grown(RULES["m1_cont_endcap"])
-
-    # a single finger leaves too small a pad, so it grows away from the Activ
-    if metal.width * metal.height < MIN_M1_AREA:
-        metal.y1 = metal.y0 + snap(MIN_M1_AREA / metal.width + 0.01)
-    rect(cell, "Metal1", metal)
-    return metal
+    return contacted_bar(cell, cut_row)
 
 
 def draw_mos(cell, device, x, activ_y):
@@ -258,18 +244,9 @@ def mirror_row(layout, name, device, trunks, left):
     core = mirror_core(layout, device.size, name=f"{name}_mirror")
 
     # the ring's inner edge meets the core's bulk rails, as in the mirror's own test cell
-    rail = core.ports["b"][1]
-    drawn = None
-    for layer_name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"):
-        part = core.cell.bbox(layer(layout, layer_name))
-        if not part.empty():
-            drawn = part if drawn is None else drawn + part
-    extent = Rect.from_box(drawn)
-    dx = snap(left + ring.width - rail.x0)
-    place(cell, core.cell, dx, 0.0)
-    inner = Rect(rail.x0, extent.y0 - design.RING_MARGIN, -rail.x0, extent.y1 + design.RING_MARGIN).moved(dx, 0.0)
-    ring_block = guard_ring(layout, ring, inner, name=f"{name}_ring")
-    place(cell, ring_block.cell)
+    block = ringed(layout, f"{name}_ringed", core, ring, design.RING_MARGIN, drawn_bbox(core.cell))
+    dx = snap(left + ring.width - core.ports["b"][1].x0)
+    place(cell, block.cell, dx, 0.0)
 
     for pin, net in device.connections.items():
         port = core.ports[pin][1].moved(dx, 0.0)

@@ -45,27 +45,35 @@ def mos_unit(layout, device, finger_w, length, fingers):
     return Unit(cell, activ, strips, fingers_drawn)
 
 
-def gate_bar(cell, unit, x, y, fingers=None):
-    """Poly bar joining the gate ends above the unit placed at (x, y), with its Metal1 contact bar."""
-    fingers = fingers or unit.fingers
-    top = y + unit.activ.y1
-    first = fingers[0]
-    last = fingers[-1]
-    x0 = x + first.x0
-    x1 = x + last.x1
+def bar_span(x, fingers):
+    """x range of a poly bar over the fingers of a unit placed at x, at least wide enough for one contact."""
+    x0 = x + fingers[0].x0
+    x1 = x + fingers[-1].x1
     minimum = RULES["cont_size"] + 2 * (RULES["cont_in_poly"] + 0.02)
     if x1 - x0 < minimum:
         middle = (x0 + x1) / 2
         x0, x1 = middle - minimum / 2, middle + minimum / 2
-    poly = Rect(x0, top + RULES["gat_extension"], x1, top + RULES["gat_extension"] + POLY_BAR)
-    rect(cell, "GatPoly", poly)
-    cut_row = Rect(poly.x0 + RULES["cont_in_poly"], poly.cy - RULES["cont_size"] / 2,
-                   poly.x1 - RULES["cont_in_poly"], poly.cy + RULES["cont_size"] / 2)
+    return x0, x1
+
+
+def contacted_bar(cell, cut_row):
+    """Contacts along cut_row and the Metal1 over them."""
     contacts(cell, cut_row, 0.0)
-    metal = Rect(cut_row.x0 - RULES["m1_cont_endcap"], cut_row.y0 - RULES["m1_cont_endcap"],
-                 cut_row.x1 + RULES["m1_cont_endcap"], cut_row.y1 + RULES["m1_cont_endcap"])
+    metal = cut_row.grown(RULES["m1_cont_endcap"])
+
     # a single finger leaves too small a pad, so it grows away from the Activ
     if metal.width * metal.height < MIN_M1_AREA:
         metal.y1 = metal.y0 + snap(MIN_M1_AREA / metal.width + 0.01)
     rect(cell, "Metal1", metal)
     return metal
+
+
+def gate_bar(cell, unit, x, y, fingers=None):
+    """Poly bar joining the gate ends above the unit placed at (x, y), with its Metal1 contact bar."""
+    x0, x1 = bar_span(x, fingers or unit.fingers)
+    top = y + unit.activ.y1
+    poly = Rect(x0, top + RULES["gat_extension"], x1, top + RULES["gat_extension"] + POLY_BAR)
+    rect(cell, "GatPoly", poly)
+    cut_row = Rect(poly.x0 + RULES["cont_in_poly"], poly.cy - RULES["cont_size"] / 2,
+                   poly.x1 - RULES["cont_in_poly"], poly.cy + RULES["cont_size"] / 2)
+    return contacted_bar(cell, cut_row)

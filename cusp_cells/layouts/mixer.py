@@ -5,12 +5,12 @@ import klayout.db as db
 from .. import design
 from ..kit import RULES
 from ..params import SizeError
+from .bias import bias_block
 from .devices import gate_bar, mos_unit
 from .diff_pair import diff_pair
 from .draw import Block, Rect, cut_array, drawn_bbox, label, nm, pcell, rect, region, snap, via
 from .guard_ring import guard_ring, ringed
 from .mim import mim_array
-from .bias import bias_block
 from .quad import quad
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -25,7 +25,6 @@ WIDE = 2.0
 # gaps between the column's blocks, bottom to top
 ARRAY_GAP = 3.0
 GATE_GAP = 8.0
-SOURCE_GAP = 6.0
 LO_GAP = 15.0
 LOAD_GAP = 6.0
 QUAD_GAP = 3.0
@@ -78,20 +77,25 @@ def vwire(cell, level, x, y0, y1, width=WIRE):
     return shape
 
 
+def centred(x, y, width, height):
+    """A rectangle of the given size centred on (x, y), its lower left corner on the grid."""
+    x0 = snap(x - width / 2)
+    y0 = snap(y - height / 2)
+    return Rect(x0, y0, x0 + width, y0 + height)
+
+
 def via1_on(cell, metal1):
     """One Via1 in the middle of a small Metal1 shape, with a Metal2 pad over it."""
     size = RULES["via_size"]
-    rect(cell, "Via1", Rect(snap(metal1.cx - size / 2), snap(metal1.cy - size / 2),
-                            snap(metal1.cx - size / 2) + size, snap(metal1.cy - size / 2) + size))
-    pad = Rect(snap(metal1.cx - PAD / 2), snap(metal1.cy - PAD / 2), snap(metal1.cx - PAD / 2) + PAD,
-               snap(metal1.cy - PAD / 2) + PAD)
+    rect(cell, "Via1", centred(metal1.cx, metal1.cy, size, size))
+    pad = centred(metal1.cx, metal1.cy, PAD, PAD)
     rect(cell, "Metal2", pad)
     return pad
 
 
 def stack(cell, x, y, low, high, width=PAD, height=PAD):
     """Vias from metal level low up to high at (x, y), with a pad on every metal between."""
-    area = Rect(snap(x - width / 2), snap(y - height / 2), snap(x - width / 2) + width, snap(y - height / 2) + height)
+    area = centred(x, y, width, height)
     for level in range(low, high):
         if level < M5:
             via(cell, area, level + 1)
@@ -267,6 +271,7 @@ class Column:
     def arrays(self):
         """cp turned upside down at the bottom and cn above it, their RF plates facing across a gap."""
         block = mim_array(self.layout, self.params.coupling, name=self.cell("coupling"))
+        self.coupling = block
         extent = block.bbox()
         middle = snap(extent.cx)
         self.cp = put(self.top, block, -middle, extent.y1, mirror=True)
@@ -310,7 +315,7 @@ class Column:
             stack(self.top, x, landing, M3, TM1)
             hwire(self.top, M3, min(x, gate.cx), max(x, gate.cx), landing, PAD)
             rect(self.top, "Metal3", Rect(gate.x0, landing - PAD / 2, gate.x1, self.reach(self.mn1, "gp", "gn").y1))
-        self.bias_resistors(self.mn1, landing, "nbias", ("rbnp", "rbnn"))
+        self.bias_resistors(self.mn1, landing, self.cn.bbox.y1, "nbias", ("rbnp", "rbnn"))
 
         # PMOS gates from the top plates of cp, up the gate lanes on TopMetal1
         landing = self.mb1.port("outer").y0 - 1.5
@@ -324,7 +329,7 @@ class Column:
             rect(self.top, "TopMetal1", Rect(lane, landing - TM1_PAD / 2, gate.cx, landing + TM1_PAD / 2))
             stack(self.top, gate.cx, landing, M3, TM1)
             rect(self.top, "Metal3", Rect(gate.x0, landing - PAD / 2, gate.x1, self.reach(self.mb1, "gp", "gn").y1))
-        self.bias_resistors(self.mb1, landing, "m", ("rbpp", "rbpn"))
+        self.bias_resistors(self.mb1, landing, self.mn1.port("outer").y1, "m", ("rbpp", "rbpn"))
 
         # sources on their tracks, tied to the bulk rails at both ends
         for pair in (self.mn1, self.mb1):
@@ -388,14 +393,18 @@ class Column:
             for net, level in levels.items():
                 self.rail(net, level, left)
 
-    def bias_resistors(self, pair, landing, net, names):
-        """rhigh resistors beside the gate landings: upper ends to the gates on Metal3, lower ends on a rail."""
+    def bias_resistors(self, pair, landing, floor, net, names):
+        """rhigh resistors beside the gate landings, above floor: upper ends to the gates on Metal3, lower ends on a
+        rail."""
         size = self.params.bias_r
         for side, direction in (("gp", -1), ("gn", 1)):
             gate = pair.port(side)
             x = snap(gate.cx + direction * 5.0)
             device = resistor(self.top, "rhigh", size, x, landing)
             self.fits(f"bias resistor {names[direction > 0]}", device.extent)
+            if device.extent.y0 < floor + 0.5:
+                raise SizeError(f"bias resistor {names[direction > 0]} of {size[1]:g} um does not fit in the "
+                                f"{GATE_GAP:g} um under its pair")
             via1_on(self.top, device.top)
             stack(self.top, x, device.top.cy, M2, M3)
             hwire(self.top, M3, min(x, gate.cx), max(x, gate.cx), device.top.cy, PAD)
@@ -422,7 +431,7 @@ class Column:
             rect(self.top, "Metal3", Rect(min(line.x0, target.x0), jog - 0.2, max(line.x1, target.x1), jog + 0.2))
             rect(self.top, "Metal3", Rect(target.x0, jog - 0.2, target.x1, self.reach(self.ms, "sp", "sn").y1))
 
-        coupling = mim_array(self.layout, params.coupling, name=self.cell("coupling"))
+        coupling = self.coupling
         extent = coupling.bbox()
         middle = snap(extent.cx)
         self.cl = put(self.top, coupling, -middle, outer.y1 + LO_GAP + extent.y1, mirror=True)
@@ -473,7 +482,8 @@ class Column:
             stack(self.top, x, device.top.cy, M2, M3)
             hwire(self.top, M3, min(x, join.cx), max(x, join.cx), device.top.cy, PAD)
             if device.bottom.y0 < rails_top + 0.5:
-                raise ValueError("the LO bias resistor does not fit above the bias rails; LO_GAP is too small")
+                raise SizeError(f"LO bias resistor {'rblp' if direction < 0 else 'rbln'} of {params.bias_r[1]:g} um "
+                                f"does not fit in the {LO_GAP:g} um between the quad and cl")
             via1_on(self.top, device.bottom)
             stack(self.top, x, device.bottom.cy, M2, M3)
             vwire(self.top, M3, x, self.rails["vlo"][0].y0, device.bottom.cy, PAD)
@@ -501,7 +511,6 @@ class Column:
             vwire(self.top, M3, tie_x, corner, switch.outer.y0 + 0.5, PAD)
             hwire(self.top, M3, min(tie_x, quad_edge), max(tie_x, quad_edge), corner, PAD)
             stack(self.top, quad_edge, corner, M1, M3)
-        self.if_top = self.cl.bbox.y1
 
     def loads(self):
         """rlp and rln either side of the axis with one VDD tap, and the IF filter turned on its side above them."""
@@ -509,7 +518,6 @@ class Column:
         base = self.cl.bbox.y1 + LOAD_GAP
         width, length = params.load_r
         x = snap(width / 2 + 2.0)
-        self.load_tap = None
         ends = {}
         for net, direction in (("ifp", -1), ("ifn", 1)):
             device = resistor(self.top, "rppd", params.load_r, direction * x, base + length + 1.0)
@@ -537,7 +545,6 @@ class Column:
         # IF filter: its top plates of ifp end up on the left, those of ifn on the right
         block = mim_array(self.layout, params.if_filter, name=self.cell("if_filter"))
         extent = block.bbox()
-        turned_width = extent.height
         self.cf = put(self.top, block, snap(extent.cy), tap.y1 + FILTER_GAP - extent.x0, turns=1)
         ifp_bar = self.cf.port("tp")
         ifn_bar = self.cf.port("tn")

@@ -124,22 +124,24 @@ def netlister(module, ports):
     return add
 
 
+def ported_module(name, ports):
+    """A module with the given ports, and its add()."""
+    module = h.Module(name=name)
+    for port in ports:
+        module.add(h.Port(name=port))
+    return module, netlister(module, ports)
+
+
 def bias_block(params=design.MIXER, name="mixer_bias"):
     """The bias-and-enable block alone, with its nets to the core as ports."""
-    module = h.Module(name=name)
-    for port in BIAS_PORTS:
-        module.add(h.Port(name=port))
-    add = netlister(module, BIAS_PORTS)
+    module, add = ported_module(name, BIAS_PORTS)
     for row in bias_devices(params):
         add(row.name, generator(row), **row.connections)
     return module
 
 
 def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
-    module = h.Module(name=name)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    add = netlister(module, PORTS)
+    module, add = ported_module(name, PORTS)
 
     # bias block, with the supply and switch replicas kept ahead of its LO bias rows in the netlist
     rows = bias_devices(params)
