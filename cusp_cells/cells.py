@@ -22,7 +22,6 @@ from .schematics.mixer import gilbert_mixer as gilbert_mixer_schematic
 from .schematics.primitives import quad as quad_schematic
 
 
-
 @dataclass(frozen=True)
 class ProbeParams:
     """The MOS device of a guard-ring test cell, which sits in the ring of its type."""

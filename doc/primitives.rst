@@ -551,7 +551,9 @@ Sign-off results
 ----------------
 
 The figures below are from ``signoff run signoff/primitives.toml`` of 2026-12-23 on the change that widened the
-mixer's pairs and split the coupling capacitors, which ended in SIGNOFF PASS.
+mixer's pairs and split the coupling capacitors, which ended in SIGNOFF PASS. The current mirror's figures are
+from the clean-clone CI run of 2026-12-23 at commit 90cae75, after the mirror was redrawn in units of one 8 µm
+finger, which also ended in SIGNOFF PASS for the primitives.
 
 .. list-table::
    :header-rows: 1
@@ -575,9 +577,9 @@ mixer's pairs and split the coupling capacitors, which ended in SIGNOFF PASS.
      - clean
      - 2 devices, 6 ports match
    * - current_mirror
-     - 67.76 × 13.64
-     - 924.25
-     - 112.7
+     - 48.40 × 17.64
+     - 853.78
+     - 96.97
      - clean
      - 5 devices, 6 ports match
    * - lo_quad
@@ -634,10 +636,10 @@ mixer's pairs and split the coupling capacitors, which ended in SIGNOFF PASS.
      - 0.0066
    * - mirror_ratio (%)
      - ±2
-     - 0.076
-     - 0.068
-     - 0.089
-     - 0.067
+     - 0.050
+     - 0.045
+     - 0.058
+     - 0.044
    * - quad_balance (%)
      - at most 1
      - 0.028
@@ -658,9 +660,9 @@ mixer's pairs and split the coupling capacitors, which ended in SIGNOFF PASS.
      - 0.361
 
 The pair figure is the NMOS pair's at every corner. The PMOS pair reads −0.0047 µV, −0.0050 µV, −0.0046 µV and
-−0.0041 µV. With the planted wiring faults the rows read 8899 µV to 9124 µV (pair), −16.2 % to −20.2 % (mirror),
-2.16 % to 5.93 % (quad), 1.64 % to 1.99 % (MiM ratio) and 4.15 % to 5.05 % (MiM coupling). The on-resistance of
-ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot. Both halves of
-the MiM array read 520.68 fF at tt, 571.50 fF at ss_hot, 571.24 fF at ff_cold and 470.08 fF at ff_hot, the same
-to the last printed digit, because the extracted wiring of one half is the mirror image of the other's, and the
-halves couple by 1.70 fF.
+−0.0041 µV. With the planted wiring faults the rows read 8899 µV to 9124 µV (pair), −12.2 % to −15.4 % (mirror,
+redrawn), 2.16 % to 5.93 % (quad), 1.64 % to 1.99 % (MiM ratio) and 4.15 % to 5.05 % (MiM coupling). The on-
+resistance of ms1 in the quad bench is 107.2 Ω at tt, 207.2 Ω at ss_hot, 72.4 Ω at ff_cold and 79.9 Ω at ff_hot.
+Both halves of the MiM array read 520.68 fF at tt, 571.50 fF at ss_hot, 571.24 fF at ff_cold and 470.08 fF at
+ff_hot, the same to the last printed digit, because the extracted wiring of one half is the mirror image of the
+other's, and the halves couple by 1.70 fF.
