@@ -11,7 +11,10 @@ BUILD := build
 
 # layouts that hold MOS devices, each of which needs its guard ring
 RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring size_guard_ring_long size_guard_ring_fingers \
-	size_guard_ring_pmos gilbert_mixer
+	size_guard_ring_pmos gilbert_mixer \
+	size_pair_n_smallest size_pair_p_smallest size_pair_n_largest size_pair_p_largest size_mirror_n_two size_mirror_p_two \
+	size_mirror_n_five size_mirror_p_five size_quad_smallest size_quad_largest size_ring_p_narrow size_ring_n_narrow \
+	size_ring_p_wide size_ring_n_wide
 
 .PHONY: all print-python venv views spice gds check-guardring signoff test study-quad study-mixer study-crossings study-prelayout picture clean
 
@@ -27,7 +30,10 @@ $(VENV)/stamp: requirements.txt
 	@$(PYTHON) -c '$(PYTHON_RANGE)' || { echo "$(PYTHON) is not Python 3.11 or 3.12 (hdl21 7.0.0 needs Python below 3.13)" >&2; exit 1; }
 	@echo "venv from $(PYTHON) ($$($(PYTHON) --version))"
 	$(PYTHON) -m venv $(VENV)
+	@echo "installing requirements.txt into $(VENV) (about 30 s, pip prints nothing meanwhile)"
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	@# the package is installed as a path in the venv, which needs no build backend and follows the source tree
+	echo "$(CURDIR)" > "$$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/cusp-cells.pth"
 	touch $@
 
 views: spice gds
@@ -43,7 +49,9 @@ check-guardring: venv
 	$(PY) -m cusp_cells.checks.guard_ring $(RINGED:%=$(BUILD)/gds/%.gds)
 
 signoff: views check-guardring
+	@echo "sign-off of the primitives starts (about 1 minute)"
 	signoff run signoff/primitives.toml
+	@echo "sign-off of the mixer starts (about 45 minutes on two cores)"
 	signoff run signoff/mixer.toml
 
 # run once outside CI; its table goes into doc/primitives.rst

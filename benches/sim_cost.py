@@ -64,8 +64,8 @@ def table(runs, cores):
         total_seconds += seconds
         lines.append(f"| {bench} | {len(items)} | {points / len(items):.0f} | {seconds / len(items):.1f} | "
                      f"{1e3 * seconds / points:.2f} | {seconds:.0f} |")
-    lines.append(f"| total | {sum(len(items) for items in runs.values())} | | | {1e3 * total_seconds / total_points:.2f} "
-                 f"| {total_seconds:.0f} |")
+    count = sum(len(items) for items in runs.values())
+    lines.append(f"| total | {count} | | | {1e3 * total_seconds / total_points:.2f} | {total_seconds:.0f} |")
     lines.append("")
     lines.append(f"{total_seconds:.0f} core seconds, {total_seconds / cores / 60:.1f} minutes on {cores} cores if the "
                  "runs share the cores evenly")

@@ -2,32 +2,23 @@ import argparse
 import sys
 from pathlib import Path
 
-import hdl21 as h
-import ihp_hdl21
+from .cells import CELLS, BuildError, replacing  # noqa: F401  replacing is part of the build's interface
+from .kit import KitError, kit_dir
+from .params import SizeError
 
-from .cells import CELLS
-from .layouts.draw import new_layout
+
+def cell(name):
+    if name not in CELLS:
+        raise BuildError(f"unknown cell {name}; the known cells are {', '.join(CELLS)}")
+    return CELLS[name]
 
 
 def write_spice(name, folder):
-    module = CELLS[name][0]()
-    ihp_hdl21.compile(module)
-    path = Path(folder) / f"{name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w") as handle:
-        h.netlist(module, handle, fmt="spice")
-    return path
+    return cell(name).write_spice(Path(folder) / f"{name}.spice")
 
 
 def write_gds(name, folder):
-    layout = new_layout()
-    top = CELLS[name][1](layout)
-    if top.name != name:
-        raise RuntimeError(f"layout generator for {name} drew a top cell named {top.name}")
-    path = Path(folder) / f"{name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+    return cell(name).write_gds(Path(folder) / f"{name}.gds")
 
 
 def main(argv=None):
@@ -35,15 +26,28 @@ def main(argv=None):
     parser.add_argument("view", choices=("spice", "gds"))
     parser.add_argument("cells", nargs="*", help="default: every cell")
     parser.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
-    names = args.cells or [name for name in CELLS if args.view == "spice" or CELLS[name][1]]
+    # every name and the kit are checked before the first file is written
+    names = args.cells or [name for name in CELLS if args.view == "spice" or CELLS[name].layout]
     unknown = [name for name in names if name not in CELLS]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}")
+        parser.error(f"unknown cell {', '.join(unknown)}; the known cells are {', '.join(CELLS)}")
+    if args.view == "gds":
+        undrawn = [name for name in names if CELLS[name].layout is None]
+        if undrawn:
+            parser.error(f"{', '.join(undrawn)} has no layout generator yet, so its GDS cannot be written")
+    try:
+        kit_dir()
+    except KitError as error:
+        parser.exit(1, f"{parser.prog}: cannot build the {args.view} views: {error}\n")
+
     writer = write_spice if args.view == "spice" else write_gds
     for name in names:
-        print(writer(name, args.out))
+        try:
+            print(writer(name, args.out))
+        except (BuildError, KitError, SizeError) as error:
+            parser.exit(1, f"{parser.prog}: {name}: {error}\n")
     return 0
 
 

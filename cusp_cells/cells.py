@@ -1,6 +1,13 @@
+import hashlib
+import os
+from contextlib import contextmanager
 from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Optional
 
 import hdl21 as h
+import ihp_hdl21
+import klayout.db as db
 
 from . import design
 from .layouts.devices import STRIP_WIDTH, gate_bar, mos_unit
@@ -12,12 +19,13 @@ from .layouts.mixer import gilbert_mixer as gilbert_mixer_layout
 from .layouts.mirror import mirror as mirror_layout
 from .layouts.quad import quad as quad_layout
 from .layouts.rows import strip_to_track
-from .params import (MimParams, MirrorParams, PairParams, QuadParams, RingParams, SizeError, check_device,
-                     check_finger, check_length)
+from .params import (FINGER_MAX, FINGERS_MAX, LENGTH_MAX, MIM_SIDE_MAX, RING_WIDTH_MAX, MimParams, MirrorParams,
+                     PairParams, QuadParams, RingParams, SizeError, check_device, check_finger, check_length)
 from .schematics.primitives import diff_pair as pair_schematic
 from .schematics.primitives import mim_array as mim_schematic
 from .schematics.primitives import mirror as mirror_schematic
 from .schematics.primitives import mos
+from .schematics.mixer import PORTS
 from .schematics.mixer import gilbert_mixer as gilbert_mixer_schematic
 from .schematics.primitives import quad as quad_schematic
 
@@ -35,8 +43,8 @@ class ProbeParams:
         check_device(self.device)
         check_finger(self.finger_w)
         check_length(self.length)
-        if not isinstance(self.fingers, int) or self.fingers < 1:
-            raise SizeError(f"fingers must be a positive whole number, not {self.fingers!r}")
+        if type(self.fingers) is not int or not 1 <= self.fingers <= FINGERS_MAX:
+            raise SizeError(f"fingers must be a positive whole number up to {FINGERS_MAX}, not {self.fingers!r}")
 
     @property
     def width(self):
@@ -62,8 +70,8 @@ def wrapped_schematic(name, core, instance, supply=None, tied=()):
     return module
 
 
-def guard_ring_schematic(probe: ProbeParams = PROBE_DEVICE, name="guard_ring"):
-    supply = probe.ring.supply
+def guard_ring_schematic(probe: ProbeParams = PROBE_DEVICE, name="guard_ring", ring: RingParams = None):
+    supply = (ring or probe.ring).supply
     module = h.Module(name=name)
     for port in ("d", "g", "s", supply):
         module.add(h.Port(name=port))
@@ -119,10 +127,10 @@ def probe_ports(cell, device, x, y, track_w=0.5, track_space=0.3):
     return ports
 
 
-def guard_ring_layout(layout, probe: ProbeParams = PROBE_DEVICE, name="guard_ring"):
+def guard_ring_layout(layout, probe: ProbeParams = PROBE_DEVICE, name="guard_ring", ring: RingParams = None):
     """The probe centred in the ring of its type, with its strips joined by net and its gates by one bar."""
     top = layout.create_cell(name)
-    ring = probe.ring
+    ring = ring or probe.ring
     device = mos_unit(layout, probe.device, probe.finger_w, probe.length, probe.fingers)
 
     # the origin is snapped before any edge is taken from it
@@ -142,9 +150,10 @@ def guard_ring_layout(layout, probe: ProbeParams = PROBE_DEVICE, name="guard_rin
     return top
 
 
-def guard_ring_cell(name, probe: ProbeParams):
+def guard_ring_cell(name, probe: ProbeParams, ring: RingParams = None):
     """Schematic and layout builders of a guard-ring test cell named name around probe."""
-    return (lambda: guard_ring_schematic(probe, name), lambda layout: guard_ring_layout(layout, probe, name))
+    return (lambda: guard_ring_schematic(probe, name, ring),
+            lambda layout: guard_ring_layout(layout, probe, name, ring))
 
 
 def mim_cell_layout(layout, name, params: MimParams):
@@ -163,40 +172,208 @@ def mixer_schematic(params):
     return gilbert_mixer_schematic(params)
 
 
-NMOS_SUPPLY = design.NMOS_RING.supply
-PMOS_SUPPLY = design.PMOS_RING.supply
+# cells that hold both views
 
-CELLS = {
-    "diff_pair_n": (
-        lambda: wrapped_schematic("diff_pair_n", pair_schematic(design.TRANSCONDUCTOR), "pair", NMOS_SUPPLY, ("b",)),
-        lambda layout: pair_cell_layout(layout, "diff_pair_n", design.TRANSCONDUCTOR, design.NMOS_RING),
-    ),
-    "diff_pair_p": (
-        lambda: wrapped_schematic("diff_pair_p", pair_schematic(design.BLEEDER), "pair", PMOS_SUPPLY, ("b",)),
-        lambda layout: pair_cell_layout(layout, "diff_pair_p", design.BLEEDER, design.PMOS_RING),
-    ),
-    "current_mirror": (
-        lambda: wrapped_schematic("current_mirror", mirror_schematic(design.BIAS_MIRROR), "mirror", PMOS_SUPPLY,
-                                  ("s",)),
-        lambda layout: mirror_cell_layout(layout, "current_mirror", design.BIAS_MIRROR, design.PMOS_RING),
-    ),
-    "lo_quad": (
-        lambda: wrapped_schematic("lo_quad", quad_schematic(design.LO_QUAD), "quad", NMOS_SUPPLY, ("b",)),
-        lambda layout: quad_cell_layout(layout, "lo_quad", design.LO_QUAD, design.NMOS_RING),
-    ),
-    "guard_ring": guard_ring_cell("guard_ring", PROBE_DEVICE),
-    "gilbert_mixer": (lambda: mixer_schematic(design.MIXER), lambda layout: gilbert_mixer_layout(layout).cell),
-    "mim_array": (
-        lambda: wrapped_schematic("mim_array", mim_schematic(design.COUPLING), "array"),
-        lambda layout: mim_cell_layout(layout, "mim_array", design.COUPLING),
-    ),
-}
+@dataclass
+class Cell:
+    """A cell's schematic and layout, both built from one parameter set."""
 
-# Size-corner cells. The guard-ring probes are the parameter sets that once broke the generator: an Activ of
-# 1.555 um puts the centred origin halfway between grid points, and several fingers give several strips a net.
+    name: str
+    ports: tuple
+    schematic: Callable
+    layout: Optional[Callable]
+    params: object = None
+
+    def write_spice(self, path):
+        """The schematic as SPICE at path; nothing is left at path if the build fails."""
+        with replacing(path) as scratch:
+            module = self.schematic()
+            ihp_hdl21.compile(module)
+            with open(scratch, "w") as handle:
+                h.netlist(module, handle, fmt="spice")
+        return Path(path)
+
+    def write_gds(self, path):
+        """The layout as GDS at path, with every subcell named after this cell; nothing is left at path if the
+        build fails."""
+        if self.layout is None:
+            raise BuildError(f"{self.name} has no layout generator yet, so its GDS cannot be written")
+        with replacing(path) as scratch:
+            layout = new_layout()
+            top = self.layout(layout)
+            if top.name != self.name:
+                raise BuildError(f"the layout generator of {self.name} drew a top cell named {top.name}")
+            layout.write(str(scratch))
+
+            # the kit's PCells are written as plain cells named after the device, so two files read into one
+            # layout would merge devices of different sizes; read back, every subcell takes the cell's name
+            owned = db.Layout()
+            owned.read(str(scratch))
+            for cell in owned.each_cell():
+                if cell.name != self.name and not cell.name.startswith(f"{self.name}_"):
+                    cell.name = f"{self.name}_{cell.name}"
+            owned.write(str(scratch))
+        return Path(path)
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+@contextmanager
+def replacing(path):
+    """A temporary name beside path, renamed to path on success.
+
+    On failure the temporary file and any earlier file at path are removed, so that the folder never holds a view
+    that does not match the cell's present sources.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.stem}.{os.getpid()}.partial{path.suffix}")
+    try:
+        yield partial
+        os.replace(partial, path)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        path.unlink(missing_ok=True)
+        raise
+
+
+NAMES = {}
+
+
+def claim(name, key):
+    """Refuse a second cell of other parameters under an explicit name that is taken."""
+    if NAMES.setdefault(name, key) != key:
+        raise SizeError(f"cell name {name} is taken by a cell of other parameters")
+
+
+def figure(value):
+    """A size for a cell name: 0.13 reads 0p13 and 4.0 reads 4."""
+    return f"{value:g}".replace(".", "p")
+
+
+def ring_for(device, ring):
+    """The ring of the device's type, or the one given if it is of that type."""
+    expected = design.NMOS_RING if device == "nmos" else design.PMOS_RING
+    if ring is None:
+        return expected
+    if ring.kind != expected.kind:
+        raise SizeError(f"a {device} cell needs a {expected.kind} ring on {expected.supply}, not a {ring.kind} ring")
+    return ring
+
+
+def ring_suffix(device, ring):
+    default = ring_for(device, None)
+    if ring == default:
+        return ""
+    return f"_ring{figure(ring.width)}c{ring.contact_rows}"
+
+
+def pair_cell(params: PairParams, name=None, ring: RingParams = None):
+    """A common-centroid pair in its guard ring: ports gp gn dp dn s and the ring's supply."""
+    ring = ring_for(params.device, ring)
+    name = name or (f"diff_pair_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}"
+                    f"_f{params.fingers_per_side}_d{params.dummies_per_end}{ring_suffix(params.device, ring)}")
+    claim(name, ("pair", params, ring))
+    return Cell(name, ("gp", "gn", "dp", "dn", "s", ring.supply),
+                lambda: wrapped_schematic(name, pair_schematic(params, name=f"{name}_core"), "pair", ring.supply,
+                                          ("b",)),
+                lambda layout: pair_cell_layout(layout, name, params, ring), params)
+
+
+def mirror_cell(params: MirrorParams, name=None, ring: RingParams = None):
+    """A current mirror in its guard ring, sources and bulk on the ring's supply: ports ref, out1... and the
+    supply."""
+    ring = ring_for(params.device, ring)
+    ratios = "_".join(str(ratio) for ratio in params.ratios)
+    name = name or (f"mirror_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}_r{ratios}"
+                    f"_u{params.unit_fingers}_d{params.dummies_per_end}{ring_suffix(params.device, ring)}")
+    claim(name, ("mirror", params, ring))
+    return Cell(name, tuple(params.groups) + (ring.supply,),
+                lambda: wrapped_schematic(name, mirror_schematic(params, name=f"{name}_core"), "mirror",
+                                          ring.supply, ("s",)),
+                lambda layout: mirror_cell_layout(layout, name, params, ring), params)
+
+
+def quad_cell(params: QuadParams, name=None, ring: RingParams = None):
+    """The LO switching quad in its p ring: ports sp sn lop lon ifp ifn vss."""
+    ring = ring_for("nmos", ring)
+    name = name or (f"lo_quad_w{figure(params.finger_w)}_l{figure(params.length)}_f{params.fingers_per_switch}"
+                    f"_d{params.dummies_per_end}{ring_suffix('nmos', ring)}")
+    claim(name, ("quad", params, ring))
+    return Cell(name, ("sp", "sn", "lop", "lon", "ifp", "ifn", ring.supply),
+                lambda: wrapped_schematic(name, quad_schematic(params, name=f"{name}_core"), "quad", ring.supply,
+                                          ("b",)),
+                lambda layout: quad_cell_layout(layout, name, params, ring), params)
+
+
+def mim_cell(params: MimParams, name=None):
+    """A MiM capacitor array: ports tGROUP and bGROUP for each group, and vss where there are dummies."""
+    assignment = hashlib.sha1(repr(params.assignment).encode()).hexdigest()[:6]
+    name = name or (f"mim_array_s{figure(params.unit_side)}_{params.rows}x{params.columns}"
+                    f"_d{params.dummy_rings}_{assignment}")
+    claim(name, ("mim", params))
+    return Cell(name, tuple(params.ports),
+                lambda: wrapped_schematic(name, mim_schematic(params, name=f"{name}_core"), "array"),
+                lambda layout: mim_cell_layout(layout, name, params), params)
+
+
+def ring_cell(probe: ProbeParams = PROBE_DEVICE, name=None, ring: RingParams = None):
+    """A guard ring of the probe's type around one probe device: ports d g s and the ring's supply."""
+    ring = ring_for(probe.device, ring)
+    name = name or (f"guard_ring_{probe.device[0]}_w{figure(probe.finger_w)}_l{figure(probe.length)}"
+                    f"_f{probe.fingers}{ring_suffix(probe.device, ring)}")
+    claim(name, ("ring", probe, ring))
+    return Cell(name, ("d", "g", "s", ring.supply), *guard_ring_cell(name, probe, ring), probe)
+
+
+def mixer_cell(params=design.MIXER, name="gilbert_mixer"):
+    claim(name, ("mixer", params))
+    return Cell(name, PORTS, lambda: mixer_schematic(params),
+                lambda layout: gilbert_mixer_layout(layout, params, name).cell, params)
+
+
+CELLS = {cell.name: cell for cell in (
+    pair_cell(design.TRANSCONDUCTOR, "diff_pair_n"),
+    pair_cell(design.BLEEDER, "diff_pair_p"),
+    mirror_cell(design.BIAS_MIRROR, "current_mirror"),
+    quad_cell(design.LO_QUAD, "lo_quad"),
+    ring_cell(PROBE_DEVICE, "guard_ring"),
+    mixer_cell(),
+    mim_cell(design.COUPLING, "mim_array"),
+)}
+
+# Size-corner cells, at the ends of each generator's ranges. The guard-ring probes are the parameter sets that
+# once broke the generator: an Activ of 1.555 um puts the centred origin halfway between grid points, and several
+# fingers give several strips a net.
 SIZE_PROBES = {
     "size_guard_ring_long": ProbeParams(length=0.875),
     "size_guard_ring_fingers": ProbeParams(fingers=3),
     "size_guard_ring_pmos": ProbeParams(device="pmos", finger_w=1.5, length=0.13, fingers=4),
 }
-CELLS.update({name: guard_ring_cell(name, probe) for name, probe in SIZE_PROBES.items()})
+NARROW = {kind: RingParams(kind=kind, width=0.3, contact_rows=1) for kind in ("p", "n")}
+WIDE_RING = {kind: RingParams(kind=kind, width=RING_WIDTH_MAX, contact_rows=14) for kind in ("p", "n")}
+SPLIT = (("a", "b"), ("a", "b"))
+SIZE_CELLS = [
+    pair_cell(PairParams("nmos", 0.15, 0.13, 4, 0), "size_pair_n_smallest"),
+    pair_cell(PairParams("pmos", 0.15, 0.13, 4, 0), "size_pair_p_smallest"),
+    pair_cell(PairParams("nmos", FINGER_MAX, LENGTH_MAX, FINGERS_MAX, 2), "size_pair_n_largest"),
+    pair_cell(PairParams("pmos", FINGER_MAX, LENGTH_MAX, FINGERS_MAX, 2), "size_pair_p_largest"),
+    mirror_cell(MirrorParams("nmos", 0.15, 0.13, (1, 1), 0, 1), "size_mirror_n_two"),
+    mirror_cell(MirrorParams("pmos", 0.15, 0.13, (1, 1), 0, 1), "size_mirror_p_two"),
+    mirror_cell(MirrorParams("nmos", 5.0, 2.0, (1, 6, 2, 3, 5, 6), 2, 2), "size_mirror_n_five"),
+    mirror_cell(MirrorParams("pmos", 5.0, 2.0, (1, 6, 2, 3, 5, 6), 2, 2), "size_mirror_p_five"),
+    quad_cell(QuadParams(0.15, 0.13, 4, 0), "size_quad_smallest"),
+    quad_cell(QuadParams(FINGER_MAX, LENGTH_MAX, 16, 2), "size_quad_largest"),
+    mim_cell(MimParams(7.0, 2, 2, (("a", "b"), ("b", "a")), 1), "size_mim_smallest"),
+    mim_cell(MimParams(MIM_SIDE_MAX, 2, 2, (("a", "b"), ("b", "a")), 1), "size_mim_large"),
+    mim_cell(MimParams(6.5, 2, 6, (("a", "a", "a", "b", "b", "b"),) * 2, 1), "size_mim_oblong"),
+    mim_cell(MimParams(6.5, 3, 3, (("a", "b", "a"), ("b", "a", "b"), ("a", "b", "a")), 0), "size_mim_bare"),
+    ring_cell(ProbeParams("nmos"), "size_ring_p_narrow", NARROW["p"]),
+    ring_cell(ProbeParams("pmos"), "size_ring_n_narrow", NARROW["n"]),
+    ring_cell(ProbeParams("nmos"), "size_ring_p_wide", WIDE_RING["p"]),
+    ring_cell(ProbeParams("pmos"), "size_ring_n_wide", WIDE_RING["n"]),
+    *(ring_cell(probe, name) for name, probe in SIZE_PROBES.items()),
+]
+CELLS.update({cell.name: cell for cell in SIZE_CELLS})

@@ -111,7 +111,9 @@ class KitError(RuntimeError):
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError(f"PDK_ROOT is not set; it must name the folder that holds {KIT_NAME}")
+    if not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT={root} is not a folder")
     return Path(root)
 
 
@@ -120,7 +122,7 @@ def kit_dir(kit=KIT_NAME):
         raise KitError(f"unknown kit '{kit}': cusp-cells draws only for {KIT_NAME}")
     path = pdk_root() / kit
     if not path.is_dir():
-        raise KitError(f"kit '{kit}' not found under {pdk_root()}")
+        raise KitError(f"kit '{kit}' not found under PDK_ROOT={pdk_root()}")
     return path
 
 

@@ -1,5 +1,7 @@
+import math
 import re
 from dataclasses import dataclass
+from numbers import Integral, Real
 
 from .kit import RULES, on_grid
 
@@ -9,16 +11,48 @@ DEVICES = {
 }
 
 
+# Generator maxima. Each was drawn at its limit and is clean in the kit's DRC. A PMOS pair with 20 um fingers
+# breaks the latch-up rule LU.a, and a MiM unit of 75 um needs TopMetal2 buses wider than the 30 um that need
+# no slits.
+FINGER_MAX = 16.0
+LENGTH_MAX = 10.0
+FINGERS_MAX = 64
+OUTPUTS_MAX = 8
+RATIO_MAX = 8
+MIM_SIDE_MAX = 50.0
+ARRAY_MAX = 16
+RING_WIDTH_MAX = 5.0
+
+# the kit's recommended total MIM area of a chip (MIM.gR), in um2
+MIM_AREA_MAX = 174800.0
+
+
 class SizeError(ValueError):
     pass
 
 
+def check_number(value, field):
+    """A finite real number; bool is refused although Python counts it as one."""
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise SizeError(f"{field} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise SizeError(f"{field} must be finite, not {value!r}")
+
+
+def check_whole(value, field):
+    if isinstance(value, bool) or not isinstance(value, Integral):
+        raise SizeError(f"{field} must be a whole number, not {value!r}")
+
+
 def check_device(device):
-    if device not in DEVICES:
-        raise SizeError(f"device '{device}' is not one of {', '.join(DEVICES)}")
+    if not isinstance(device, str) or device not in DEVICES:
+        raise SizeError(f"device {device!r} is not one of {', '.join(DEVICES)}")
 
 
 def check_finger(finger_w):
+    check_number(finger_w, "finger_w")
+    if finger_w > FINGER_MAX:
+        raise SizeError(f"finger width {finger_w} um is over the generator maximum of {FINGER_MAX:g} um")
     if finger_w < RULES["finger_min"]:
         raise SizeError(f"finger width {finger_w} um is under the kit minimum of {RULES['finger_min']} um")
 
@@ -30,6 +64,9 @@ def check_finger(finger_w):
 
 
 def check_length(length):
+    check_number(length, "length")
+    if length > LENGTH_MAX:
+        raise SizeError(f"length {length} um is over the generator maximum of {LENGTH_MAX:g} um")
     if length < RULES["length_min"]:
         raise SizeError(f"length {length} um is under the kit minimum of {RULES['length_min']} um")
     if not on_grid(length):
@@ -37,13 +74,17 @@ def check_length(length):
 
 
 def check_units(fingers, what, sharers):
+    check_whole(fingers, what)
     if fingers <= 0:
         raise SizeError(f"{what} must be positive, not {fingers}")
+    if fingers > FINGERS_MAX:
+        raise SizeError(f"{what} {fingers} are over the generator maximum of {FINGERS_MAX}")
     if fingers % 4:
         raise SizeError(f"{what} {fingers} do not split into four equal units, so {sharers} cannot share a centroid")
 
 
 def check_dummies(count):
+    check_whole(count, "dummies_per_end")
     if count < 0:
         raise SizeError(f"dummies per end cannot be negative ({count})")
 
@@ -62,7 +103,7 @@ class PairParams:
         check_device(self.device)
         check_finger(self.finger_w)
         check_length(self.length)
-        check_units(self.fingers_per_side, "fingers per side", "the two sides")
+        check_units(self.fingers_per_side, "fingers_per_side", "the two sides")
         check_dummies(self.dummies_per_end)
 
     @property
@@ -91,7 +132,7 @@ class QuadParams:
     def __post_init__(self):
         check_finger(self.finger_w)
         check_length(self.length)
-        check_units(self.fingers_per_switch, "fingers per switch", "the switches")
+        check_units(self.fingers_per_switch, "fingers_per_switch", "the switches")
         check_dummies(self.dummies_per_end)
 
     @property
@@ -111,10 +152,14 @@ class RingParams:
     contact_rows: int = 2
 
     def __post_init__(self):
-        if self.kind not in ("p", "n"):
-            raise SizeError(f"ring kind '{self.kind}' is neither 'p' (on VSS) nor 'n' (in NWell on VDD)")
+        if not isinstance(self.kind, str) or self.kind not in ("p", "n"):
+            raise SizeError(f"ring kind {self.kind!r} is neither 'p' (on VSS) nor 'n' (in NWell on VDD)")
+        check_number(self.width, "width")
+        check_whole(self.contact_rows, "contact_rows")
         if self.contact_rows < 1:
             raise SizeError("a guard ring needs at least one contact row")
+        if self.width > RING_WIDTH_MAX:
+            raise SizeError(f"ring width {self.width} um is over the generator maximum of {RING_WIDTH_MAX:g} um")
         pitch = RULES["cont_size"] + RULES["cont_space_array"]
         needed = self.contact_rows * pitch - RULES["cont_space_array"] + 2 * RULES["cont_in_activ"]
         if self.width + 1e-9 < needed:
@@ -142,13 +187,20 @@ class MirrorParams:
         check_device(self.device)
         check_finger(self.finger_w)
         check_length(self.length)
-        if not isinstance(self.unit_fingers, int) or self.unit_fingers not in (1, 2):
-            raise SizeError(f"a mirror unit has one finger or two fingers about a shared drain, not {self.unit_fingers!r}")
+        if type(self.unit_fingers) is not int or self.unit_fingers not in (1, 2):
+            raise SizeError(f"a mirror unit has one finger or two fingers about a shared drain, "
+                            f"not {self.unit_fingers!r}")
+        if not isinstance(self.ratios, (tuple, list)):
+            raise SizeError(f"ratios must be a tuple of whole numbers, not {self.ratios!r}")
         if len(self.ratios) < 2:
             raise SizeError("a mirror needs a reference and at least one output")
+        if len(self.ratios) > OUTPUTS_MAX + 1:
+            raise SizeError(f"{len(self.ratios) - 1} outputs are over the generator maximum of {OUTPUTS_MAX}")
         for ratio in self.ratios:
-            if not isinstance(ratio, int) or ratio <= 0:
+            if isinstance(ratio, bool) or not isinstance(ratio, Integral) or ratio <= 0:
                 raise SizeError(f"ratio {ratio!r} is not a positive whole number")
+            if ratio > RATIO_MAX:
+                raise SizeError(f"ratio {ratio} is over the generator maximum of {RATIO_MAX}")
         check_dummies(self.dummies_per_end)
 
     @property
@@ -171,10 +223,13 @@ PORT_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 def check_mim_side(side):
+    check_number(side, "unit_side")
     if side < RULES["mim_side_min"]:
         raise SizeError(f"unit side {side} um is under the kit minimum of {RULES['mim_side_min']} um")
     if side > RULES["mim_side_max"]:
         raise SizeError(f"unit side {side} um is over the kit maximum of {RULES['mim_side_max']} um")
+    if side > MIM_SIDE_MAX:
+        raise SizeError(f"unit side {side} um is over the generator maximum of {MIM_SIDE_MAX:g} um")
     if not on_grid(side):
         raise SizeError(f"unit side {side} um is off the 5 nm grid")
 
@@ -205,9 +260,18 @@ class MimParams:
 
     def __post_init__(self):
         check_mim_side(self.unit_side)
+        check_whole(self.rows, "rows")
+        check_whole(self.columns, "columns")
+        check_whole(self.dummy_rings, "dummy_rings")
         if self.rows < 1 or self.columns < 1:
             raise SizeError(f"an array of {self.rows} x {self.columns} units holds no unit")
-        object.__setattr__(self, "assignment", tuple(tuple(row) for row in self.assignment))
+        if self.rows > ARRAY_MAX or self.columns > ARRAY_MAX:
+            raise SizeError(f"an array of {self.rows} x {self.columns} units is over the generator maximum of "
+                            f"{ARRAY_MAX} rows and {ARRAY_MAX} columns")
+        try:
+            object.__setattr__(self, "assignment", tuple(tuple(row) for row in self.assignment))
+        except TypeError:
+            raise SizeError(f"the assignment must be rows of group names, not {self.assignment!r}") from None
         widths = sorted({len(row) for row in self.assignment})
         if len(self.assignment) != self.rows or widths != [self.columns]:
             shape = f"{len(self.assignment)} x {'/'.join(map(str, widths)) or 0}"
@@ -220,6 +284,10 @@ class MimParams:
             raise SizeError(f"an array needs at least two groups, not {len(self.groups)}")
         if self.dummy_rings < 0:
             raise SizeError(f"dummy rings cannot be negative ({self.dummy_rings})")
+        area = (self.rows + 2 * self.dummy_rings) * (self.columns + 2 * self.dummy_rings) * self.unit_side ** 2
+        if area > MIM_AREA_MAX:
+            raise SizeError(f"the array holds {area:g} um2 of MIM with its dummies, over the kit's recommended "
+                            f"total of {MIM_AREA_MAX:g} um2 for a chip")
 
         off_centre = [group for group in self.groups if not self.centred(group)]
         reason = self.split_fault() if off_centre else None

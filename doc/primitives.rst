@@ -6,9 +6,56 @@ Hdl21 module, which ihp-hdl21 maps onto the kit's devices and netlists as SPICE.
 kit's SG13_dev PCells with klayout.db and draws all wiring itself. A size that the kit cannot draw is refused when
 the parameter object is made, so neither view is ever written for it.
 
+Every size must be a finite number and every count a whole number. A finger count of 8.0 or '8' and a NaN or
+infinite width are refused with a SizeError that names the field. Each generator also has a maximum for every
+size, given in the parameter tables below. The maxima were drawn in eleven cells, each with the other maxima of its
+generator: NMOS and PMOS pairs, quads, mirrors and guard-ring probes at the shortest and the longest length, rings
+of 5 µm, and MiM arrays of 6 × 6 units of 50 µm, of 16 × 16 units and of one row of 16. The kit's DRC decks
+(ihp-sg13g2.drc with the recommended rules, and sg13g2_maximal.drc) found no error in any of them in KLayout
+0.30.8 on 2026-12-23, a run outside CI. The mixer's largest sizes (8 µm fingers, 0.5 µm length, 16 fingers a
+side, ratio 5, 18 µm MiM units in 4 × 4 arrays and 1 µm rings) are inside every maximum.
+
 Every coordinate is snapped to the 5 nm grid by one function, which takes a value halfway between grid points up.
 A placement origin is snapped before any edge is taken from it, so a shape and a label drawn at the same offset
 land on the same grid point.
+
+Generator interface
+-------------------
+
+Each primitive has one public function, importable from ``cusp_cells`` once ``make venv`` has installed the
+package into the venv. It takes the parameter object and an optional name and returns a cell that holds both
+views (cusp_cells/cells.py, ``Cell``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Parameters
+     - Ports
+   * - ``diff_pair(params, name=None, ring=None)``
+     - ``PairParams``, and a ``RingParams`` of the device's type
+     - gp gn dp dn s, and vss or vdd
+   * - ``current_mirror(params, name=None, ring=None)``
+     - ``MirrorParams``, and a ``RingParams`` of the device's type
+     - ref out1 ..., and vss or vdd, which also holds the sources
+   * - ``lo_quad(params, name=None, ring=None)``
+     - ``QuadParams``, and a p ``RingParams``
+     - sp sn lop lon ifp ifn vss
+   * - ``mim_array(params, name=None)``
+     - ``MimParams``
+     - a top-plate and a bottom-plate port of each group, and vss where there are dummies
+   * - ``guard_ring(probe=ProbeParams(), name=None)``
+     - ``ProbeParams``, the device that the ring encloses
+     - d g s, and vss or vdd
+
+``cell.write_spice(path)`` and ``cell.write_gds(path)`` write the views. Each writes to a scratch file beside the
+path and renames it when it is whole, so a build that fails leaves nothing at the path. The ring follows the
+device type unless one is given, and a ring of the other type is refused. Without a name, the name is made from
+the sizes (``diff_pair_n_w1p5_l0p2_f8_d1`` for 8 fingers of 1.5 µm by 0.2 µm a side), so cells of different
+sizes never share one. An explicit name that a cell of other parameters already holds is refused. Every subcell of
+the schematic and of the GDS carries the cell's name, the kit's PCells too, so two GDS files read into one layout
+never merge cells of different sizes. tests/test_public_api.py builds a pair and a mirror from a script outside
+the project's root.
 
 Differential pair
 -----------------
@@ -35,13 +82,15 @@ each side's tracks in the two halves.
      - any other name
    * - ``finger_w``
      - finger width in µm
-     - under 0.15 µm, under 0.3 µm and not a multiple of 10 nm, or off the 5 nm grid
+     - under 0.15 µm, under 0.3 µm and not a multiple of 10 nm, off the 5 nm grid, or over 16 µm (with 20 µm
+       fingers the middle of a PMOS pair's finger lies more than 20 µm from an n+ tap, which breaks the latch-up
+       rule LU.a)
    * - ``length``
      - gate length in µm
-     - under 0.13 µm or off the 5 nm grid
+     - under 0.13 µm, off the 5 nm grid, or over 10 µm (the longest length drawn and checked)
    * - ``fingers_per_side``
      - fingers of each side, four units of a quarter each
-     - zero or negative, or not a multiple of 4
+     - zero or negative, over 64 (the most fingers drawn and checked), or not a multiple of 4
    * - ``dummies_per_end``
      - dummy fingers at each row end
      - negative
@@ -87,10 +136,11 @@ contact rows of the left and right sides stop short of them, so the contact spac
      - any other value
    * - ``width``
      - ring width in µm
-     - too narrow for its contact rows, or off the 5 nm grid
+     - too narrow for its contact rows, off the 5 nm grid, or over 5 µm (the widest ring drawn and checked, with
+       14 contact rows)
    * - ``contact_rows``
      - contact rows across the ring
-     - fewer than one
+     - fewer than one, or more than the width holds
 
 Current mirror
 --------------
@@ -122,7 +172,8 @@ the reference track on Metal3 at the left end. The dummies' gates, sources and d
      - as for the pair
    * - ``ratios``
      - reference first, then each output, in whole units
-     - fewer than two entries, or an entry that is not a positive whole number
+     - fewer than two entries, more than nine (eight outputs), or an entry that is not a whole number from 1 to 8
+       (eight outputs of ratio 8 were drawn and checked)
    * - ``dummies_per_end``
      - dummy fingers at each row end
      - negative
@@ -199,7 +250,7 @@ the others.
      - as for the pair
    * - ``fingers_per_switch``
      - fingers of each switch, four units of a quarter each
-     - zero or negative, or not a multiple of 4
+     - zero or negative, over 64 (the most fingers drawn and checked), or not a multiple of 4
    * - ``dummies_per_end``
      - dummy fingers at each row end
      - negative
@@ -342,11 +393,13 @@ them.
      - Refused when
    * - ``unit_side``
      - side of a square unit in µm
-     - under 1.14 µm, over 75 µm, off the 5 nm grid, or too small for a top plate that holds one 2 µm TopMetal2
-       bus for each group at 2 µm spacing (6.18 µm for two groups)
+     - under 1.14 µm, off the 5 nm grid, too small for a top plate that holds one 2 µm TopMetal2 bus for each
+       group at 2 µm spacing (6.18 µm for two groups), or over 50 µm (the kit allows 75 µm, but the buses of two
+       groups on 75 µm units are 36.17 µm wide, over the 30 µm that TopMetal2 may have without slits, rule
+       Slt.c.TM2)
    * - ``rows``, ``columns``
      - active units in each column and in each row
-     - zero, or not the shape of the assignment matrix
+     - zero, over 16, or not the shape of the assignment matrix
    * - ``assignment``
      - group name of each unit, or "." for a dummy, first row on top
      - fewer than two groups, a name that is not a port name in lower case, a group whose centroid is not the
@@ -355,6 +408,9 @@ them.
    * - ``dummy_rings``
      - rings of dummy units around the active array
      - negative
+   * - (all)
+     - MIM area of the array with its dummy rings
+     - over 174800 µm², the kit's recommended total for a chip (rule MIM.gR)
 
 .. list-table:: Ports
    :header-rows: 1
@@ -408,8 +464,9 @@ nothing in the substrate and has no ring.
 The guard-ring test cell's probe is set by its device, finger width, length and fingers. An NMOS probe sits in a
 p ring on vss and a PMOS probe in an n ring on vdd. A net of one strip is labelled on its Metal1 strip. The strips
 of a larger net are joined on a Metal2 track below the Activ, with the drain track nearest, and one poly bar joins
-the gates. The three size_guard_ring cells are the parameter sets that once broke the generator (an off-grid
-sliver of 5 nm, and a crash on three fingers), kept as cells of the primitives' sign-off.
+the gates. The probe takes the pair's limits on finger width and length and up to 64 fingers. The three
+size_guard_ring cells are the parameter sets that once broke the generator (an off-grid sliver of 5 nm, and a
+crash on three fingers), kept as cells of the primitives' sign-off.
 
 .. list-table:: Test cells
    :header-rows: 1
@@ -546,6 +603,64 @@ Planted faults
 
 Because the pair is drawn as one half and its turned copy, any change inside the half reaches both sides
 equally. The pair's fault therefore draws the two halves apart.
+
+Size-corner cells
+-----------------
+
+A fixed table in cusp_cells/cells.py (``SIZE_CELLS``) builds each generator at the ends of its ranges, through
+the public functions, as cells named size_*. Each is listed in signoff/primitives.toml with capacitance-only
+extraction and no bench, so it gets DRC, LVS and extraction in CI, and each that holds MOS devices is in the
+guard-ring check. The states below are from ``signoff run signoff/primitives.toml`` of 2026-12-23, which ends in
+SIGNOFF OPEN with the failing cells listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Parameters
+     - State
+   * - size_pair_n_smallest, size_pair_p_smallest
+     - pair, 4 fingers of 0.15 µm by 0.13 µm a side, no dummies
+     - fails DRC and LVS
+   * - size_pair_n_largest, size_pair_p_largest
+     - pair at the generator's maxima, 64 fingers of 16 µm by 10 µm a side, two dummies per end
+     - clean
+   * - size_mirror_n_two, size_mirror_p_two
+     - mirror, ratios 1, 1 in one-finger units of 0.15 µm by 0.13 µm, no dummies
+     - fails DRC and LVS
+   * - size_mirror_n_five, size_mirror_p_five
+     - mirror, ratios 1, 6, 2, 3, 5, 6 in two-finger units of 5 µm by 2 µm, two dummies per end
+     - clean
+   * - size_quad_smallest
+     - quad, 4 fingers of 0.15 µm by 0.13 µm a switch, no dummies
+     - fails DRC and LVS
+   * - size_quad_largest
+     - quad, 16 fingers of 16 µm by 10 µm a switch (the maximum width and length), two dummies per end
+     - clean
+   * - size_mim_smallest, size_mim_large
+     - MiM array of 2 × 2 common-centroid units of 7 µm and of 50 µm (the maximum), one dummy ring
+     - clean
+   * - size_mim_oblong
+     - MiM array of 2 × 6 units of 6.5 µm, split into halves
+     - clean
+   * - size_mim_bare
+     - MiM array of 3 × 3 units of 6.5 µm, common-centroid, no dummy ring
+     - clean
+   * - size_ring_p_narrow, size_ring_n_narrow
+     - the default probe in a ring 0.3 µm wide with one contact row
+     - clean
+   * - size_ring_p_wide, size_ring_n_wide
+     - the default probe in a ring 5 µm wide (the maximum) with 14 contact rows
+     - clean
+   * - size_guard_ring_long, size_guard_ring_fingers, size_guard_ring_pmos
+     - the probes that once broke the generator (Guard ring)
+     - clean
+
+The row generator of the pair, mirror and quad cannot yet draw fingers under 0.3 µm. The kit draws such a finger
+with its gate ending short of the usual extension over the Activ, so the generator's poly bar stands apart from
+the gates (Gat.e, Gat.b) and the gates are not joined (LVS), and its narrow contact pads leave Metal1 slivers
+beside the strips (M1.b, M1.d). The bias block of the mixer draws its 0.15 µm devices with a bar of its own that
+starts where the kit's gates end; the primitives do not use it yet.
 
 Sign-off results
 ----------------

@@ -34,3 +34,9 @@ def test_pcell_library_loads_in_parallel_processes():
             for _ in range(16)]
     outputs = [run.communicate(timeout=120)[0].decode() for run in runs]
     assert [run.returncode for run in runs] == [0] * 16, outputs
+
+
+def test_pdk_root_that_is_no_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "missing"))
+    with pytest.raises(KitError, match="PDK_ROOT=.*missing is not a folder"):
+        kit_dir()

@@ -10,8 +10,8 @@ from cusp_cells.layouts import bias
 from cusp_cells.layouts.draw import Rect, label, new_layout, place
 from cusp_cells.schematics.mixer import BIAS_PORTS, bias_block, bias_devices, gilbert_mixer
 
-CORE = {"mnr", "mnr2", "mbr", "mcr_p", "mcr_n", "rbnp", "rbnn", "rbpp", "rbpn", "rblp", "rbln", "cn", "cp", "cl", "mn1", "mb1", "ms",
-        "rlp", "rln", "cf"}
+CORE = {"mnr", "mnr2", "mbr", "mcr_p", "mcr_n", "rbnp", "rbnn", "rbpp", "rbpn", "rblp", "rbln", "cn", "cp", "cl",
+        "mn1", "mb1", "ms", "rlp", "rln", "cf"}
 UPPER_LAYERS = ("Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "MIM", "Vmim")
 
 

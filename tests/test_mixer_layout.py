@@ -121,7 +121,7 @@ def test_sizes_follow_the_params():
 
 @pytest.mark.parametrize("change, words", [
     (dict(load_r=(30.0, 8.6)), "load resistor rlp spans"),
-    (dict(transconductor=replace(design.TRANSCONDUCTOR, fingers_per_side=128)), "the transconductor mn1 in its ring"),
+    (dict(transconductor=replace(design.TRANSCONDUCTOR, length=10.0)), "the transconductor mn1 in its ring"),
     (dict(quad=replace(design.LO_QUAD, fingers_per_switch=64)), "the LO quad in its ring"),
     (dict(bias_r=(0.5, 5.5)), "bias resistor rbnp of 5.5 um does not fit"),
 ])
@@ -137,7 +137,8 @@ def test_longest_bias_resistor_that_fits_is_drawn():
 def test_undrawable_sizes_write_no_view(tmp_path, monkeypatch):
     params = replace(design.MIXER, load_r=(30.0, 8.6))
     monkeypatch.setitem(cells.CELLS, "gilbert_mixer",
-                        (lambda: cells.mixer_schematic(params), lambda layout: mixer.gilbert_mixer(layout, params).cell))
+                        cells.Cell("gilbert_mixer", cells.PORTS, lambda: cells.mixer_schematic(params),
+                                   lambda layout: mixer.gilbert_mixer(layout, params).cell))
     monkeypatch.setattr(build, "CELLS", cells.CELLS)
     for writer in (build.write_spice, build.write_gds):
         with pytest.raises(SizeError):

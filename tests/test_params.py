@@ -1,7 +1,11 @@
+import re
+
 import pytest
 
 from cusp_cells.layouts.mirror import unit_order
-from cusp_cells.params import MimParams, MirrorParams, PairParams, QuadParams, RingParams, SizeError, top_plate_width
+from cusp_cells.params import (ARRAY_MAX, FINGER_MAX, FINGERS_MAX, LENGTH_MAX, MIM_SIDE_MAX, OUTPUTS_MAX, RATIO_MAX,
+                               RING_WIDTH_MAX, MimParams, MirrorParams, PairParams, QuadParams, RingParams, SizeError,
+                               top_plate_width)
 
 
 def pair(**changes):
@@ -232,3 +236,159 @@ def test_mim_smallest_side_for_two_groups():
 def test_mim_arrays_refused(changes, reason):
     with pytest.raises(SizeError, match=reason):
         mim_params(**changes)
+
+
+# types and generator maxima
+
+NAN = float("nan")
+INF = float("inf")
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(fingers_per_side=8.0), "fingers_per_side must be a whole number, not 8.0"),
+    (dict(fingers_per_side="8"), "fingers_per_side must be a whole number, not '8'"),
+    (dict(fingers_per_side=True), "fingers_per_side must be a whole number, not True"),
+    (dict(finger_w="4"), "finger_w must be a number, not '4'"),
+    (dict(finger_w=None), "finger_w must be a number, not None"),
+    (dict(finger_w=NAN), "finger_w must be finite, not nan"),
+    (dict(finger_w=INF), "finger_w must be finite, not inf"),
+    (dict(finger_w=-INF), "finger_w must be finite, not -inf"),
+    (dict(length=NAN), "length must be finite, not nan"),
+    (dict(length="0.13"), "length must be a number"),
+    (dict(dummies_per_end=1.0), "dummies_per_end must be a whole number"),
+    (dict(device=["nmos"]), "device ['nmos'] is not one of"),
+    (dict(finger_w=-4.0), "under the kit minimum"),
+    (dict(length=-0.13), "under the kit minimum"),
+])
+def test_pair_inputs_refused(changes, reason):
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        pair(**changes)
+
+
+@pytest.mark.parametrize("field, inside, past, reason", [
+    ("finger_w", FINGER_MAX, FINGER_MAX + 0.005, "finger width 16.005 um is over the generator maximum of 16 um"),
+    ("length", LENGTH_MAX, LENGTH_MAX + 0.005, "length 10.005 um is over the generator maximum of 10 um"),
+    ("fingers_per_side", FINGERS_MAX, FINGERS_MAX + 1, "fingers_per_side 65 are over the generator maximum of 64"),
+])
+def test_pair_maxima(field, inside, past, reason):
+    assert getattr(pair(**{field: inside}), field) == inside
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        pair(**{field: past})
+
+
+def quad(**changes):
+    values = dict(finger_w=4.0, length=0.13, fingers_per_switch=4, dummies_per_end=1)
+    values.update(changes)
+    return QuadParams(**values)
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(fingers_per_switch=4.0), "fingers_per_switch must be a whole number, not 4.0"),
+    (dict(fingers_per_switch="4"), "fingers_per_switch must be a whole number, not '4'"),
+    (dict(finger_w=NAN), "finger_w must be finite"),
+    (dict(length=INF), "length must be finite"),
+    (dict(fingers_per_switch=FINGERS_MAX + 1), "over the generator maximum of 64"),
+    (dict(finger_w=FINGER_MAX + 0.005), "over the generator maximum of 16 um"),
+    (dict(length=LENGTH_MAX + 0.005), "over the generator maximum of 10 um"),
+    (dict(fingers_per_switch=-4), "must be positive"),
+])
+def test_quad_inputs_refused(changes, reason):
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        quad(**changes)
+
+
+def test_quad_maxima_accepted():
+    params = quad(finger_w=FINGER_MAX, length=LENGTH_MAX, fingers_per_switch=FINGERS_MAX)
+    assert params.width == 1024.0
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(ratios=(1,) + (RATIO_MAX + 1,)), "ratio 9 is over the generator maximum of 8"),
+    (dict(ratios=(RATIO_MAX + 1, 1)), "ratio 9 is over the generator maximum of 8"),
+    (dict(ratios=(1,) * (OUTPUTS_MAX + 2)), "9 outputs are over the generator maximum of 8"),
+    (dict(ratios=(1, True)), "ratio True is not a positive whole number"),
+    (dict(ratios=(1, 2.0)), "ratio 2.0 is not a positive whole number"),
+    (dict(ratios=(1, NAN)), "ratio nan is not a positive whole number"),
+    (dict(ratios="11"), "ratios must be a tuple of whole numbers, not '11'"),
+    (dict(ratios=2), "ratios must be a tuple of whole numbers, not 2"),
+    (dict(unit_fingers=True), "not True"),
+    (dict(finger_w=INF), "finger_w must be finite"),
+    (dict(finger_w=FINGER_MAX + 0.005), "over the generator maximum of 16 um"),
+    (dict(length=LENGTH_MAX + 0.005), "over the generator maximum of 10 um"),
+    (dict(dummies_per_end="1"), "dummies_per_end must be a whole number"),
+])
+def test_mirror_inputs_refused(changes, reason):
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        mirror_params(**changes)
+
+
+def test_mirror_maxima_accepted():
+    params = mirror_params(finger_w=FINGER_MAX, length=LENGTH_MAX, ratios=(RATIO_MAX,) * (OUTPUTS_MAX + 1))
+    assert len(params.groups) == OUTPUTS_MAX + 1
+    assert params.fingers("out8") == 32
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(width=NAN), "width must be finite, not nan"),
+    (dict(width=INF), "width must be finite, not inf"),
+    (dict(width="1"), "width must be a number, not '1'"),
+    (dict(contact_rows=2.0), "contact_rows must be a whole number, not 2.0"),
+    (dict(kind=None), "ring kind None is neither"),
+    (dict(width=RING_WIDTH_MAX + 0.005), "ring width 5.005 um is over the generator maximum of 5 um"),
+    (dict(width=-1.0), "holds fewer than 2 contact rows"),
+])
+def test_ring_inputs_refused(changes, reason):
+    values = dict(kind="p", width=1.0, contact_rows=2)
+    values.update(changes)
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        RingParams(**values)
+
+
+def test_ring_maximum_accepted():
+    assert RingParams(kind="n", width=RING_WIDTH_MAX, contact_rows=14).width == RING_WIDTH_MAX
+    with pytest.raises(SizeError, match="holds fewer than 15 contact rows"):
+        RingParams(kind="n", width=RING_WIDTH_MAX, contact_rows=15)
+
+
+def checkerboard(rows, columns):
+    return tuple("".join("pn"[(row + column) % 2] for column in range(columns)) for row in range(rows))
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(unit_side=NAN), "unit_side must be finite, not nan"),
+    (dict(unit_side=INF), "unit_side must be finite, not inf"),
+    (dict(unit_side="9"), "unit_side must be a number, not '9'"),
+    (dict(unit_side=-9.0), "under the kit minimum"),
+    (dict(rows=4.0), "rows must be a whole number, not 4.0"),
+    (dict(columns="4"), "columns must be a whole number, not '4'"),
+    (dict(dummy_rings=1.0), "dummy_rings must be a whole number, not 1.0"),
+    (dict(rows=-4), "holds no unit"),
+    (dict(assignment=None), "the assignment must be rows of group names, not None"),
+    (dict(assignment=4), "the assignment must be rows of group names, not 4"),
+    (dict(unit_side=MIM_SIDE_MAX + 0.005), "unit side 50.005 um is over the generator maximum of 50 um"),
+    (dict(unit_side=6.5, rows=ARRAY_MAX + 1, columns=ARRAY_MAX, assignment=checkerboard(17, 16)),
+     "an array of 17 x 16 units is over the generator maximum of 16 rows and 16 columns"),
+    (dict(unit_side=6.5, rows=ARRAY_MAX, columns=ARRAY_MAX + 1, assignment=checkerboard(16, 17)),
+     "an array of 16 x 17 units is over the generator maximum of 16 rows and 16 columns"),
+])
+def test_mim_inputs_refused(changes, reason):
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        mim_params(**changes)
+
+
+def test_mim_maxima_accepted():
+    assert mim_params(unit_side=MIM_SIDE_MAX).unit_side == MIM_SIDE_MAX
+    params = mim_params(unit_side=6.5, rows=ARRAY_MAX, columns=ARRAY_MAX, assignment=checkerboard(16, 16))
+    assert params.units("p") == 128
+
+
+def test_mim_area_limit():
+    """Seven rows of six units with a dummy ring are 72 units: 49.27 um hold 174782.4 um2, 49.275 um 174817.8."""
+    halves = ("pppnnn",) * 7
+    assert mim_params(unit_side=49.27, rows=7, columns=6, assignment=halves).split
+    with pytest.raises(SizeError, match=re.escape("holds 174818 um2 of MIM with its dummies, over the kit's "
+                                                  "recommended total of 174800 um2")):
+        mim_params(unit_side=49.275, rows=7, columns=6, assignment=halves)
+    with pytest.raises(SizeError, match="over the kit's recommended total"):
+        mim_params(unit_side=40.0, rows=7, columns=6, assignment=halves, dummy_rings=2)
+    assert mim_params(unit_side=40.0, rows=7, columns=6, assignment=halves, dummy_rings=1).dummy_rings == 1

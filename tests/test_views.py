@@ -49,7 +49,7 @@ def test_netlist_ports(netlists, name):
 
 @pytest.mark.parametrize("name, params", [("diff_pair_n", design.TRANSCONDUCTOR), ("diff_pair_p", design.BLEEDER)])
 def test_pair_devices(netlists, name, params):
-    core = netlists[name][f"diff_pair_{params.device}_core"]
+    core = netlists[name][f"{name}_core"]
     assert core[0] == ["gp", "gn", "dp", "dn", "s", "b"]
     assert len(core[1]) == 2
     for line in core[1]:
@@ -62,7 +62,7 @@ def test_pair_devices(netlists, name, params):
 def layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     drawn = {}
-    for name in [name for name in CELLS if CELLS[name][1]]:
+    for name in [name for name in CELLS if CELLS[name].layout]:
         layout = db.Layout()
         layout.read(str(write_gds(name, folder)))
         drawn[name] = layout
@@ -117,7 +117,7 @@ def test_pair_halves_are_turned_copies(layouts, name):
 
 
 def test_mirror_devices(netlists):
-    core = netlists["current_mirror"]["mirror_pmos_core"]
+    core = netlists["current_mirror"]["current_mirror_core"]
     assert core[0] == ["ref", "out1", "out2", "out3", "out4", "s"]
     sizes = {line.split()[0]: line for line in core[1]}
     assert set(sizes) == {"xmref", "xmout1", "xmout2", "xmout3", "xmout4"}
@@ -236,12 +236,23 @@ def test_probe_strips_joined_by_net(probe_views, name):
     (dict(device="npn"), "device 'npn'"),
     (dict(fingers=0), "fingers must be a positive whole number"),
     (dict(fingers=2.0), "fingers must be a positive whole number"),
+    (dict(fingers=True), "fingers must be a positive whole number"),
+    (dict(fingers="2"), "fingers must be a positive whole number"),
+    (dict(fingers=65), "fingers must be a positive whole number up to 64, not 65"),
+    (dict(finger_w=float("nan")), "finger_w must be finite, not nan"),
+    (dict(finger_w=16.005), "finger width 16.005 um is over the generator maximum of 16 um"),
+    (dict(length=float("inf")), "length must be finite, not inf"),
+    (dict(length=10.005), "length 10.005 um is over the generator maximum of 10 um"),
     (dict(length=0.125), "length 0.125 um is under"),
     (dict(finger_w=0.302), "off the 5 nm grid"),
 ])
 def test_probe_refused(fields, reason):
     with pytest.raises(SizeError, match=re.escape(reason)):
         ProbeParams(**fields)
+
+
+def test_probe_maxima_accepted():
+    assert ProbeParams(finger_w=16.0, length=10.0, fingers=64).width == 1024.0
 
 
 @pytest.mark.parametrize("device, kind, supply", [("nmos", "p", "vss"), ("pmos", "n", "vdd")])

@@ -100,11 +100,12 @@ def switch_replicas(params=design.MIXER):
     )
 
 
-def generator(row: Device):
+def generator(row: Device, owner):
+    """The instance generator of a row; a subcircuit takes its owner's name."""
     if row.kind == "rppd":
         return resistor("rppd", row.size)
     if row.kind == "mirror":
-        return mirror(row.size)()
+        return mirror(row.size, name=f"{owner}_{row.name}")()
     return device(row.kind, row.size)
 
 
@@ -136,7 +137,7 @@ def bias_block(params=design.MIXER, name="mixer_bias"):
     """The bias-and-enable block alone, with its nets to the core as ports."""
     module, add = ported_module(name, BIAS_PORTS)
     for row in bias_devices(params):
-        add(row.name, generator(row), **row.connections)
+        add(row.name, generator(row, name), **row.connections)
     return module
 
 
@@ -147,7 +148,7 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
     rows = bias_devices(params)
     split = [row.name for row in rows].index("msl")
     for row in rows[:split] + supply_replicas(params) + switch_replicas(params) + rows[split:]:
-        add(row.name, generator(row), **row.connections)
+        add(row.name, generator(row, name), **row.connections)
 
     # bias resistors to the gates
     rhigh = resistor("rhigh", params.bias_r)
@@ -156,16 +157,20 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
         add(name, rhigh, p=source, n=gate, b="vss")
 
     # coupling capacitors, top plates on the gates
-    for name, plus, minus in (("cn", "rf", "gn"), ("cp", "rf", "gp"), ("cl", "lo", "gl")):
-        add(name, mim_array(params.coupling, name=f"mim_coupling_{name}")(),
+    for array, plus, minus in (("cn", "rf", "gn"), ("cp", "rf", "gp"), ("cl", "lo", "gl")):
+        add(array, mim_array(params.coupling, name=f"{name}_coupling_{array}")(),
             tp=f"{minus}p", tn=f"{minus}n", bp=f"{plus}p", bn=f"{plus}n", vss="vss")
 
     # core
-    add("mn1", diff_pair(params.transconductor)(), gp="gnp", gn="gnn", dp="xp", dn="xn", s="vss", b="vss")
-    add("mb1", diff_pair(params.bleeder)(), gp="gpp", gn="gpn", dp="xp", dn="xn", s="vdd", b="vdd")
-    add("ms", quad(params.quad)(), sp="xp", sn="xn", lop="glp", lon="gln", ifp="ifp", ifn="ifn", b="vss")
+    add("mn1", diff_pair(params.transconductor, name=f"{name}_transconductor")(), gp="gnp", gn="gnn", dp="xp", dn="xn",
+        s="vss", b="vss")
+    add("mb1", diff_pair(params.bleeder, name=f"{name}_bleeder")(), gp="gpp", gn="gpn", dp="xp", dn="xn", s="vdd",
+        b="vdd")
+    add("ms", quad(params.quad, name=f"{name}_quad")(), sp="xp", sn="xn", lop="glp", lon="gln", ifp="ifp", ifn="ifn",
+        b="vss")
     load = resistor("rppd", params.load_r)
     add("rlp", load, p="vdd", n="ifp", b="vss")
     add("rln", load, p="vdd", n="ifn", b="vss")
-    add("cf", mim_array(params.if_filter, name="mim_if_filter")(), tp="ifp", tn="ifn", bp="vdd", bn="vdd", vss="vss")
+    add("cf", mim_array(params.if_filter, name=f"{name}_if_filter")(), tp="ifp", tn="ifn", bp="vdd", bn="vdd",
+        vss="vss")
     return module

@@ -24,6 +24,15 @@ On a fresh machine with the tools listed below, two commands do everything:
     make          # venv, every schematic and layout, then sign-off
     make test     # unit tests
 
+A cell of one's own comes from the public functions, for example
+`cusp_cells.diff_pair(PairParams(device="nmos", finger_w=1.5, length=0.2, fingers_per_side=8))`, which returns a
+cell with `write_spice(path)`, `write_gds(path)` and its `ports`; `current_mirror`, `lo_quad`, `mim_array` and
+`guard_ring` work the same way (doc/primitives.rst, Generator interface). `make venv` installs the package into
+.venv, so `.venv/bin/python` imports it from any folder.
+
+`python -m cusp_cells.build VIEW [CELL ...] --out DIR` writes the views of the named cells, or of every cell. It
+checks PDK_ROOT and every name before writing, and a cell that fails leaves no file of that view behind.
+
 `make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell.
 `make check-guardring` runs the project's own guard-ring check on the built layouts. `make study-quad` runs
 the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model,
