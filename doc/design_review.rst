@@ -51,7 +51,7 @@ First review
      - benches/sim_cost.py on the mixer's sign-off in the clean-clone CI run of 2026-12-23 on two cores:
        3.3 ms a point, 5,327 core seconds for every bench at every corner with 30 offset samples each, after KLU,
        one-finger mirror units and a shorter offset window (mixer notes, Simulation cost). That run took
-       2,897 s, 2,735 s of it in the mixer's sign-off, and a second one with the host busy 3,256 s. Open: the two
+       2,897 s, 2,735 s of it in the mixer's sign-off, and two later ones 3,256 s and 3,262 s. Open: the two
        mixer faults of the next step, which do not fit the time left
    * - R5
      - The hand model of the gain predicts 18.3 dB where the FFT gives 13.0 dB, so any tolerance wide enough for

@@ -656,6 +656,10 @@ SIGNOFF OPEN with the failing cells listed in signoff/pending.
      - the probes that once broke the generator (Guard ring)
      - clean
 
+In the clean-clone CI run of 2026-12-23 at commit ee78ebc, on two cores, the primitives' sign-off took 85 s with
+the size-corner cells, against 46 s to 48 s without them in the two runs before, and the guard-ring check 14 s
+against 6 s to 7 s.
+
 The row generator of the pair, mirror and quad cannot yet draw fingers under 0.3 µm. The kit draws such a finger
 with its gate ending short of the usual extension over the Activ, so the generator's poly bar stands apart from
 the gates (Gat.e, Gat.b) and the gates are not joined (LVS), and its narrow contact pads leave Metal1 slivers
