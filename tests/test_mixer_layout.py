@@ -124,6 +124,7 @@ def test_sizes_follow_the_params():
     (dict(transconductor=replace(design.TRANSCONDUCTOR, length=10.0)), "the transconductor mn1 in its ring"),
     (dict(quad=replace(design.LO_QUAD, fingers_per_switch=64)), "the LO quad in its ring"),
     (dict(bias_r=(0.5, 5.5)), "bias resistor rbnp of 5.5 um does not fit"),
+    (dict(n_replica=(4.0, 0.13, 2)), "draws each replica .* with one finger, not 2"),
 ])
 def test_undrawable_sizes_are_refused(change, words):
     with pytest.raises(SizeError, match=words):

@@ -175,7 +175,7 @@ def ringed_device(layout, cell, kind, size, x, y, outward, name):
     """
     finger_w, length, fingers = size
     if fingers != 1:
-        raise ValueError(f"a replica is drawn with one finger, not {fingers}")
+        raise SizeError(f"the mixer draws each replica ({name}) with one finger, not {fingers}")
     device = mos_unit(layout, kind, finger_w, length, fingers)
     origin_x = snap(x - device.activ.cx)
     origin_y = snap(y - device.activ.cy)
