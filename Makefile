@@ -16,9 +16,9 @@ RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring size_guard_r
 	size_mirror_n_five size_mirror_p_five size_quad_smallest size_quad_largest size_ring_p_narrow size_ring_n_narrow \
 	size_ring_p_wide size_ring_n_wide
 
-.PHONY: all print-python venv views spice gds check-guardring signoff test study-quad study-mixer study-crossings study-prelayout picture clean
+.PHONY: all print-python venv views spice gds benches check-guardring signoff example test study-quad study-mixer study-crossings study-prelayout picture clean
 
-all: views signoff
+all: views signoff example
 
 print-python:
 	@echo $(PYTHON)
@@ -36,13 +36,19 @@ $(VENV)/stamp: requirements.txt
 	echo "$(CURDIR)" > "$$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/cusp-cells.pth"
 	touch $@
 
-views: spice gds
+views: spice gds benches
 
 spice: venv
 	$(PY) -m cusp_cells.build spice --out $(BUILD)/spice
 
 gds: venv
 	$(PY) -m cusp_cells.build gds --out $(BUILD)/gds
+
+# one balance bench of each kind for the primitives that signoff/primitives.toml judges
+BENCHED := diff_pair_n diff_pair_p current_mirror lo_quad mim_array
+
+benches: venv
+	$(PY) -m cusp_cells.build benches $(BENCHED) --out $(BUILD)/benches
 
 # reads the built layouts as they are, so a planted fault in them is not drawn over
 check-guardring: venv
@@ -53,6 +59,14 @@ signoff: views check-guardring
 	signoff run signoff/primitives.toml
 	@echo "sign-off of the mixer starts (about 45 minutes on two cores)"
 	signoff run signoff/mixer.toml
+
+# the worked example of doc/library.rst, built from its file and signed off whole
+EXAMPLE := doc/examples/lna_cells.toml
+
+example: venv
+	$(PY) -m cusp_cells.build library $(EXAMPLE) --out $(BUILD)/lna_cells
+	signoff run $(BUILD)/lna_cells/lna_cells.toml | tee $(BUILD)/lna_cells/signoff.out
+	@tail -n 1 $(BUILD)/lna_cells/signoff.out | grep -q '^SIGNOFF PASS' || { echo "the worked example is not signed off" >&2; exit 1; }
 
 # run once outside CI; its table goes into doc/primitives.rst
 study-quad: venv

@@ -1,5 +1,6 @@
 import hashlib
 import os
+import re
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
@@ -240,10 +241,14 @@ def replacing(path):
 
 
 NAMES = {}
+CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 def claim(name, key):
-    """Refuse a second cell of other parameters under an explicit name that is taken."""
+    """Refuse a name that SPICE or the testbenches cannot carry, and a second cell of other parameters under an
+    explicit name that is taken."""
+    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+        raise SizeError(f"cell name {name!r} is not lower-case letters, digits and _, starting with a letter")
     if NAMES.setdefault(name, key) != key:
         raise SizeError(f"cell name {name} is taken by a cell of other parameters")
 
@@ -273,8 +278,9 @@ def ring_suffix(device, ring):
 def pair_cell(params: PairParams, name=None, ring: RingParams = None):
     """A common-centroid pair in its guard ring: ports gp gn dp dn s and the ring's supply."""
     ring = ring_for(params.device, ring)
-    name = name or (f"diff_pair_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}"
-                    f"_f{params.fingers_per_side}_d{params.dummies_per_end}{ring_suffix(params.device, ring)}")
+    if name is None:
+        name = (f"diff_pair_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}"
+                f"_f{params.fingers_per_side}_d{params.dummies_per_end}{ring_suffix(params.device, ring)}")
     claim(name, ("pair", params, ring))
     return Cell(name, ("gp", "gn", "dp", "dn", "s", ring.supply),
                 lambda: wrapped_schematic(name, pair_schematic(params, name=f"{name}_core"), "pair", ring.supply,
@@ -287,8 +293,9 @@ def mirror_cell(params: MirrorParams, name=None, ring: RingParams = None):
     supply."""
     ring = ring_for(params.device, ring)
     ratios = "_".join(str(ratio) for ratio in params.ratios)
-    name = name or (f"mirror_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}_r{ratios}"
-                    f"_u{params.unit_fingers}_d{params.dummies_per_end}{ring_suffix(params.device, ring)}")
+    if name is None:
+        name = (f"mirror_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}_r{ratios}"
+                f"_u{params.unit_fingers}_d{params.dummies_per_end}{ring_suffix(params.device, ring)}")
     claim(name, ("mirror", params, ring))
     return Cell(name, tuple(params.groups) + (ring.supply,),
                 lambda: wrapped_schematic(name, mirror_schematic(params, name=f"{name}_core"), "mirror",
@@ -299,8 +306,9 @@ def mirror_cell(params: MirrorParams, name=None, ring: RingParams = None):
 def quad_cell(params: QuadParams, name=None, ring: RingParams = None):
     """The LO switching quad in its p ring: ports sp sn lop lon ifp ifn vss."""
     ring = ring_for("nmos", ring)
-    name = name or (f"lo_quad_w{figure(params.finger_w)}_l{figure(params.length)}_f{params.fingers_per_switch}"
-                    f"_d{params.dummies_per_end}{ring_suffix('nmos', ring)}")
+    if name is None:
+        name = (f"lo_quad_w{figure(params.finger_w)}_l{figure(params.length)}_f{params.fingers_per_switch}"
+                f"_d{params.dummies_per_end}{ring_suffix('nmos', ring)}")
     claim(name, ("quad", params, ring))
     return Cell(name, ("sp", "sn", "lop", "lon", "ifp", "ifn", ring.supply),
                 lambda: wrapped_schematic(name, quad_schematic(params, name=f"{name}_core"), "quad", ring.supply,
@@ -311,8 +319,9 @@ def quad_cell(params: QuadParams, name=None, ring: RingParams = None):
 def mim_cell(params: MimParams, name=None):
     """A MiM capacitor array: ports tGROUP and bGROUP for each group, and vss where there are dummies."""
     assignment = hashlib.sha1(repr(params.assignment).encode()).hexdigest()[:6]
-    name = name or (f"mim_array_s{figure(params.unit_side)}_{params.rows}x{params.columns}"
-                    f"_d{params.dummy_rings}_{assignment}")
+    if name is None:
+        name = (f"mim_array_s{figure(params.unit_side)}_{params.rows}x{params.columns}"
+                f"_d{params.dummy_rings}_{assignment}")
     claim(name, ("mim", params))
     return Cell(name, tuple(params.ports),
                 lambda: wrapped_schematic(name, mim_schematic(params, name=f"{name}_core"), "array"),
@@ -322,8 +331,9 @@ def mim_cell(params: MimParams, name=None):
 def ring_cell(probe: ProbeParams = PROBE_DEVICE, name=None, ring: RingParams = None):
     """A guard ring of the probe's type around one probe device: ports d g s and the ring's supply."""
     ring = ring_for(probe.device, ring)
-    name = name or (f"guard_ring_{probe.device[0]}_w{figure(probe.finger_w)}_l{figure(probe.length)}"
-                    f"_f{probe.fingers}{ring_suffix(probe.device, ring)}")
+    if name is None:
+        name = (f"guard_ring_{probe.device[0]}_w{figure(probe.finger_w)}_l{figure(probe.length)}"
+                f"_f{probe.fingers}{ring_suffix(probe.device, ring)}")
     claim(name, ("ring", probe, ring))
     return Cell(name, ("d", "g", "s", ring.supply), *guard_ring_cell(name, probe, ring), probe)
 

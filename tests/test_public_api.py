@@ -100,3 +100,9 @@ def test_failed_gds_leaves_nothing(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="read failed"):
         cusp_cells.diff_pair(SMALL).write_gds(tmp_path / "pair.gds")
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name", ["Pair", "pair one", "1pair", "pair-1", ""])
+def test_name_that_spice_cannot_carry_is_refused(name):
+    with pytest.raises(SizeError, match="is not lower-case letters"):
+        cusp_cells.diff_pair(PairParams("nmos", 1.0, 0.13, 4), name=name)

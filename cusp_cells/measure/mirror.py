@@ -1,9 +1,10 @@
 import sys
 
-from ..design import BIAS_MIRROR
-from .table import MeasureError, main, read_table
+from .table import MeasureError, main, merge, read_drawn, read_table, whole, worst_signed
 
 DATA = "mirror.dat"
+DRAWN = "mirror.drawn"
+DEVICES = ("nmos", "pmos")
 
 
 def ratio_errors(reference, outputs, ratios):
@@ -24,17 +25,41 @@ def worst(errors):
     """The error of largest size, with its sign; the first of equal sizes."""
     if not errors:
         raise MeasureError("no output errors to judge")
-    return max(errors, key=abs)
+    return worst_signed(errors)
 
 
-def measure(folder, ratios=BIAS_MIRROR.ratios):
-    names = ["i(vsref)"] + [f"i(vout{index})" for index in range(1, len(ratios))]
-    table = read_table(folder / DATA, names, min_rows=1)
-    if len(table["i(vsref)"]) != 1:
-        raise MeasureError(f"{len(table['i(vsref)'])} operating points, one expected")
-    errors = ratio_errors(table["i(vsref)"][0], [table[name][0] for name in names[1:]], ratios)
-    figures = {f"out{index}_error_pct": error for index, error in enumerate(errors, start=1)}
-    figures["ratio_error_pct"] = worst(errors)
+def drawn_ratios(cell, fields):
+    """The drawn ratios of ref, out1, out2 ... in that order."""
+    if fields.get("device") not in DEVICES:
+        raise MeasureError(f"{cell}: device {fields.get('device')} is neither nmos nor pmos")
+    groups = [key for key in fields if key != "device"]
+    expected = ["ref"] + [f"out{index}" for index in range(1, len(groups))]
+    if len(groups) < 2 or groups != expected:
+        raise MeasureError(f"{cell}: drawn groups {' '.join(groups) or 'none'}, not ref, out1, out2 ...")
+    return groups, [whole(fields, group, cell) for group in groups]
+
+
+def measure(folder):
+    cells = read_drawn(folder / DRAWN)
+    drawn = {cell: drawn_ratios(cell, fields) for cell, fields in cells.items()}
+    columns = [column for cell, (groups, _) in drawn.items()
+               for column in [f"i(vsref_{cell})"] + [f"i(v{group}_{cell})" for group in groups[1:]]]
+    table = read_table(folder / DATA, columns, min_rows=1, exact=True)
+    if len(table[columns[0]]) != 1:
+        raise MeasureError(f"{len(table[columns[0]])} operating points, one expected")
+
+    figures = {}
+    worsts = []
+    for cell, (groups, ratios) in drawn.items():
+        outputs = [table[f"i(v{group}_{cell})"][0] for group in groups[1:]]
+        try:
+            errors = ratio_errors(table[f"i(vsref_{cell})"][0], outputs, ratios)
+        except MeasureError as error:
+            raise MeasureError(f"{cell}: {error}") from None
+        merge(figures, {f"{cell}_{group}_error_pct": error for group, error in zip(groups[1:], errors)})
+        merge(figures, {f"{cell}_ratio_error_pct": worst(errors)})
+        worsts.append(figures[f"{cell}_ratio_error_pct"])
+    figures["ratio_error_pct"] = worst(worsts)
     return figures
 
 

@@ -1,15 +1,13 @@
 import sys
 
-from .table import MeasureError, main, read_table
+from .table import MeasureError, main, merge, read_drawn, read_table, worst_signed
 
 DATA = "pair.dat"
+DRAWN = "pair.drawn"
 SWEEP = "v-sweep"
 
-# pair name, its drain-current columns, and the sign of d(Ip - In)/d(vgp - vgn)
-PAIRS = (
-    ("n", "i(vdp_n)", "i(vdn_n)", 1),
-    ("p", "i(vdp_p)", "i(vdn_p)", -1),
-)
+# the sign of d(Ip - In)/d(vgp - vgn) of each device type
+SENSE = {"nmos": 1, "pmos": -1}
 
 
 def input_offset(vin, current_p, current_n, sense=1):
@@ -40,19 +38,23 @@ def worst(offsets):
     """The offset of largest size, with its sign; the first of equal sizes."""
     if not offsets:
         raise MeasureError("no pair offsets to judge")
-    return max(offsets, key=abs)
+    return worst_signed(offsets)
 
 
 def measure(folder):
-    columns = [SWEEP] + [name for _, *currents, _ in PAIRS for name in currents]
-    table = read_table(folder / DATA, columns)
+    cells = read_drawn(folder / DRAWN)
+    columns = [SWEEP] + [f"i(vd{side}_{cell})" for cell in cells for side in "pn"]
+    table = read_table(folder / DATA, columns, exact=True)
     figures = {}
-    for pair, column_p, column_n, sense in PAIRS:
+    for cell, fields in cells.items():
+        device = fields.get("device")
+        if device not in SENSE:
+            raise MeasureError(f"{cell}: device {device} is neither nmos nor pmos")
         try:
-            offset = input_offset(table[SWEEP], table[column_p], table[column_n], sense)
+            offset = input_offset(table[SWEEP], table[f"i(vdp_{cell})"], table[f"i(vdn_{cell})"], SENSE[device])
         except MeasureError as error:
-            raise MeasureError(f"{pair} pair: {error}") from None
-        figures[f"vos_{pair}_uv"] = offset * 1e6
+            raise MeasureError(f"{cell}: {error}") from None
+        merge(figures, {f"{cell}_vos_uv": offset * 1e6})
     figures["vos_uv"] = worst(list(figures.values()))
     return figures
 

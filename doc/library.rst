@@ -1,0 +1,202 @@
+Cell libraries of one's own
+===========================
+
+A block that needs its own pairs, mirrors and rings describes them in one TOML file, a ``[[cell]]`` table for
+each cell with its primitive and its parameters. One command builds every view of those cells, a balance
+testbench of each kind for them, and a sign-off configuration with its own limits file, so the cells are signed off
+without touching the project's configurations:
+
+.. code-block:: sh
+
+   .venv/bin/python -m cusp_cells.build library cells.toml --out build/cells
+   signoff run build/cells/NAME.toml
+
+Both commands run from the same folder, because the configuration's paths are relative to it. The first prints
+every file that it writes.
+
+.. list-table:: What the library view writes under the output folder
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - spice/CELL.spice, gds/CELL.gds
+     - both views of every cell, as ``cell.write_spice`` and ``cell.write_gds`` write them (Primitives, Generator
+       interface)
+   * - benches/pair.sp, mirror.sp, quad.sp, mimarray.sp
+     - one balance testbench of each kind that the file holds, with every cell of that kind in it
+   * - NAME.limits.toml
+     - the project's primitive corners, and a balance row for each cell that has a testbench
+   * - NAME.toml
+     - the sign-off configuration: DRC, LVS and extraction of every cell, and the testbenches with their post
+       scripts
+
+NAME is the file's ``name``, or the file's name without ``.toml``. Every name, size and file is checked before the
+first view is written. The configuration and its limits are written last, and an older pair of them is removed
+when the build starts, so a build that fails never leaves a configuration behind that would judge views of other
+sources.
+
+File format
+-----------
+
+Each ``[[cell]]`` table holds ``primitive``, an optional ``name`` and the fields of the primitive's parameter
+object, with the same names, units and limits as in Python (Primitives, Generator interface). Without a name the
+cell is named from its sizes. A name is lower-case letters, digits and ``_``, starting with a letter, because it
+becomes a SPICE subcircuit and the prefix of every node in the testbenches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - Parameter fields
+     - Other keys
+   * - ``diff_pair``
+     - device, finger_w, length, fingers_per_side, dummies_per_end
+     - ring, tail_current
+   * - ``current_mirror``
+     - device, finger_w, length, ratios, dummies_per_end, unit_fingers
+     - ring, reference_current
+   * - ``lo_quad``
+     - finger_w, length, fingers_per_switch, dummies_per_end
+     - ring
+   * - ``mim_array``
+     - unit_side, rows, columns, assignment, dummy_rings
+     -
+   * - ``guard_ring``
+     - device, finger_w, length, fingers (the device that the ring encloses)
+     - ring
+
+``ring`` is an inline table of ``kind``, ``width`` and ``contact_rows``. Its kind follows the device when it is left
+out, and a ring of the other kind is refused. ``assignment`` is a list of rows, each a list of group names or
+``"."`` for a dummy. ``tail_current`` and ``reference_current``, in amperes, set the testbench current of a pair or
+a mirror (below). An unknown key, a field of the wrong type, a size outside the kit's or the generator's range, a
+name used twice, and a name that a project cell of other parameters holds are each refused with the file, the cell's
+number and name, and the reason. A file that holds only rings gives views but no configuration, because a sign-off
+configuration needs at least one row.
+
+Worked example
+--------------
+
+The file below, doc/examples/lna_cells.toml, holds an NMOS pair of 8 fingers of 1.5 µm by 0.2 µm a side, a PMOS
+mirror of ratios 1:3:1 and a guard ring of 2 µm with three contact rows around one NMOS finger:
+
+.. literalinclude:: examples/lna_cells.toml
+   :language: toml
+
+``make example`` builds it into build/lna_cells and signs off the configuration that the build writes. CI runs it
+after the primitives' sign-off (.ci/run), and the step fails unless the run ends in SIGNOFF PASS. The figures below
+are from ``make example`` on 2026-12-23, which ended in SIGNOFF PASS.
+
+.. list-table:: Worked example, extracted
+   :header-rows: 1
+
+   * - Row or figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - lna_pair_offset (µV)
+     - −500 to 500
+     - 0.00013
+     - 0.00011
+     - 0.00015
+     - 0.00011
+   * - lna_mirror_ratio (%)
+     - −2 to 2
+     - 0.0069
+     - 0.0062
+     - 0.0079
+     - 0.0057
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (µm²)
+     - Wiring (fF)
+     - Extraction
+   * - lna_pair
+     - 266.9
+     - 32.9
+     - rc
+   * - lna_mirror
+     - 359.8
+     - 36.2
+     - rc
+   * - lna_ring
+     - 54.0
+     - 0.65
+     - c
+
+The pair's offset is well under a nanovolt because its two halves are turned copies of each other (Primitives,
+Differential pair). The offset and ratio testbenches see the drawn wiring and no device mismatch.
+
+Testbenches
+-----------
+
+There is one generator for each kind of balance testbench (cusp_cells/benches.py), and the project's own run uses
+it too: ``make benches`` writes build/benches/*.sp for diff_pair_n, diff_pair_p, current_mirror, lo_quad and
+mim_array, which signoff/primitives.toml names. Each deck instantiates every cell of its kind by its ports, and each
+node, source and data column carries the cell's name. The conditions are those of the project's benches
+(Primitives, Balance benches), with the currents scaled as in the table below. Each deck also writes BENCH.drawn,
+one line for each cell that gives its device and its drawn ratios or group sizes (``lna_mirror device=pmos ref=1
+out1=3 out2=1``), and the post scripts in cusp_cells/measure take the ratios from that file. A missing or garbled
+line, a ratio that is not a positive whole number, or a mirror whose groups are not ref, out1, out2 ... in order
+fails the run.
+
+.. list-table:: Testbench currents
+   :header-rows: 1
+
+   * - Bench
+     - Current
+     - Default
+   * - pair
+     - tail current
+     - 1.8 mA for the NMOS and 1.1 mA for the PMOS pair of the mixer (64 µm by 0.13 µm a side), scaled by the
+       side's W/L
+   * - mirror
+     - reference current
+     - 11 µA for the mixer's bias mirror (reference 16 µm by 0.5 µm), scaled by the reference's W/L
+   * - quad, mimarray
+     - none
+     - channel voltages and AC drive as in the project's benches
+
+Each post script prints every cell's figures under the cell's name (``lna_pair_vos_uv``,
+``lna_mirror_out1_error_pct``, ``lna_mirror_ratio_error_pct``) and the worst of all cells under the project's name
+(``vos_uv``, ``ratio_error_pct``). A MiM array may hold more than two groups. Its ratio figure is each group's
+capacitance against the first group's, taken against their drawn unit counts, and its coupling figure is the largest
+capacitance from one group's top plate into another group's plates, against the driving group.
+
+Limits
+------
+
+The generated limits file takes kind, kit and every corner from the project's primitive limits
+(signoff/primitives.limits.toml) and adds a row for each cell that has a testbench, at the limit of the project's
+row for that kind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell kind
+     - Row
+     - Figure
+     - Limit
+   * - diff_pair
+     - CELL_offset
+     - pair.CELL_vos_uv
+     - −500 µV to 500 µV
+   * - current_mirror
+     - CELL_ratio
+     - mirror.CELL_ratio_error_pct
+     - −2 % to 2 %
+   * - lo_quad
+     - CELL_balance
+     - quad.CELL_ron_spread_pct
+     - at most 1 %
+   * - mim_array
+     - CELL_ratio
+     - mimarray.CELL_ratio_error_pct
+     - −0.5 % to 0.5 %
+
+A guard ring has no testbench, so it is judged by DRC, LVS and extraction alone. signoff's lock check accepts a
+configuration that includes no locked limits and notes that its limits are its own.

@@ -1,0 +1,260 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from cusp_cells import library
+from cusp_cells.build import main
+from cusp_cells.cells import CELLS
+from cusp_cells.library import LibraryError, read_library, spec_rows, write_library
+
+ROOT = Path(__file__).resolve().parents[1]
+EXAMPLE = ROOT / "doc" / "examples" / "lna_cells.toml"
+
+PAIR = """
+[[cell]]
+name = "{name}"
+primitive = "diff_pair"
+device = "nmos"
+finger_w = 1.5
+length = 0.2
+fingers_per_side = 8
+"""
+
+
+def write(folder, text, name="cells.toml"):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def project_limits():
+    with open(ROOT / "signoff" / "primitives.limits.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def read(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+# reading a file of cells
+
+def test_example_reads_as_three_cells():
+    cells = read_library(EXAMPLE)
+    assert cells.name == "lna_cells"
+    assert [cell.name for cell in cells.cells] == ["lna_pair", "lna_mirror", "lna_ring"]
+    assert cells.cells[1].params.ratios == (1, 3, 1)
+    assert cells.cells[2].ports == ("d", "g", "s", "vss")
+
+
+def test_library_name_defaults_to_the_file(tmp_path):
+    assert read_library(write(tmp_path, PAIR.format(name="lib_default"), "front_end.toml")).name == "front_end"
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("[[cell]\n", "Expected"),
+    ("name = 'lib'\n", "no \\[\\[cell\\]\\] table"),
+    ("title = 'x'\n" + PAIR.format(name="lib_a"), "unknown key title"),
+    ("name = 'Front End'\n" + PAIR.format(name="lib_b"), "library name 'Front End'"),
+    (PAIR.format(name="lib_c").replace("diff_pair\"", "diff_amp\""), "primitive 'diff_amp' is not one of"),
+    (PAIR.format(name="lib_d") + "fingers = 8\n", "unknown key fingers for a diff_pair; its keys are name, device"),
+    (PAIR.format(name="lib_e").replace("1.5", "100.0"), "cell 1 \\(lib_e\\): finger width 100.0 um is over"),
+    (PAIR.format(name="lib_f").replace("= 8", "= '8'"), "fingers_per_side must be a whole number"),
+    (PAIR.format(name="lib_g").replace("= 8", "= 8.0"), "fingers_per_side must be a whole number"),
+    (PAIR.format(name="lib_h").replace("nmos", "nokit"), "device 'nokit'"),
+    (PAIR.format(name="Lib_I"), "cell name 'Lib_I'"),
+    (PAIR.format(name="lib_j") + PAIR.format(name="lib_j"), "cell 2 \\(lib_j\\): lib_j is described twice"),
+    (PAIR.format(name="lib_k").replace("nmos", "pmos") + "ring = {kind = 'p'}\n", "needs a n ring"),
+    (PAIR.format(name="lib_l") + "ring = {width = 2.0, rows = 3}\n", "unknown ring key rows"),
+    (PAIR.format(name="lib_m") + "ring = 2.0\n", "ring must be a table"),
+    (PAIR.format(name="lib_n") + "tail_current = 0\n", "tail_current 0 is not a positive number"),
+    (PAIR.format(name="lib_o") + "tail_current = -1e-3\n", "is not a positive number"),
+    (PAIR.format(name="lib_p") + "tail_current = '1m'\n", "is not a positive number"),
+    (PAIR.format(name="lib_q") + "tail_current = true\n", "is not a positive number"),
+    (PAIR.format(name="lib_r") + "tail_current = nan\n", "is not a positive number"),
+    (PAIR.format(name="diff_pair_n"), "diff_pair_n is taken by a cell of other parameters"),
+])
+def test_bad_file_is_refused_with_its_place(tmp_path, text, reason):
+    with pytest.raises(LibraryError, match=reason):
+        read_library(write(tmp_path, text))
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(LibraryError, match="no such file"):
+        read_library(tmp_path / "nothing.toml")
+
+
+def test_project_cell_of_the_same_parameters_may_be_named(tmp_path):
+    text = """
+[[cell]]
+name = "diff_pair_n"
+primitive = "diff_pair"
+device = "nmos"
+finger_w = 4.0
+length = 0.13
+fingers_per_side = 16
+"""
+    assert read_library(write(tmp_path, text)).cells[0].params == CELLS["diff_pair_n"].params
+
+
+def test_every_primitive_and_a_ring_of_its_own(tmp_path):
+    text = """
+[[cell]]
+name = "all_pair"
+primitive = "diff_pair"
+device = "pmos"
+finger_w = 2.0
+length = 0.13
+fingers_per_side = 4
+ring = {width = 1.5}
+
+[[cell]]
+name = "all_quad"
+primitive = "lo_quad"
+finger_w = 2.0
+length = 0.13
+fingers_per_switch = 4
+
+[[cell]]
+name = "all_mim"
+primitive = "mim_array"
+unit_side = 7.0
+rows = 2
+columns = 2
+assignment = [["a", "b"], ["b", "a"]]
+
+[[cell]]
+name = "all_mirror"
+primitive = "current_mirror"
+device = "nmos"
+finger_w = 1.0
+length = 1.0
+ratios = [2, 1, 4]
+reference_current = 5e-6
+"""
+    cells = read_library(write(tmp_path, text))
+    pair, quad, mim, mirror = cells.cells
+    assert pair.ports[-1] == "vdd"
+    assert quad.ports[-1] == "vss"
+    assert mim.ports == ("ta", "tb", "ba", "bb", "vss")
+    assert mirror.params.ratios == (2, 1, 4)
+    assert cells.currents == {"all_mirror": 5e-6}
+
+
+# generated limits and configuration
+
+def test_rows_follow_the_project_rows_of_each_kind(tmp_path):
+    cells = read_library(EXAMPLE).cells
+    limits = project_limits()
+    rows = {row["name"]: row for row in spec_rows(cells, limits)}
+    project = {row["figure"]: row for row in limits["spec"]}
+    assert sorted(rows) == ["lna_mirror_ratio", "lna_pair_offset"]
+    assert rows["lna_pair_offset"]["figure"] == "pair.lna_pair_vos_uv"
+    assert rows["lna_mirror_ratio"]["figure"] == "mirror.lna_mirror_ratio_error_pct"
+    for row, figure in (("lna_pair_offset", "pair.vos_uv"), ("lna_mirror_ratio", "mirror.ratio_error_pct")):
+        assert (rows[row]["min"], rows[row]["max"], rows[row]["unit"]) == \
+            (project[figure]["min"], project[figure]["max"], project[figure]["unit"])
+
+
+def test_rings_alone_give_no_configuration(tmp_path):
+    text = """
+[[cell]]
+name = "only_ring"
+primitive = "guard_ring"
+ring = {width = 2.0, contact_rows = 3}
+"""
+    cells = read_library(write(tmp_path, text))
+    with pytest.raises(LibraryError, match="no cell has a balance bench"):
+        library.limits_text(cells, project_limits())
+
+
+def test_unreadable_project_limits_fail(tmp_path):
+    (tmp_path / "broken.toml").write_text("kind = \n")
+    with pytest.raises(LibraryError, match="cannot read the project's primitive limits"):
+        library.project_limits(tmp_path / "broken.toml")
+    with pytest.raises(LibraryError, match="cannot read the project's primitive limits"):
+        library.project_limits(tmp_path / "nothing.toml")
+
+
+def test_example_writes_views_benches_and_configuration(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config = write_library(read_library(EXAMPLE), "out", log=lambda path: None)
+    assert config == Path("out/lna_cells.toml")
+    names = sorted(str(path.relative_to("out")) for path in Path("out").rglob("*") if path.is_file())
+    assert names == ["benches/mirror.sp", "benches/pair.sp", "gds/lna_mirror.gds", "gds/lna_pair.gds",
+                     "gds/lna_ring.gds", "lna_cells.limits.toml", "lna_cells.toml", "spice/lna_mirror.spice",
+                     "spice/lna_pair.spice", "spice/lna_ring.spice"]
+
+    settings = read(config)
+    assert settings["include"] == "out/lna_cells.limits.toml"
+    assert settings["name"] == "lna_cells"
+    assert settings["library"]["cells"] == ["lna_pair", "lna_mirror", "lna_ring"]
+    assert settings["library"]["layout"] == "out/gds/{cell}.gds"
+    assert settings["cell"] == [{"name": "lna_ring", "parasitics": "c"}]
+    assert [(bench["name"], bench["deck"]) for bench in settings["bench"]] == \
+        [("pair", "out/benches/pair.sp"), ("mirror", "out/benches/mirror.sp")]
+
+    limits = read("out/lna_cells.limits.toml")
+    project = project_limits()
+    assert (limits["kind"], limits["kit"], limits["corner"]) == (project["kind"], project["kit"], project["corner"])
+    assert [row["name"] for row in limits["spec"]] == ["lna_pair_offset", "lna_mirror_ratio"]
+    assert "echo \"lna_mirror device=pmos ref=1 out1=3 out2=1\"" in Path("out/benches/mirror.sp").read_text()
+
+
+def test_failed_build_leaves_no_configuration(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cells = read_library(EXAMPLE)
+    write_library(cells, "out", log=lambda path: None)
+
+    def broken(path):
+        raise RuntimeError("gds writer stopped")
+
+    monkeypatch.setattr(cells.cells[2], "write_gds", broken)
+    with pytest.raises(RuntimeError, match="gds writer stopped"):
+        write_library(cells, "out", log=lambda path: None)
+    assert not Path("out/lna_cells.toml").exists()
+    assert not Path("out/lna_cells.limits.toml").exists()
+
+
+# command line
+
+def test_library_view_takes_one_file(tmp_path, capsys):
+    for argv in (["library", "--out", str(tmp_path)],
+                 ["library", str(EXAMPLE), "diff_pair_n", "--out", str(tmp_path)],
+                 ["library", str(EXAMPLE), str(EXAMPLE), "--out", str(tmp_path)]):
+        with pytest.raises(SystemExit) as stop:
+            main(argv)
+        assert stop.value.code != 0
+        assert "the library view takes one TOML file" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_bad_file_stops_the_build_before_writing(tmp_path, capsys):
+    bad = write(tmp_path, PAIR.format(name="cli_bad").replace("1.5", "100.0"))
+    with pytest.raises(SystemExit) as stop:
+        main(["spice", "diff_pair_n", str(bad), "--out", str(tmp_path / "out")])
+    assert stop.value.code == 1
+    assert "finger width 100.0 um is over" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_file_cells_join_the_project_cells(tmp_path):
+    assert main(["spice", "diff_pair_n", str(EXAMPLE), "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == \
+        ["diff_pair_n.spice", "lna_mirror.spice", "lna_pair.spice", "lna_ring.spice"]
+
+
+def test_benches_view_of_project_and_file_cells(tmp_path):
+    assert main(["benches", "current_mirror", str(EXAMPLE), "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["mirror.sp", "pair.sp"]
+    deck = (tmp_path / "mirror.sp").read_text()
+    assert "xcurrent_mirror " in deck and "xlna_mirror " in deck
+
+
+def test_documented_example_is_the_one_that_ci_signs_off():
+    assert ".. literalinclude:: examples/lna_cells.toml" in (ROOT / "doc" / "library.rst").read_text()
+    makefile = (ROOT / "Makefile").read_text()
+    assert "EXAMPLE := doc/examples/lna_cells.toml" in makefile
+    assert "signoff run $(BUILD)/lna_cells/lna_cells.toml" in makefile
+    assert "make example" in (ROOT / ".ci" / "run").read_text()

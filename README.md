@@ -14,8 +14,8 @@ kit's SG13_dev PCells and draws its own wiring.
 | MiM capacitor array | generated, DRC and LVS clean, extracted |
 | Gilbert mixer | schematic and layout generated, DRC and LVS clean, every row met on the extracted layout at every corner (SIGNOFF PASS) |
 
-The design is described in doc/primitives.rst and doc/mixer.rst, and the plan's review findings in
-doc/design_review.rst.
+The design is described in doc/primitives.rst and doc/mixer.rst, cell libraries of one's own in doc/library.rst,
+and the plan's review findings in doc/design_review.rst.
 
 ## Use
 
@@ -30,10 +30,17 @@ cell with `write_spice(path)`, `write_gds(path)` and its `ports`; `current_mirro
 `guard_ring` work the same way (doc/primitives.rst, Generator interface). `make venv` installs the package into
 .venv, so `.venv/bin/python` imports it from any folder.
 
-`python -m cusp_cells.build VIEW [CELL ...] --out DIR` writes the views of the named cells, or of every cell. It
-checks PDK_ROOT and every name before writing, and a cell that fails leaves no file of that view behind.
+`python -m cusp_cells.build VIEW [CELL ...] --out DIR` writes the views (spice, gds or benches) of the named cells,
+or of every cell. A TOML file of one's own cells may stand among the names, and adds its cells. It checks PDK_ROOT,
+every name and every file before writing, and a cell that fails leaves no file of that view behind.
 
-`make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell.
+`python -m cusp_cells.build library cells.toml --out build/cells` writes every view of the file's cells, a balance
+testbench of each kind for them, and a sign-off configuration with its own limits, which
+`signoff run build/cells/NAME.toml` judges (doc/library.rst). `make example` builds and signs off the worked
+example of doc/library.rst, and CI runs it.
+
+`make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell, and the balance
+testbenches of the primitives in build/benches.
 `make check-guardring` runs the project's own guard-ring check on the built layouts. `make study-quad` runs
 the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model,
 `make study-crossings` the mixer's benches at the corners that the specification leaves out, and
@@ -44,7 +51,7 @@ gives the points and seconds of every bench run from ngspice's rusage, and
 `.venv/bin/python benches/rail_resistance.py build/extracted/gilbert_mixer.spice` (after `signoff extract
 signoff/mixer.toml gilbert_mixer`) the supply resistance from each pin to the devices on it. CI runs
 `bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
-configurations whole.
+configurations and the worked example whole.
 
 ## Tools
 
@@ -62,7 +69,8 @@ read TOML with tomllib, which came with 3.11. `make PYTHON=/path/to/python3.12 v
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, and SIGNOFF FAIL means that something not listed failed. The configurations are
-signoff/primitives.toml and signoff/mixer.toml. Each includes its locked limits file, which is never edited.
+signoff/primitives.toml and signoff/mixer.toml. Each includes its locked limits file, which is never edited. A
+configuration that the library view writes includes a limits file generated from the primitives' locked one.
 
 ## Known upstream defect
 
