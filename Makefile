@@ -75,8 +75,12 @@ study-quad: venv
 study-mixer: spice
 	$(PY) benches/mixer_op.py --out $(BUILD)/study/mixer_op
 
-study-crossings: spice
-	$(PY) benches/crossings.py --out $(BUILD)/study/crossings
+# the mixer's benches on its extracted layout, and the primitives' balance benches on their extracted cells
+study-crossings: views
+	signoff extract signoff/mixer.toml gilbert_mixer
+	signoff extract signoff/primitives.toml $(BENCHED)
+	$(PY) benches/crossings.py --netlist $(BUILD)/extracted/gilbert_mixer.spice --workers 6 --out $(BUILD)/study/crossings
+	$(PY) benches/crossings.py --primitives $(BUILD)/extracted --out $(BUILD)/study/crossings_primitives
 
 # the primitives' own extracted netlists give most of the wiring estimate
 study-prelayout: views

@@ -1,5 +1,7 @@
 * conversion: one RF tone at -30 dBm against the LO, gain from the RF pins to the IF pins and supply current
 * KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
+* the time step may reach 20 ps (20 points an LO period), which halves the points and raises the gain by
+* 0.05 dB against 10 ps; the current is unchanged
 .options klu
 * rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param prf_dbm=-30
@@ -22,7 +24,7 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 150n 0 10p
+tran 10p 150n 0 20p
 rusage all
 linearize v(ifp) v(ifn) v(rfp) v(rfn) i(vsup)
 wrdata conversion.dat v(ifp) v(ifn) v(rfp) v(rfn) i(vsup)

@@ -1,6 +1,7 @@
 * twotone: tones at 2.450 GHz and 2.4525 GHz against the LO, at two levels, for the third-order intercept
 * everything at the IF repeats every 400 ns, so 150 ns of settling is followed by two whole windows
 * KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
+* the time step stays at 10 ps, because at 20 ps the intercept moved by up to 0.43 dB
 .options klu
 * rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param ptone_dbm=-30

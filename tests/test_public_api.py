@@ -106,3 +106,13 @@ def test_failed_gds_leaves_nothing(tmp_path, monkeypatch):
 def test_name_that_spice_cannot_carry_is_refused(name):
     with pytest.raises(SizeError, match="is not lower-case letters"):
         cusp_cells.diff_pair(PairParams("nmos", 1.0, 0.13, 4), name=name)
+
+
+def test_every_subcircuit_of_the_mixer_carries_its_name(tmp_path):
+    from cusp_cells.cells import CELLS
+
+    CELLS["gilbert_mixer"].write_spice(tmp_path / "mixer.spice")
+    names = [line.split()[1] for line in (tmp_path / "mixer.spice").read_text().splitlines()
+             if line.lower().startswith(".subckt")]
+    assert "gilbert_mixer" in names
+    assert [name for name in names if name != "gilbert_mixer" and not name.startswith("gilbert_mixer_")] == []

@@ -152,9 +152,9 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
 
     # bias resistors to the gates
     rhigh = resistor("rhigh", params.bias_r)
-    for name, source, gate in (("rbnp", "nbias", "gnp"), ("rbnn", "nbias", "gnn"), ("rbpp", "m", "gpp"),
-                               ("rbpn", "m", "gpn"), ("rblp", "vlo", "glp"), ("rbln", "vlo", "gln")):
-        add(name, rhigh, p=source, n=gate, b="vss")
+    for resistor_name, source, gate in (("rbnp", "nbias", "gnp"), ("rbnn", "nbias", "gnn"), ("rbpp", "m", "gpp"),
+                                        ("rbpn", "m", "gpn"), ("rblp", "vlo", "glp"), ("rbln", "vlo", "gln")):
+        add(resistor_name, rhigh, p=source, n=gate, b="vss")
 
     # coupling capacitors, top plates on the gates
     for array, plus, minus in (("cn", "rf", "gn"), ("cp", "rf", "gp"), ("cl", "lo", "gl")):

@@ -43,7 +43,8 @@ example of doc/library.rst, and CI runs it.
 testbenches of the primitives in build/benches.
 `make check-guardring` runs the project's own guard-ring check on the built layouts. `make study-quad` runs
 the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model,
-`make study-crossings` the mixer's benches at the corners that the specification leaves out, and
+`make study-crossings` the mixer's benches on its extracted layout and the primitives' balance benches on their
+extracted cells at the corners that the specification leaves out, and
 `make study-prelayout` the mixer's benches with a wiring estimate taken from the primitives' extracted netlists.
 `make picture` renders the layouts of diff_pair_n, mim_array and gilbert_mixer to doc/pictures/ with KLayout.
 The studies are kept out of CI. After a sign-off run, `.venv/bin/python benches/sim_cost.py build/signoff/mixer`
