@@ -25,9 +25,10 @@ First review
      - The networks are budgeted with t = τ·ln(gm·RL·ΔVg/(0.01·V_IF)) at ff_cold. Bias resistors are 10 kΩ or
        less as drawn and fed from low-impedance points, or bypassed by EN-timed switches. The ff_cold corner
        takes cap wcs. The coupling capacitors are 0.52 pF, which the small gate capacitance allows.
-     - the enable bench on the extracted mixer at every corner, 155.1 ns to 190.7 ns (sign-off run of
-       2026-12-23), against 122.5 ns to 141.5 ns on the schematic. The row is met; the 120 ns margin goal is
-       missed at every corner. Open: the crossings of the extracted mixer
+     - the enable bench on the extracted mixer at every corner, 148.5 ns to 165.5 ns (CI run of 2026-12-23 at
+       200aeff, after the start-up change of E1), against 122.5 ns to 141.5 ns on the schematic, and 116.1 ns to
+       179.9 ns at the eight crossings (``make study-crossings``). The row is met; the 120 ns margin goal is
+       missed at every corner
    * - R2
      - A settling figure taken from IF peaks resolves only half an IF period and depends on the IF phase at EN.
      - serious
@@ -39,10 +40,11 @@ First review
      - The quad_asymmetric fault with one finger fewer moves the mean offset by only 5 mV to 18 mV, so mean plus
        3σ stays inside ±30 mV.
      - serious
-     - The fault halves one switch's fingers, sized from a sensitivity run of the quad. The design is not changed
-       to make the fault show.
-     - partly: the quad sensitivity run at every corner (Primitives, Offset sensitivity). Open: the
-       quad_asymmetric fault with fails = "spec:offset", sized on the mixer
+     - The fault draws one switch with one unit of four in both views, sized from a sensitivity run of the quad
+       (33 mV to 38 mV for the quad alone). The design is not changed to make the fault show.
+     - the quad sensitivity run at every corner (Primitives, Offset sensitivity), and the fault quad_asymmetric
+       in signoff/mixer.toml, caught by spec:offset with both bounds outside ±30 mV at every corner (58.9 mV to
+       175.3 mV, CI run of 2026-12-23 at 200aeff)
    * - R4
      - Mixer benches need 41 to 82 minutes on 2 cores against 60 minutes for all of CI.
      - serious
@@ -51,8 +53,9 @@ First review
      - benches/sim_cost.py on the mixer's sign-off in the clean-clone CI run of 2026-12-23 on two cores:
        3.3 ms a point, 5,327 core seconds for every bench at every corner with 30 offset samples each, after KLU,
        one-finger mirror units and a shorter offset window (mixer notes, Simulation cost). That run took
-       2,897 s, 2,735 s of it in the mixer's sign-off, and two later ones 3,256 s and 3,262 s. Open: the two
-       mixer faults of the next step, which do not fit the time left
+       2,897 s, 2,735 s of it in the mixer's sign-off, and two later ones 3,256 s and 3,262 s. With the
+       conversion and offset benches at steps of up to 20 ps, the CI run of 2026-12-23 at 200aeff with both mixer
+       faults took 3,405 s
    * - R5
      - The hand model of the gain predicts 18.3 dB where the FFT gives 13.0 dB, so any tolerance wide enough for
        the design also passes a factor of 2 error in the gain script.
@@ -62,7 +65,8 @@ First review
      - tests/test_measure_mixer.py: an ideal multiplier of conversion gain 2 through the conversion bench, its
        IF amplitude against ngspice ``fourier`` within 0.1 dB, and a cubic of known intercept through the
        two-tone bench. The hand model is in the mixer's design notes, within 1.5 dB at three corners and 2.3 dB
-       off at ss_hot
+       off at ss_hot. The fault bleeding_pair_deleted takes mb1 out of both views and is caught by the gain row
+       alone (−1.10 dB at ss_hot, CI run of 2026-12-23 at 200aeff)
    * - M1
      - With capacitance-only extraction the pair, mirror and quad balance figures read zero for any wiring.
      - minor
@@ -75,14 +79,16 @@ First review
      - A miss found at a crossing outside CI cannot stand as a sign-off row, because nothing fails under it.
      - minor
      - Such a miss is listed as crossing:CORNER:ROW with its figure and run, or the corner is added.
-     - partly: the crossings of the mixer schematic (mixer design notes, Crossings) met every row, so no
-       crossing row is listed. Open: the extracted mixer
+     - ``make study-crossings`` on the extracted mixer and the extracted primitives (mixer and primitive notes,
+       Crossings). The first layout missed the settling limit at two crossings (211.0 ns and 209.8 ns), which the
+       start-up change of E1 mended (175.4 ns and 179.9 ns). Every row is now met at every crossing, so no
+       crossing row is listed
    * - M3
      - The supply current peaks at ss, 85 °C and 1.32 V, which was neither a corner nor a crossing.
      - minor
      - Added to the crossings, and the bias ratio is bounded there.
-     - the crossing run on the schematic: 2.58 mA at ss, 85 °C, 1.32 V, and 2.79 mA at ff, 85 °C, 1.32 V with
-       bcs resistors, the highest of all. Open: the extracted mixer
+     - the crossing run on the extracted mixer: 2.55 mA at ss, 85 °C, 1.32 V, and 2.76 mA at ff, 85 °C, 1.32 V
+       with bcs resistors, the highest of all, against the 3 mA limit (``make study-crossings``, 2026-12-23)
    * - M4
      - The bias mirror's diode runs at a higher VDS than the transconductor, so the switches carry 0.11 mA to
        0.17 mA instead of 0.35 mA.
@@ -91,13 +97,14 @@ First review
        current.
      - the NMOS bias diode mnr is held at the transconductor's VDS by a switch replica, and the bleeding
        current is set by a replica loop. Operating-point table at every corner in the mixer's design notes
-       (schematic). Open: the crossing run
+       (schematic), and the crossing run on the extracted mixer, where gain and current hold at all eight
+       crossings (12.54 dB to 14.35 dB, 1.43 mA to 2.76 mA)
    * - M5
      - The quad source-node capacitance of about 140 fF costs 2.5 dB to 3.8 dB of gain.
      - minor
      - Included in the gain budget.
-     - the conversion bench on the extracted mixer (sign-off run of 2026-12-23): 74 fF on each quad node and
-       12.35 dB to 14.03 dB, 2.0 dB to 2.3 dB under the schematic, and the quad-node division in the gain model
+     - the conversion bench on the extracted mixer (CI run of 2026-12-23 at 200aeff): 74 fF on each quad node
+       and 12.39 dB to 14.07 dB, 2.0 dB to 2.3 dB under the schematic, and the quad-node division in the gain model
 
 Second review
 -------------
@@ -176,7 +183,7 @@ The mixer's figures are in its design notes
      - tests/test_measure_mixer.py: a cubic with a quickly decaying IF transient read at its hand value, one with
        a lasting transient rejected, and a source with second- and third-order terms read at its cubic's
        intercept. The twotone bench at every corner in CI, on the extracted mixer 2.96 dB/dB to 3.14 dB/dB with
-       the windows within 0.12 dB of each other (sign-off run of 2026-12-23)
+       the windows within 0.13 dB of each other (CI run of 2026-12-23 at 200aeff)
    * - P2
      - The transconductor ran 14 mV to 63 mV above its saturation voltage at rest. With a wiring estimate the
        gain at ss_hot fell to 11.95 dB and the ff_cold products rose only 2.1 dB/dB to 2.4 dB/dB.
@@ -188,7 +195,7 @@ The mixer's figures are in its design notes
        because at 1.08 V that costs the switches more gain than the transconductor wins.
      - ``make study-prelayout``: every row met at every corner with the project's estimate and with the review's,
        gain at ss_hot 13.25 dB and 13.19 dB. ``make study-mixer`` for the operating points. On the extracted
-       mixer every row is met, gain at ss_hot 12.35 dB (sign-off run of 2026-12-23)
+       mixer every row is met, gain at ss_hot 12.39 dB (CI run of 2026-12-23 at 200aeff)
    * - P3
      - The mimarray bench measured each half only into its own bottom plate, so the 21.4 fF between the two
        halves' top-plate buses, which lowers the RF input divider from 0.97 to about 0.88 with the estimate, was
@@ -207,7 +214,7 @@ The mixer's figures are in its design notes
        that it gives.
      - ``make study-prelayout``, variants lo_rf_*: −3.5 mV to −4.5 mV for 1 fF on both sides with the estimate,
        0.00 mV for balanced coupling. In the layout no RF net crosses an LO net, and the extracted offset
-       bounds lie within ±16.9 mV (sign-off run of 2026-12-23)
+       bounds lie within ±19.5 mV (CI run of 2026-12-23 at 200aeff)
    * - P5
      - oxide_stress held only \|VGS\| and \|VGD\|, although a gate above an off channel puts its voltage to the bulk
        across the oxide.
@@ -258,7 +265,7 @@ The mixer's figures are in its design notes
      - serious
      - The rest level of P10, close to the operating bias, and an own row oxide_stress_enable that holds the
        oxide figure over the whole enable run.
-     - oxide_stress_enable on the extracted mixer, 0.99 V to 1.20 V (sign-off run of 2026-12-23), and
+     - oxide_stress_enable on the extracted mixer, 0.95 V to 1.16 V (CI run of 2026-12-23 at 200aeff), and
        tests/test_measure_enable.py
    * - P12
      - With the wider transconductor of P2 the supply current at ff, 85 °C and 1.32 V with bcs resistors rose to
@@ -266,4 +273,40 @@ The mixer's figures are in its design notes
      - minor
      - The reference resistor was lengthened from 22 µm to 23 µm, which takes about 3 % off every current.
      - the crossing run of the schematic (mixer notes, Crossings). On the extracted mixer the supply current is
-       at most 2.21 mA at the four corners; its crossings are not run yet
+       at most 2.22 mA at the four corners (CI run of 2026-12-23 at 200aeff) and 2.76 mA at that crossing
+       (``make study-crossings``)
+
+Extracted layout
+----------------
+
+These cases came from the crossings of the extracted mixer, from probing the enable bench on the extracted
+netlist, and from writing the mixer's faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - E1
+     - The start-up's sense device msu_n (4 µm) sank less than its pull-up msu_p (0.5 µm by 8 µm) where n1 sits
+       low, so sg stayed at 0.73 V at ff_cold and the kick msu stayed on in operation, raising the reference
+       current. On the extracted layout sg carries 68 fF of wiring, the weak pull-up took 30 ns to 50 ns to
+       start the reference at ss, −40 °C and 1.08 V, and the enable settling missed 200 ns at two crossings
+       (211.0 ns and 209.8 ns).
+     - serious
+     - msu_n is 32 µm wide and msu_p 0.5 µm by 2 µm, so the sense device wins at every corner and the pull-up
+       charges sg four times faster.
+     - sg falls to 0.38 V at ff_cold with n1 at 0.36 V (probe of the enable bench, 2026-12-23). The enable
+       settling is 148.5 ns to 165.5 ns at the corners (CI run of 2026-12-23 at 200aeff) and at most 179.9 ns
+       at the crossings (``make study-crossings``)
+   * - E2
+     - The mixer's schematic generator reused its own name variable in the loop over the bias resistors, so
+       every subcircuit made after that loop was named rbln_* instead of gilbert_mixer_*. Two mixers of other
+       sizes would have shared subcircuit names.
+     - minor
+     - The loop has a name of its own.
+     - tests/test_public_api.py: every subcircuit of the mixer's netlist carries the mixer's name

@@ -614,6 +614,72 @@ Planted faults
 Because the pair is drawn as one half and its turned copy, any change inside the half reaches both sides
 equally. The pair's fault therefore draws the two halves apart.
 
+Crossings
+---------
+
+Each balance bench was run once outside CI on the extracted cells at the corners that the specification leaves
+out, the same eight as the mixer's (Mixer, Crossings), with ``make study-crossings`` (2026-12-23). Every figure
+is far inside its limit, and none moves by more than a few hundredths of a percent from the four corners of the
+specification.
+
+.. list-table:: Crossings of the extracted primitives
+   :header-rows: 1
+
+   * - Crossing
+     - pair.vos_uv (µV)
+     - mirror.ratio_error_pct (%)
+     - quad.ron_spread_pct (%)
+     - mimarray.ratio_error_pct (%)
+     - mimarray.coupling_pct (%)
+   * - ss_cold_low
+     - 0.0069
+     - 0.059
+     - 0.058
+     - 0
+     - 0.30
+   * - ff_hot_low
+     - 0.0067
+     - 0.044
+     - 0.016
+     - 0
+     - 0.36
+   * - ss_hot_high
+     - 0.0068
+     - 0.045
+     - 0.023
+     - 0
+     - 0.30
+   * - sf
+     - 0.0067
+     - 0.050
+     - 0.035
+     - 0
+     - 0.33
+   * - fs
+     - 0.0067
+     - 0.050
+     - 0.022
+     - 0
+     - 0.33
+   * - ss_hot_passives
+     - 0.0068
+     - 0.045
+     - 0.029
+     - 0
+     - 0.36
+   * - ff_cold_passives
+     - 0.0068
+     - 0.058
+     - 0.014
+     - 0
+     - 0.36
+   * - ff_hot_passives
+     - 0.0067
+     - 0.044
+     - 0.0056
+     - 0
+     - 0.30
+
 Size-corner cells
 -----------------
 
