@@ -32,15 +32,19 @@ def body(path):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def run(folder, title, *parts, timeout=900):
-    """Run ngspice in folder on a deck of the given parts, one thread, and return what it printed."""
+def run(folder, title, *parts, timeout=900, osdi=()):
+    """Run ngspice in folder on a deck of the given parts, one thread, and return what it printed.
+
+    osdi names compiled Verilog-A models that ngspice loads before it reads the deck.
+    """
     # ngspice runs in the folder, so the deck's path must not be relative to the caller's
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = "\n".join(f"osdi {path}" for path in sorted((models().parent / "osdi").glob("*.osdi")))
-    (folder / ".spiceinit").write_text(f"set num_threads=1\n{osdi}\n")
+    kit = "\n".join(f"osdi {path}" for path in sorted((models().parent / "osdi").glob("*.osdi")))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\n{kit}\n")
     deck = folder / "deck.sp"
-    deck.write_text("\n".join([f"* {title}", *parts, ".end"]) + "\n")
+    loads = [".control", *(f"pre_osdi {Path(path).resolve()}" for path in osdi), ".endc"] if osdi else []
+    deck.write_text("\n".join([f"* {title}", *loads, *parts, ".end"]) + "\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True,
                           timeout=timeout)

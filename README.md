@@ -17,6 +17,40 @@ kit's SG13_dev PCells and draws its own wiring.
 The design is described in doc/primitives.rst and doc/mixer.rst, cell libraries of one's own in doc/library.rst,
 and the plan's review findings in doc/design_review.rst.
 
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| SPICE netlist of every cell | build/spice/CELL.spice | `make spice` |
+| GDS of every cell | build/gds/CELL.gds | `make gds` |
+| balance testbenches of the primitives | build/benches/*.sp | `make benches` |
+| LEF of gilbert_mixer | build/lef/gilbert_mixer.lef, committed as lef/gilbert_mixer.lef | `make lef` (Magic) |
+| Verilog-A model of gilbert_mixer | models/gilbert_mixer.va and models/gilbert_mixer.sp, compiled to build/osdi/gilbert_mixer.osdi | `make osdi` (OpenVAF) |
+
+The LEF is a CLASS BLOCK macro of 196.27 µm by 412.31 µm. Each pin is the labelled metal only (rfp, rfn, lop,
+lon on Metal5, vdd, vss, en on Metal2, ifp, ifn on Metal3), and every other shape on every layer is an
+obstruction, so a router reaches a pin only where the LEF leaves it open. To place the mixer in a flow, read
+lef/gilbert_mixer.lef after the kit's technology LEF and take the macro's layout from build/gds/gilbert_mixer.gds
+when the GDS is streamed out. signoff/mixer.toml holds the LEF to the layout (signoff's lef check) and the
+committed copy equal to a fresh build ([[rebuilt]]).
+
+The Verilog-A model gives the mixer's conversion gain with the IF pole of its loads, a cubic term for the
+intercept, the output offset and common mode, the enable time constant, and the supply current enabled and in
+power-down. Its parameters in models/gilbert_mixer.sp are fitted by models/fit.py to an extracted typical run,
+which the file names, and `make model-fit` refits them. To use it in an ngspice deck, load the compiled model
+before the netlist is read and include the subcircuit, which has the cell's ports:
+
+    .control
+    pre_osdi build/osdi/gilbert_mixer.osdi
+    .endc
+    .include models/gilbert_mixer.sp
+    xmixer vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
+
+tests/test_model.py runs the conversion, two-tone, enable and power-down benches on the model at tt and holds it
+to the run's figures: gain within 1 dB, intercept within 2 dB, currents within 10 % and settling within 20 %. The
+model has no RF or LO input capacitance, no noise, no corner dependence and no oxide figure, and the quad nets
+that the enable and power-down benches probe (xp, xn, glp, gln) are stand-ins only.
+
 ## Use
 
 On a fresh machine with the tools listed below, two commands do everything:
