@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cusp_cells import simulate  # noqa: E402
-from cusp_cells.behavioural import MODEL, SOURCE, ModelError, compile_model, run_bench, wrapper  # noqa: E402
+from cusp_cells.behavioural import (MODEL, SOURCE, ModelError, compile_model, run_bench,  # noqa: E402
+                                    typical_corner, wrapper)
 from cusp_cells.design import MIXER  # noqa: E402
 
 # the figures of the extracted run that the model is held to, by row, at the typical corner
@@ -62,7 +63,9 @@ ac lin 1 10meg 10meg
 print imag(-i(vc))/(2*pi*10e6)
 .endc
 """
-    output = simulate.run(Path(folder) / "loads", "load resistor and IF filter half", simulate.header(), deck)
+    corner = typical_corner()
+    header = simulate.header(corner["process"], corner["temp"], corner["vdd"])
+    output = simulate.run(Path(folder) / "loads", "load resistor and IF filter half", header, deck)
     numbers = re.findall(r"(?m)^\S+ = (\S+)", output)
     if len(numbers) != 2:
         raise ModelError(f"the load run printed {len(numbers)} values, two expected")
@@ -81,8 +84,7 @@ def fit(run, folder, source=SOURCE):
     figures = typical_figures(run)
     osdi = compile_model(source, Path(folder) / "osdi")
     resistance, capacitance = loads(folder)
-    vdd = 1.2
-    icm = (vdd - figures["if_cm_v"]) / resistance
+    icm = (typical_corner()["vdd"] - figures["if_cm_v"]) / resistance
     values = {
         "gm": 10 ** (figures["gain_db"] / 20) / (2 / math.pi * resistance),
         "vip3": math.sqrt(2 * 50 * 1e-3 * 10 ** (figures["iip3_dbm"] / 10)),

@@ -147,3 +147,12 @@ def test_fit_refuses_a_run_it_cannot_read(tmp_path, rows, log, reason):
         write_run(tmp_path, rows, log)
     with pytest.raises(ModelError, match=reason):
         fit_module().typical_figures(tmp_path)
+
+
+def test_typical_corner_comes_from_the_limits(tmp_path):
+    corner = behavioural.typical_corner()
+    assert (corner["process"], corner["temp"], corner["vdd"]) == ("tt", 27, 1.2)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\n')
+    with pytest.raises(ModelError, match="no corner tt"):
+        behavioural.typical_corner(limits)
