@@ -16,7 +16,7 @@ RINGED := diff_pair_n diff_pair_p current_mirror lo_quad guard_ring size_guard_r
 	size_mirror_n_five size_mirror_p_five size_quad_smallest size_quad_largest size_ring_p_narrow size_ring_n_narrow \
 	size_ring_p_wide size_ring_n_wide
 
-.PHONY: all print-python venv views spice gds benches lef osdi model-fit check-guardring signoff example test study-quad study-mixer study-crossings study-prelayout picture clean
+.PHONY: all print-python venv views spice gds benches lef osdi model-fit check-guardring check-coupling signoff example test study-quad study-mixer study-crossings study-prelayout picture clean
 
 all: views signoff example
 
@@ -80,7 +80,12 @@ model-fit: venv
 check-guardring: venv
 	$(PY) -m cusp_cells.checks.guard_ring $(RINGED:%=$(BUILD)/gds/%.gds)
 
-signoff: views check-guardring
+# the mixer's extracted netlist against the layout's rule for LO-to-RF gate coupling
+check-coupling: spice gds
+	signoff extract signoff/mixer.toml gilbert_mixer
+	$(PY) -m cusp_cells.checks.coupling $(BUILD)/extracted/gilbert_mixer.spice
+
+signoff: views check-guardring check-coupling
 	@echo "sign-off of the primitives starts (about 1 minute)"
 	signoff run signoff/primitives.toml
 	@echo "sign-off of the mixer starts (about 45 minutes on two cores)"

@@ -23,7 +23,7 @@ CROSSINGS = [
 BENCHES = {
     "conversion": ("gain_db", "idd_ma"),
     "twotone": ("iip3_dbm",),
-    "enable": ("settle_ns",),
+    "enable": ("settle_ns", "oxide_v"),
     "powerdown": ("idd_ua", "oxide_v"),
 }
 

@@ -1,11 +1,13 @@
 * enable: EN rises at 10 ns with the LO and a -30 dBm tone running, from the power-down operating point, with the
 * quad's nets kept for the oxide figure
+* the run ends 110 ns after the limit of 200 ns, so that the last period, which the settling is read against,
+* starts after it
 * KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
 .options klu
 * rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param prf_dbm=-30
 .param rf_emf={sqrt(2*50*1e-3*10**(prf_dbm/10))}
-.param lo_emf=0.4
+.param lo_vpk=0.4
 .param en_start=0
 vsup vdd 0 {vdd}
 ven en 0 pwl(0 {en_start*vdd} 10n {en_start*vdd} 10.1n {vdd})
@@ -14,8 +16,8 @@ vrfp rfp_s 0 sin(0 {rf_emf/2} 2.45g)
 vrfn rfn_s 0 sin(0 {-rf_emf/2} 2.45g)
 rrfp rfp_s rfp 25
 rrfn rfn_s rfn 25
-vlop lop_s 0 sin(0 {lo_emf} 2.44g)
-vlon lon_s 0 sin(0 {-lo_emf} 2.44g)
+vlop lop_s 0 sin(0 {lo_vpk} 2.44g)
+vlon lon_s 0 sin(0 {-lo_vpk} 2.44g)
 rlop lop_s lop 50
 rlon lon_s lon 50
 cifp ifp 0 1p
@@ -24,7 +26,7 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 500n 0 10p
+tran 10p 320n 0 10p
 rusage all
 linearize v(ifp) v(ifn) v(en) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)
 wrdata enable.dat v(ifp) v(ifn) v(en) v(xdut.xp) v(xdut.xn) v(xdut.glp) v(xdut.gln) v(vss)

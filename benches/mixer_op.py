@@ -9,6 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
 from cusp_cells import simulate  # noqa: E402
 from cusp_cells.design import MIXER  # noqa: E402
 
@@ -75,11 +78,11 @@ def slope_efficiency(point, lo_peak=0.8):
     return (math.asin(ratio) + ratio * math.sqrt(1 - ratio * ratio)) / (2 * ratio)
 
 
-def hand_gain(point, load_ohm, coupling_f, if_f, rf_hz=2.45e9, if_hz=10e6):
+def hand_gain(point, load_ohm, dividers, if_f, rf_hz=2.45e9, if_hz=10e6):
     """(2/pi)(gm,n + gm,p) RL, reduced by the input dividers, the quad-node division, the LO slope and the IF
-    pole, in dB."""
-    divider_n = coupling_f / (coupling_f + point["mn1_cgg"])
-    divider_p = coupling_f / (coupling_f + point["mb1_cgg"])
+    pole, in dB. The dividers are the probed gate voltages over the pin voltage, because the quad node's swing
+    multiplies the gate-to-drain capacitance several times over (Miller), which PSP's intrinsic cgg leaves out."""
+    divider_n, divider_p = dividers
     drive = point["mn1_gm"] * divider_n + point["mb1_gm"] * divider_p
     switches = 2 * (point["ms1_gm"] + point["ms1_gds"])
     node_c = point["mn1_cdd"] + point["mb1_cdd"] + 2 * point["ms1_css"]
@@ -101,13 +104,12 @@ def mim(params, scale):
     return scale * (MIM_AREA_F * side * side + MIM_EDGE_F * 4 * side) * params.units(params.groups[0])
 
 
-def rows(corner, point):
+def rows(corner, point, probed):
     scale = CAP_SCALE[corner.get("cap", "typ")]
     load = (corner["vdd"] - point["ifcm"]) / (2 * point["ms1_ids"])
-    coupling = mim(MIXER.coupling, scale)
     if_f = mim(MIXER.if_filter, scale) + IF_LOAD_F
-    gain, parts = hand_gain(point, load, coupling, if_f)
-    return load, coupling, if_f, gain, parts
+    gain, parts = hand_gain(point, load, (probed["nmos"], probed["pmos"]), if_f)
+    return load, if_f, gain, parts
 
 
 def main(argv=None):
@@ -120,6 +122,7 @@ def main(argv=None):
     with ThreadPoolExecutor(2) as pool:
         points = list(pool.map(lambda corner: operating_point(corner, Path(args.out) / corner["name"],
                                                              args.netlist), table))
+    probed = divider.probe_all(Path(args.netlist).resolve(), Path(args.out) / "divider")
     print("| corner | MN1 mA | VDS V | VDSAT V | MB1 mA | VSD V | VDSAT V | switch mA | quad node V | LO bias V "
           "| IF CM V | supply mA |")
     print("|---" * 12 + "|")
@@ -129,14 +132,16 @@ def main(argv=None):
               f"| {2 * point['ms1_ids'] * 1e3:.3f} | {point['xp']:.3f} | {point['vlo']:.3f} | {point['ifcm']:.3f} "
               f"| {point['idd'] * 1e3:.3f} |")
     print()
-    print("| corner | gm,n mS | gm,p mS | RL ohm | input dividers dB | quad node dB | LO slope dB | IF pole dB "
-          "| hand gain dB |")
-    print("|---" * 9 + "|")
+    print("| corner | gm,n mS | gm,p mS | RL ohm | divider NMOS | divider PMOS | input dividers dB | quad node dB "
+          "| LO slope dB | IF pole dB | hand gain dB | simulated dB |")
+    print("|---" * 12 + "|")
     for corner, point in zip(table, points):
-        load, coupling, if_f, gain, parts = rows(corner, point)
+        found = probed[corner["name"]]
+        load, if_f, gain, parts = rows(corner, point, found)
         print(f"| {corner['name']} | {point['mn1_gm'] * 1e3:.2f} | {point['mb1_gm'] * 1e3:.2f} | {load:.0f} "
+              f"| {found['nmos']:.3f} | {found['pmos']:.3f} "
               f"| {parts['divider_db']:.2f} | {parts['division_db']:.2f} | {parts['slope_db']:.2f} "
-              f"| {parts['pole_db']:.2f} | {gain:.2f} |")
+              f"| {parts['pole_db']:.2f} | {gain:.2f} | {found['gain_db']:.2f} |")
     return 0
 
 

@@ -4,14 +4,14 @@
 * 3-sigma bounds by 0.02 mV against 10 ps
 .options klu
 * rusage after each analysis reports its points and time, which benches/sim_cost.py reads
-.param lo_emf=0.4
+.param lo_vpk=0.4
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vss vss 0 0
 rrfp rfp 0 25
 rrfn rfn 0 25
-vlop lop_s 0 sin(0 {lo_emf} 2.44g)
-vlon lon_s 0 sin(0 {-lo_emf} 2.44g)
+vlop lop_s 0 sin(0 {lo_vpk} 2.44g)
+vlon lon_s 0 sin(0 {-lo_vpk} 2.44g)
 rlop lop_s lop 50
 rlon lon_s lon 50
 cifp ifp 0 1p

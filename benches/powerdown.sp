@@ -4,7 +4,7 @@
 * rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param prf_dbm=-30
 .param rf_emf={sqrt(2*50*1e-3*10**(prf_dbm/10))}
-.param lo_emf=0.4
+.param lo_vpk=0.4
 vsup vdd 0 {vdd}
 ven en 0 0
 vss vss 0 0
@@ -12,8 +12,8 @@ vrfp rfp_s 0 sin(0 {rf_emf/2} 2.45g)
 vrfn rfn_s 0 sin(0 {-rf_emf/2} 2.45g)
 rrfp rfp_s rfp 25
 rrfn rfn_s rfn 25
-vlop lop_s 0 sin(0 {lo_emf} 2.44g)
-vlon lon_s 0 sin(0 {-lo_emf} 2.44g)
+vlop lop_s 0 sin(0 {lo_vpk} 2.44g)
+vlon lon_s 0 sin(0 {-lo_vpk} 2.44g)
 rlop lop_s lop 50
 rlon lon_s lon 50
 cifp ifp 0 1p

@@ -60,7 +60,7 @@ COUPLED = {
 BENCHES = {
     "conversion": ("gain_db", "idd_ma"),
     "twotone": ("iip3_dbm", "slope_lower", "slope_upper"),
-    "enable": ("settle_ns",),
+    "enable": ("settle_ns", "oxide_v"),
     "powerdown": ("idd_ua", "oxide_v"),
     "offset": ("vos_mv",),
 }

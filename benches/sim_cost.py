@@ -53,8 +53,14 @@ def read_runs(folder):
     return runs
 
 
+def longest(runs):
+    """The run with the most analysis seconds; the first in bench and name order of equal ones."""
+    return max((run for items in runs.values() for run in items), key=lambda run: run.seconds)
+
+
 def table(runs, cores):
-    lines = ["| bench | runs | points a run | s a run | ms a point | core s |", "|---|---|---|---|---|---|"]
+    lines = ["| bench | runs | points a run | s a run | longest s | ms a point | core s |",
+             "|---|---|---|---|---|---|---|"]
     total_points = 0
     total_seconds = 0.0
     for bench, items in runs.items():
@@ -63,12 +69,15 @@ def table(runs, cores):
         total_points += points
         total_seconds += seconds
         lines.append(f"| {bench} | {len(items)} | {points / len(items):.0f} | {seconds / len(items):.1f} | "
-                     f"{1e3 * seconds / points:.2f} | {seconds:.0f} |")
+                     f"{max(run.seconds for run in items):.1f} | {1e3 * seconds / points:.2f} | {seconds:.0f} |")
     count = sum(len(items) for items in runs.values())
-    lines.append(f"| total | {count} | | | {1e3 * total_seconds / total_points:.2f} | {total_seconds:.0f} |")
+    slowest = longest(runs)
+    lines.append(f"| total | {count} | | | {slowest.seconds:.1f} | {1e3 * total_seconds / total_points:.2f} "
+                 f"| {total_seconds:.0f} |")
     lines.append("")
     lines.append(f"{total_seconds:.0f} core seconds, {total_seconds / cores / 60:.1f} minutes on {cores} cores if the "
                  "runs share the cores evenly")
+    lines.append(f"longest run: {slowest.name}, {slowest.seconds:.1f} s")
     return "\n".join(lines)
 
 

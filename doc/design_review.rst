@@ -219,17 +219,19 @@ The mixer's figures are in its design notes
      - oxide_stress held only \|VGS\| and \|VGD\|, although a gate above an off channel puts its voltage to the bulk
        across the oxide.
      - minor
-     - The row holds the largest of \|VGS\|, \|VGD\| and, while VGS and VGD are both below 0.55 V, \|VGB\|, against the
-       kit's 1.6 V.
+     - The row holds the largest of \|VGS\|, \|VGD\| and, while VGS and VGD are both below 0.55 V, \|VGB\|, against
+       1.32 V, the highest supply, which leaves 0.28 V to the kit's rating of 1.6 V.
      - tests/test_measure_powerdown.py: synthetic cases at each edge, stand-ins, and the schematic at ff_hot as
        drawn (meets the rating) and with the LO bias pulled to VDD or to VSS (both fail it, see P10)
    * - P6
      - After the LO starts the power-down current decays slowly, so the window from 100 ns reads 9 nA at tt
        against 5.25 nA at the operating point.
      - minor
-     - None to the bench, because a settled window would make the run 6.6 times longer. The figure reads at most
-       4.2 nA high, against a 2 µA limit, and the notes say so.
-     - runs of 2 µs and 3 µs on the schematic (mixer notes, Benches)
+     - None to the bench, because a window near 2 µs, where the current has nearly settled, would make the run
+       more than 14 times longer. On the extracted netlist the figure reads 2.6 nA to 44.4 nA above that window,
+       against a 2 µA limit, and the notes say so.
+     - the power-down run stretched to 2 µs on the extracted netlist at every corner (``benches/cost_study.py
+       powerdown``, mixer notes, Benches)
    * - P7
      - A guard-ring probe of 0.875 µm length put its origin halfway between grid points. The placement and a
        label edge rounded it apart, and DRC found a 5 nm Pin.e sliver. A probe of 3 fingers crashed.

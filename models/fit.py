@@ -95,7 +95,9 @@ def fit(run, folder, source=SOURCE):
         "idd_on": figures["idd_ma"] * 1e-3,
         "idd_off": figures["idd_ua"] * 1e-6,
         "tau": figures["settle_ns"] * 1e-9 / math.log(100),
-        "vsw": 0.02,
+        # 0.16 V of LO steers the quad halfway; at 0.02 V it switched within 2 ps, between the two-tone bench's
+        # 20 ps time points, and its products then followed the step size, and 0.2 V still failed the slope check
+        "vsw": 0.3,
         "rin": 10e3,
     }
     for attempt in range(4):

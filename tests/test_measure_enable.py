@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -41,6 +42,18 @@ def test_settling_just_past_the_limit():
     assert 200.0 < settled * 1e9 < 200.1
 
 
+@pytest.mark.parametrize("tau_ns, settles", [(45.0, True), (60.0, False)])
+def test_run_too_short_to_tell_fails(tau_ns, settles):
+    """A common mode still 1 % off where the bench's last period begins cannot be read against that period."""
+    time, differential, common = waveforms(1e-9, tau_ns * 1e-9, stop=enable.STOP_S)
+    if settles:
+        settled, _, _ = enable.settle_time(time, differential, common, 10e-9)
+        assert settled < enable.STOP_S - enable.PERIOD_S - 10e-9
+    else:
+        with pytest.raises(MeasureError, match="too short to tell"):
+            enable.settle_time(time, differential, common, 10e-9)
+
+
 def test_never_settling_run_fails_on_dead_if():
     time = [index * STEP for index in range(50001)]
     with pytest.raises(MeasureError, match="dead"):
@@ -65,9 +78,13 @@ def test_bad_enable_input_fails(tmp_path, text, reason):
         enable.measure(tmp_path)
 
 
+# the last period, against which the error is read, still carries the pole's own remainder 100 ns later
+TWIN = 1 - math.exp(-100 / 20)
+
+
 @pytest.mark.parametrize("case, low, high", [
-    ("mixer_single_pole_dm.sp", 20 * math.log(0.0495 / 0.000505), 20 * math.log(100)),
-    ("mixer_single_pole_cm.sp", 20 * math.log(0.9 / 0.003) - 0.05, 20 * math.log(0.9 / 0.003) + 0.05),
+    ("mixer_single_pole_dm.sp", 20 * math.log(0.0495 * TWIN / 0.000505), 20 * math.log(100 * TWIN)),
+    ("mixer_single_pole_cm.sp", 20 * math.log(0.9 * TWIN / 0.003) - 0.05, 20 * math.log(0.9 * TWIN / 0.003) + 0.05),
 ])
 def test_single_pole_through_the_bench(tmp_path, case, low, high):
     ngspice.run(tmp_path, CASES / case, ROOT / "benches" / "enable.sp")
@@ -89,7 +106,7 @@ def test_offset_against_meas_avg(tmp_path):
     assert offset.measure(tmp_path)["vos_mv"] == pytest.approx(ngspice.printed(output, "direct_vos_mv"), abs=0.005)
 
 
-def enable_table(gate, stop=500e-9, vdd=1.2, start=10e-9):
+def enable_table(gate, stop=enable.STOP_S, vdd=1.2, start=10e-9):
     """An enable run that is settled from start, with the quad nodes and the IF at VDD, so that a gate counts
     against VSS, and a gate that follows gate(time)."""
     time = [index * STEP for index in range(int(round(stop / STEP)) + 1)]
@@ -116,6 +133,15 @@ def test_gate_spike_after_en_is_read(tmp_path, spike):
     figure = enable.measure(tmp_path)["oxide_v"]
     assert figure == pytest.approx(1.2 + spike, abs=1e-9)
     assert (figure > 1.6) == (spike > 0.4)
+
+
+@pytest.mark.parametrize("excess", [1e-4, -1e-4])
+def test_gate_spike_just_past_the_row(tmp_path, excess):
+    limit = next(spec["max"] for spec in tomllib.loads((ROOT / "signoff" / "mixer.toml").read_text())["spec"]
+                 if spec["name"] == "oxide_stress_enable")
+    table = enable_table(lambda moment: limit + excess if 10.5e-9 <= moment <= 11.5e-9 else 0.8)
+    write_enable(tmp_path, table)
+    assert (enable.measure(tmp_path)["oxide_v"] > limit) == (excess > 0)
 
 
 def test_gate_stress_before_en_is_read(tmp_path):

@@ -1,11 +1,12 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 from cusp_cells.measure import conversion, twotone
-from cusp_cells.measure.conditions import LO_HZ, TWOTONE_HZ
-from cusp_cells.measure.spectrum import amplitude, window
+from cusp_cells.measure.conditions import LO_HZ, TWOTONE_HZ, TWOTONE_STEP_S
+from cusp_cells.measure.spectrum import amplitude, resample, window
 from cusp_cells.measure.table import MeasureError, read_table
 from tests import ngspice
 
@@ -80,7 +81,41 @@ def test_gain_against_multiplier_and_fourier(tmp_path):
     assert figures["idd_ma"] == pytest.approx(-ngspice.printed(output, "idd_direct") * 1e3, rel=1e-6)
 
 
-# a 100 ps grid keeps the tables small and still samples the 2.45 GHz tones at four points a period
+def loaded_gain(folder, **values):
+    """The conversion bench on the loaded stand-in, with its parameters set as a row's at would set them."""
+    deck = (ROOT / "benches" / "conversion.sp").read_text()
+    for name, value in values.items():
+        deck, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value}", deck, flags=re.M)
+        assert count == 1, f"the deck has no .param {name}"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(deck)
+    ngspice.run(folder / "run", CASES / "mixer_loaded.sp", folder / "deck.sp")
+    return conversion.measure(folder / "run")["gain_db"]
+
+
+def db(value):
+    return 20 * math.log10(value)
+
+
+@pytest.mark.parametrize("values, change_db", [
+    ({"lo_vpk": 0.566}, db(0.566 / 0.4)),
+    ({"lo_vpk": 0.283}, db(0.283 / 0.4)),
+    # one pole of 2 kohm with 5 pF against 1 pF
+    ({"if_cload": "5p"}, db(abs(1 / complex(1, 2 * math.pi * 10e6 * 2e3 * 5e-12)))
+     - db(abs(1 / complex(1, 2 * math.pi * 10e6 * 2e3 * 1e-12)))),
+    # 10 kohm across the pins against 4 kohm of source, with the 1 pF pole of the parallel resistance
+    ({"if_rdiff": "10k"}, db(abs(10 / 14 / complex(1, 2 * math.pi * 10e6 * (2e3 * 5e3 / 7e3) * 1e-12)))
+     - db(abs(1 / complex(1, 2 * math.pi * 10e6 * 2e3 * 1e-12)))),
+])
+def test_each_conversion_parameter_moves_the_gain(tmp_path, values, change_db):
+    """No row can pass on a parameter that the deck ignores: each moves the stand-in's gain by its hand value."""
+    default = loaded_gain(tmp_path / "default")
+    assert default == pytest.approx(db(abs(1 / complex(1, 2 * math.pi * 10e6 * 2e3 * 1e-12))), abs=0.1)
+    assert loaded_gain(tmp_path / "changed", **values) - default == pytest.approx(change_db, abs=0.05)
+
+
+# a 100 ps grid keeps the tables small and still samples the 2.45 GHz tones at four points a period; the
+# measurement resamples them onto the same grid, which leaves them as they are
 TONE_STEP = 100e-12
 FIRST_HZ, SECOND_HZ = TWOTONE_HZ
 
@@ -89,32 +124,36 @@ def tone_grid(stop=twotone.LATER[1]):
     return [index * TONE_STEP for index in range(int(round(stop / TONE_STEP)) + 1)]
 
 
-def write_twotone(folder, name, pin_dbm, drops_db, drifts_db=(0.0, 0.0), times=None):
-    """Two tones of pin_dbm each at the RF pins. At the IF the fundamentals are 10 dB up and the products drops_db
-    below them in the later window, and drifts_db lower in the earlier one. The settling span carries 2 mV more at
+def write_twotone(folder, high_drops, low_drops, low_drifts=(0.0, 0.0), levels=(-25.0, -30.0), times=None):
+    """One run: two tones at the upper level until the step, then at the lower level. At the IF the fundamentals are
+    10 dB up; the products lie high_drops below them in the window at the upper level, low_drops below them in the
+    later window at the lower level and low_drifts lower in the earlier one. The settling spans carry 2 mV more at
     the lower product's frequency, which only a misplaced window would read."""
-    tone = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-    fundamental = tone * math.sqrt(10)
-    later = [fundamental * 10 ** (-drop / 20) for drop in drops_db]
-    earlier = [value * 10 ** (-drift / 20) for value, drift in zip(later, drifts_db)]
+    def tones(pin_dbm, drops):
+        tone = math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+        fundamental = tone * math.sqrt(10)
+        return tone, fundamental, [fundamental * 10 ** (-drop / 20) for drop in drops]
+
+    high = tones(levels[0], high_drops)
+    later = tones(levels[1], low_drops)
+    earlier = (later[0], later[1], [value * 10 ** (-drift / 20) for value, drift in zip(later[2], low_drifts)])
     lines = [" ".join(twotone.COLUMNS)]
     for moment in times or tone_grid():
-        if moment < twotone.EARLIER[0] - 1e-15:
-            lower, upper = later[0] + 2e-3, later[1]
+        if moment < twotone.HIGH[0] - 1e-15:
+            tone, fundamental, (lower, upper) = high[0], high[1], (high[2][0] + 2e-3, high[2][1])
+        elif moment < twotone.HIGH[1] - 1e-15:
+            tone, fundamental, (lower, upper) = high
+        elif moment < twotone.EARLIER[0] - 1e-15:
+            tone, fundamental, (lower, upper) = later[0], later[1], (later[2][0] + 2e-3, later[2][1])
         elif moment < twotone.LATER[0] - 1e-15:
-            lower, upper = earlier
+            tone, fundamental, (lower, upper) = earlier
         else:
-            lower, upper = later
+            tone, fundamental, (lower, upper) = later
         rf = tone / 2 * (math.sin(2 * math.pi * FIRST_HZ * moment) + math.sin(2 * math.pi * SECOND_HZ * moment))
         out = (fundamental * (math.cos(2 * math.pi * 10e6 * moment) + math.cos(2 * math.pi * 12.5e6 * moment))
                + lower * math.cos(2 * math.pi * 7.5e6 * moment) + upper * math.cos(2 * math.pi * 15e6 * moment)) / 2
         lines.append(f"{moment:.6e} {0.8 + out:.12e} {0.8 - out:.12e} {rf:.12e} {-rf:.12e}")
-    (folder / name).write_text("\n".join(lines) + "\n")
-
-
-def write_levels(folder, low_drops, high_drops, low_drifts=(0.0, 0.0), high_drifts=(0.0, 0.0)):
-    write_twotone(folder, twotone.LOW, -30.0, low_drops, low_drifts)
-    write_twotone(folder, twotone.HIGH, -25.0, high_drops, high_drifts)
+    (folder / twotone.DATA).write_text("\n".join(lines) + "\n")
 
 
 def test_products_are_clear_of_even_orders():
@@ -127,14 +166,21 @@ def test_products_are_clear_of_even_orders():
     assert min(abs(frequency - product) for frequency in even for product in (7.5e6, 15e6)) >= 2.5e6 - 1
 
 
+def test_windows_hold_whole_periods_and_follow_the_step():
+    for start, stop in (twotone.HIGH, twotone.EARLIER, twotone.LATER):
+        assert (stop - start) * 2.5e6 == pytest.approx(1.0)
+    assert twotone.HIGH[1] <= TWOTONE_STEP_S < twotone.EARLIER[0]
+    assert twotone.EARLIER[1] == pytest.approx(twotone.LATER[0])
+
+
 @pytest.mark.parametrize("low, high, worst", [
     ((50.0, 60.0), (40.0, 50.0), -5.0),
     ((60.0, 50.0), (50.0, 40.0), -5.0),
     ((49.98, 60.0), (39.98, 50.0), -5.01),
 ])
 def test_worse_side_is_taken(tmp_path, low, high, worst):
-    write_levels(tmp_path, low, high)
-    figures = twotone.measure(tmp_path)
+    write_twotone(tmp_path, high, low)
+    figures = twotone.measure(tmp_path, grid=TONE_STEP)
     assert figures["iip3_dbm"] == pytest.approx(worst, abs=1e-3)
 
 
@@ -144,64 +190,80 @@ def test_slope_window(tmp_path, side, rise, passes):
     # the fundamentals rise 5 dB, so the drop to the product shrinks by (rise - 1) * 5 dB
     high = [40.0, 40.0]
     high[side] = 50.0 - (rise - 1) * 5
-    write_levels(tmp_path, (50.0, 50.0), high)
+    write_twotone(tmp_path, high, (50.0, 50.0))
     if passes:
-        assert twotone.measure(tmp_path)[f"slope_{twotone.SIDES[side]}"] == pytest.approx(rise, abs=1e-3)
+        assert twotone.measure(tmp_path, grid=TONE_STEP)[f"slope_{twotone.SIDES[side]}"] == pytest.approx(rise, abs=1e-3)
     else:
         with pytest.raises(MeasureError, match=f"the {twotone.SIDES[side]} product .* not third order"):
-            twotone.measure(tmp_path)
+            twotone.measure(tmp_path, grid=TONE_STEP)
 
 
 @pytest.mark.parametrize("low, high", [((50.0, 65.0), (40.0, 58.0)), ((65.0, 50.0), (58.0, 40.0))])
 def test_slope_is_held_on_the_better_side_too(tmp_path, low, high):
     # the side 65 dB down does not set the figure, and rises 2.4 dB/dB
-    write_levels(tmp_path, low, high)
+    write_twotone(tmp_path, high, low)
     with pytest.raises(MeasureError, match="rises 2.4 dB/dB"):
-        twotone.measure(tmp_path)
+        twotone.measure(tmp_path, grid=TONE_STEP)
 
 
-@pytest.mark.parametrize("level", [twotone.LOW, twotone.HIGH])
 @pytest.mark.parametrize("side", [0, 1])
 @pytest.mark.parametrize("drift, passes", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
-def test_stationarity_window(tmp_path, level, side, drift, passes):
+def test_stationarity_window(tmp_path, side, drift, passes):
     drifts = [0.0, 0.0]
     drifts[side] = drift
-    write_levels(tmp_path, (50.0, 50.0), (40.0, 40.0), *(
-        (drifts, (0.0, 0.0)) if level == twotone.LOW else ((0.0, 0.0), drifts)))
+    write_twotone(tmp_path, (40.0, 40.0), (50.0, 50.0), drifts)
     if passes:
-        figures = twotone.measure(tmp_path)
+        figures = twotone.measure(tmp_path, grid=TONE_STEP)
         assert figures["drift_db"] == pytest.approx(abs(drift), abs=1e-3)
         assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=1e-3)
     else:
-        with pytest.raises(MeasureError, match=f"{level}: the {twotone.SIDES[side]} product moves .* not settled"):
-            twotone.measure(tmp_path)
+        with pytest.raises(MeasureError, match=f"-30 dBm the {twotone.SIDES[side]} product moves .* not settled"):
+            twotone.measure(tmp_path, grid=TONE_STEP)
 
 
 def test_figure_comes_from_the_later_window(tmp_path):
     # the earlier window would read both intercepts 0.2 dB lower and both slopes 2.92 dB/dB
-    write_levels(tmp_path, (50.0, 50.0), (40.0, 40.0), low_drifts=(-0.4, -0.4))
-    figures = twotone.measure(tmp_path)
+    write_twotone(tmp_path, (40.0, 40.0), (50.0, 50.0), low_drifts=(-0.4, -0.4))
+    figures = twotone.measure(tmp_path, grid=TONE_STEP)
     assert figures["iip3_dbm"] == pytest.approx(-5.0, abs=1e-3)
+    assert figures["iip3_high_dbm"] == pytest.approx(-5.0, abs=1e-3)
     assert figures["slope_lower"] == pytest.approx(3.0, abs=1e-3)
     assert figures["slope_upper"] == pytest.approx(3.0, abs=1e-3)
     assert figures["drift_db"] == pytest.approx(0.4, abs=1e-3)
 
 
+@pytest.mark.parametrize("levels, reason", [
+    ((-30.0, -30.0), "window at 150 ns sees -30 dBm"),
+    ((-25.0, -25.0), "window at 600 ns sees -25 dBm"),
+    ((-30.0, -25.0), "window at 150 ns sees -30 dBm"),
+    ((-25.49, -30.49), None),
+    ((-24.51, -29.51), None),
+])
+def test_level_of_each_window(tmp_path, levels, reason):
+    """A step that came late, early or not at all puts a window at the wrong level; 0.49 dB off is read."""
+    write_twotone(tmp_path, (40.0, 40.0), (50.0, 50.0), levels=levels)
+    if reason is None:
+        assert twotone.measure(tmp_path, grid=TONE_STEP)["pin_dbm"] == pytest.approx(levels[1], abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match=reason):
+            twotone.measure(tmp_path, grid=TONE_STEP)
+
+
 @pytest.mark.parametrize("apart, passes", [(1.01, True), (0.99, False)])
-def test_levels_too_close_fail(tmp_path, apart, passes):
-    write_twotone(tmp_path, twotone.LOW, -30.0, (50.0, 50.0))
-    write_twotone(tmp_path, twotone.HIGH, -30.0 + apart, (50.0 - 2 * apart, 50.0 - 2 * apart))
+def test_levels_too_close_fail(tmp_path, apart, passes, monkeypatch):
+    # with the level check eased, the slope itself refuses levels under 1 dB apart
+    monkeypatch.setattr(twotone, "LEVEL_TOLERANCE_DB", 5.0)
+    write_twotone(tmp_path, (50.0 - 2 * apart, 50.0 - 2 * apart), (50.0, 50.0), levels=(-30.0 + apart, -30.0))
     if passes:
-        assert twotone.measure(tmp_path)["slope_lower"] == pytest.approx(3.0, abs=1e-3)
+        assert twotone.measure(tmp_path, grid=TONE_STEP)["slope_lower"] == pytest.approx(3.0, abs=1e-3)
     else:
         with pytest.raises(MeasureError, match="too close for a slope"):
-            twotone.measure(tmp_path)
+            twotone.measure(tmp_path, grid=TONE_STEP)
 
 
-def test_missing_level_fails(tmp_path):
-    write_twotone(tmp_path, twotone.LOW, -30.0, (50.0, 50.0))
+def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        twotone.measure(tmp_path)
+        twotone.measure(tmp_path, grid=TONE_STEP)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -210,21 +272,21 @@ def test_missing_level_fails(tmp_path):
     (" ".join(twotone.COLUMNS) + "\n0 0.8 0.8 0 0\n1e-10 0.8 0.8 0 nan\n", "not finite"),
     (" ".join(twotone.COLUMNS) + "\n0 0.8 0.8 0 0\n1e-10 0.8 0.8 0 --\n", "not a number"),
     (" ".join(twotone.COLUMNS) + "\n0 0.8 0.8 0 0\n1e-10 0.8 0.8 0\n", "4 values under 5 names"),
-    (" ".join(twotone.COLUMNS) + "\n0 0.8 0.8 0 0\n1e-10 0.8 0.8 0 0\n", "only 0 samples"),
+    (" ".join(twotone.COLUMNS) + "\n0 0.8 0.8 0 0\n1e-10 0.8 0.8 0 0\n", "only 2 samples, too few"),
+    (" ".join(twotone.COLUMNS) + "\n" + "\n".join(f"{moment} 0.8 0.8 0 0" for moment in (0, 2e-11, 1e-11, 3e-11, 4e-11))
+     + "\n", "do not rise"),
 ])
 def test_bad_twotone_input_fails(tmp_path, text, reason):
-    write_twotone(tmp_path, twotone.LOW, -30.0, (50.0, 50.0))
-    (tmp_path / twotone.HIGH).write_text(text)
+    (tmp_path / twotone.DATA).write_text(text)
     with pytest.raises(MeasureError, match=reason):
-        twotone.measure(tmp_path)
+        twotone.measure(tmp_path, grid=TONE_STEP)
 
 
-@pytest.mark.parametrize("stop", [twotone.LATER[1] - 20e-9, twotone.EARLIER[1]])
+@pytest.mark.parametrize("stop", [twotone.LATER[1] - 20e-9, twotone.EARLIER[1], twotone.HIGH[1]])
 def test_truncated_twotone_fails(tmp_path, stop):
-    write_twotone(tmp_path, twotone.LOW, -30.0, (50.0, 50.0))
-    write_twotone(tmp_path, twotone.HIGH, -25.0, (40.0, 40.0), times=tone_grid(stop))
+    write_twotone(tmp_path, (40.0, 40.0), (50.0, 50.0), times=tone_grid(stop))
     with pytest.raises(MeasureError, match=r"not the window|only \d+ samples"):
-        twotone.measure(tmp_path)
+        twotone.measure(tmp_path, grid=TONE_STEP)
 
 
 def hand_intercept(pin_dbm, cube):
@@ -240,7 +302,7 @@ def test_iip3_against_cubic(tmp_path):
     ngspice.run(tmp_path, CASES / "mixer_cubic.sp", ROOT / "benches" / "twotone.sp")
     figures = twotone.measure(tmp_path)
 
-    # linearize reads the 2.45 GHz tones 0.24 % low on the 10 ps grid, which moves the hand value by 0.03 dB
+    # resampled from the bench's 15 ps points, the intercept reads 0.014 dB under its hand value (0.006 dB at 10 ps)
     assert figures["iip3_dbm"] == pytest.approx(hand_intercept(figures["pin_dbm"], 0.03), abs=0.05)
     assert figures["iip3_dbm"] == pytest.approx(-3.979, abs=0.1)
     assert figures["slope_lower"] == pytest.approx(3.0, abs=0.05)
@@ -256,10 +318,20 @@ def test_settled_transient_reads_hand_value(tmp_path):
     assert figures["drift_db"] < 0.05
 
 
-def test_lasting_transient_is_rejected(tmp_path):
-    """The cubic with an IF transient that still lies on the products in the earlier window fails."""
+def test_start_up_transient_stays_off_the_figure(tmp_path):
+    """The cubic with a start-up transient that still lies on the products at 150 ns: the upper level's window
+    carries some of it, but the figure comes from the lower level after 600 ns and reads its hand value."""
     ngspice.run(tmp_path, CASES / "mixer_cubic_lasting_transient.sp", ROOT / "benches" / "twotone.sp")
-    with pytest.raises(MeasureError, match=f"{twotone.LOW}: the lower product moves .* not settled"):
+    figures = twotone.measure(tmp_path)
+    assert figures["iip3_dbm"] == pytest.approx(hand_intercept(figures["pin_dbm"], 0.03), abs=0.05)
+    assert figures["drift_db"] < 0.01
+
+
+def test_step_transient_is_rejected(tmp_path):
+    """The cubic with an IF transient from the level step that still lies on the products in the earlier window
+    fails."""
+    ngspice.run(tmp_path, CASES / "mixer_cubic_step_transient.sp", ROOT / "benches" / "twotone.sp")
+    with pytest.raises(MeasureError, match="-30 dBm the (lower|upper) product moves .* not settled"):
         twotone.measure(tmp_path)
 
 
@@ -271,7 +343,8 @@ def test_even_orders_stay_off_the_products(tmp_path):
     assert figures["iip3_dbm"] == pytest.approx(-1.761, abs=0.1)
 
     # the leak must be there for the case to mean anything
-    picked, times = window(read_table(tmp_path / twotone.LOW, twotone.COLUMNS), *twotone.LATER, twotone.COLUMNS[1:])
+    table = resample(read_table(tmp_path / twotone.DATA, twotone.COLUMNS), twotone.COLUMNS[1:], twotone.GRID_S)
+    picked, times = window(table, *twotone.LATER, twotone.COLUMNS[1:])
     output = [p - n for p, n in zip(picked["v(ifp)"], picked["v(ifn)"])]
     products = [amplitude(output, times, frequency) for frequency in (7.5e6, 15e6)]
     for frequency in (2.5e6, 20e6, 22.5e6):

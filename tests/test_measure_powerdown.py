@@ -63,7 +63,9 @@ def test_lo_bias_at_vss_exceeds_the_rating():
 @pytest.mark.parametrize("excess", [1e-4, -1e-4])
 def test_gate_to_drain_just_past_the_rating(excess):
     limit = rating()
-    found = stress({"v(xdut.glp)": [1.32 - limit - excess] * 2, "v(xdut.xp)": [1.2] * 2, "v(xdut.xn)": [1.2] * 2})
+    # the other gate at 1.2 V keeps its own |VGB| below the row
+    found = stress({"v(xdut.glp)": [1.32 - limit - excess] * 2, "v(xdut.gln)": [1.2] * 2, "v(xdut.xp)": [1.2] * 2,
+                    "v(xdut.xn)": [1.2] * 2})
     assert found.term == "vgd"
     assert (found.volts > limit) == (excess > 0)
 

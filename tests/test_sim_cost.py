@@ -34,9 +34,18 @@ def test_table_per_point_cost_against_hand_calculation(tmp_path):
     slow = "Total analysis time (seconds) = 9.0\nAccepted timepoints = 1000\n"
     folder = run_folder(tmp_path, {("a", "tt"): log, ("a", "ss"): slow, ("b", "tt"): log})
     text = cost.table(cost.read_runs(folder), cores=2)
-    assert "| a | 2 | 1000 | 6.0 | 6.00 | 12 |" in text
-    assert "| b | 1 | 1000 | 3.0 | 3.00 | 3 |" in text
+    assert "| a | 2 | 1000 | 6.0 | 9.0 | 6.00 | 12 |" in text
+    assert "| b | 1 | 1000 | 3.0 | 3.0 | 3.00 | 3 |" in text
     assert "15 core seconds, 0.1 minutes on 2 cores" in text
+    assert "longest run: a/ss, 9.0 s" in text
+
+
+@pytest.mark.parametrize("first, second, slowest", [(9.0, 9.5, "b/tt"), (9.5, 9.0, "a/tt")])
+def test_longest_run_in_both_orders(tmp_path, first, second, slowest):
+    logs = {("a", "tt"): f"Total analysis time (seconds) = {first}\nAccepted timepoints = 10\n",
+            ("b", "tt"): f"Total analysis time (seconds) = {second}\nAccepted timepoints = 10\n"}
+    text = cost.table(cost.read_runs(run_folder(tmp_path, logs)), cores=2)
+    assert f"longest run: {slowest}, {max(first, second):.1f} s" in text
 
 
 @pytest.mark.parametrize("text, words", [

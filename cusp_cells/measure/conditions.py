@@ -8,5 +8,9 @@ LO_PEAK_V = 0.4
 OFFSET_START_S = 25e-9
 OFFSET_PERIODS = 30
 TWOTONE_HZ = (2.450e9, 2.4525e9)
-TWOTONE_SETTLE_S = 150e-9
-TWOTONE_WINDOW_S = 400e-9
+TWOTONE_DBM = (-25.0, -30.0)
+# one run: a window at -25 dBm after 150 ns, the step down at 550 ns, and two windows at -30 dBm after 50 ns more
+TWOTONE_HIGH_S = (150e-9, 550e-9)
+TWOTONE_STEP_S = 550e-9
+TWOTONE_LOW_EARLIER_S = (600e-9, 1000e-9)
+TWOTONE_LOW_LATER_S = (1000e-9, 1400e-9)

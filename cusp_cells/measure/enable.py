@@ -11,7 +11,8 @@ REFERENCE = "enable_reference.dat"
 COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(en)"]
 RUN_COLUMNS = COLUMNS + [name for name in POWERDOWN_COLUMNS if name.startswith("v(xdut.") or name == "v(vss)"]
 PERIOD_S = 100e-9
-STOP_S = 500e-9
+# the last period starts 210 ns after en, past the 200 ns limit, so that a slower start cannot read as settled
+STOP_S = 320e-9
 REFERENCE_WINDOW_S = (50e-9, 150e-9)
 TOLERANCE = 0.01
 
@@ -48,6 +49,9 @@ def settle_time(time, differential, common, start, period=PERIOD_S, tolerance=TO
         if (abs(differential[index] - differential[twin]) > tolerance * final_peak
                 or abs(common[index] - common[twin]) > tolerance * final_common):
             settled = time[index + 1]
+    if settled >= time[last]:
+        raise MeasureError(f"the IF still moves at {time[last] * 1e9:.4g} ns, where the last period begins, so the run "
+                           "is too short to tell when it settles")
     return settled - start, final_peak, final_common
 
 

@@ -34,3 +34,35 @@ def dbm_50(peak):
     if peak <= 0:
         raise MeasureError(f"a peak of {peak:g} V has no power")
     return 10 * math.log10(peak * peak / (2 * 50) / 1e-3)
+
+
+def resample(table, columns, step):
+    """The columns on a uniform grid of step from the first sample, by cubic interpolation through the four
+    simulated points around each grid point.
+
+    ngspice's linearize interpolates linearly, which reads a 2.45 GHz tone 0.2 % low from points 10 ps apart and
+    0.8 % low from points 20 ps apart; the cubic's error there is below 0.01 %.
+    """
+    time = table["time"]
+    if len(time) < 4:
+        raise MeasureError(f"only {len(time)} samples, too few to resample")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError("the samples' times do not rise; write the transient's own points, not a sorted copy")
+    # a last point a rounding short of a grid point still ends the grid there
+    count = int((time[-1] - time[0]) / step + 1e-3) + 1
+    grid = [time[0] + index * step for index in range(count)]
+    found = {"time": grid}
+    weights = []
+    index = 0
+    for moment in grid:
+        while index < len(time) - 2 and time[index + 1] <= moment:
+            index += 1
+        first = min(max(index - 1, 0), len(time) - 4)
+        points = time[first:first + 4]
+        weights.append((first, [math.prod((moment - points[other]) / (points[own] - points[other])
+                                          for other in range(4) if other != own) for own in range(4)]))
+    for name in columns:
+        values = table[name]
+        found[name] = [sum(weight * values[first + own] for own, weight in enumerate(parts))
+                       for first, parts in weights]
+    return found

@@ -1,19 +1,23 @@
 import math
 import sys
 
-from .conditions import LO_HZ, TWOTONE_HZ, TWOTONE_SETTLE_S, TWOTONE_WINDOW_S
-from .spectrum import amplitude, dbm_50, window
+from .conditions import (LO_HZ, TWOTONE_DBM, TWOTONE_HIGH_S, TWOTONE_HZ, TWOTONE_LOW_EARLIER_S, TWOTONE_LOW_LATER_S,
+                         TWOTONE_STEP_S)
+from .spectrum import amplitude, dbm_50, resample, window
 from .table import MeasureError, main, read_table
 
-LOW = "twotone_low.dat"
-HIGH = "twotone_high.dat"
+DATA = "twotone.dat"
 COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)"]
 SIDES = ("lower", "upper")
-EARLIER = (TWOTONE_SETTLE_S, TWOTONE_SETTLE_S + TWOTONE_WINDOW_S)
-LATER = (TWOTONE_SETTLE_S + TWOTONE_WINDOW_S, TWOTONE_SETTLE_S + 2 * TWOTONE_WINDOW_S)
+HIGH = TWOTONE_HIGH_S
+EARLIER = TWOTONE_LOW_EARLIER_S
+LATER = TWOTONE_LOW_LATER_S
 DRIFT_DB = 0.5
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.5
+# each window's input power must lie within this of its level, so that a step that came late or not at all fails
+LEVEL_TOLERANCE_DB = 0.5
+GRID_S = 10e-12
 
 
 def sides(table, start, stop):
@@ -35,15 +39,24 @@ def sides(table, start, stop):
     return sum(inputs) / 2, found
 
 
-def settled(path):
-    """The later window of one level, once each product agrees with the earlier window; and the largest drift."""
-    table = read_table(path, COLUMNS)
-    _, earlier = sides(table, *EARLIER)
-    pin_dbm, later = sides(table, *LATER)
+def at_level(level, nominal_dbm, start):
+    """A window's reading, once its input power lies at the level that the deck applies then."""
+    pin_dbm = level[0]
+    if abs(pin_dbm - nominal_dbm) > LEVEL_TOLERANCE_DB:
+        raise MeasureError(f"the window at {start * 1e9:g} ns sees {pin_dbm:.3g} dBm a tone at the RF pins, not about "
+                           f"{nominal_dbm:g} dBm; the level step must come at {TWOTONE_STEP_S * 1e9:g} ns")
+    return level
+
+
+def settled(table):
+    """The later window at the lower level, once each product agrees with the earlier window; and the drift."""
+    low_dbm = TWOTONE_DBM[1]
+    _, earlier = at_level(sides(table, *EARLIER), low_dbm, EARLIER[0])
+    pin_dbm, later = at_level(sides(table, *LATER), low_dbm, LATER[0])
     drifts = {side: later[side][1] - earlier[side][1] for side in SIDES}
     for side, drift in drifts.items():
         if abs(drift) > DRIFT_DB:
-            raise MeasureError(f"{path.name}: the {side} product moves {drift:+.3g} dB from the window at "
+            raise MeasureError(f"at {low_dbm:g} dBm the {side} product moves {drift:+.3g} dB from the window at "
                                f"{EARLIER[0] * 1e9:g} ns to the one at {LATER[0] * 1e9:g} ns, more than "
                                f"{DRIFT_DB:g} dB, so the run has not settled")
     return (pin_dbm, later), max(abs(drift) for drift in drifts.values())
@@ -71,9 +84,10 @@ def slope(low, high):
     return [(found_high[side][1] - found_low[side][1]) / (pin_high - pin_low) for side in SIDES]
 
 
-def measure(folder):
-    low, low_drift = settled(folder / LOW)
-    high, high_drift = settled(folder / HIGH)
+def measure(folder, grid=GRID_S):
+    table = resample(read_table(folder / DATA, COLUMNS), COLUMNS[1:], grid)
+    high = at_level(sides(table, *HIGH), TWOTONE_DBM[0], HIGH[0])
+    low, drift = settled(table)
     rises = slope(low, high)
     for side, rise in zip(SIDES, rises):
         if abs(rise - SLOPE) > SLOPE_TOLERANCE:
@@ -85,7 +99,7 @@ def measure(folder):
         "pin_dbm": low[0],
         "slope_lower": rises[0],
         "slope_upper": rises[1],
-        "drift_db": max(low_drift, high_drift),
+        "drift_db": drift,
     }
 
 

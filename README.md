@@ -75,7 +75,9 @@ example of doc/library.rst, and CI runs it.
 
 `make views` builds only the views: build/spice/CELL.spice and build/gds/CELL.gds for every cell, and the balance
 testbenches of the primitives in build/benches.
-`make check-guardring` runs the project's own guard-ring check on the built layouts. `make study-quad` runs
+`make check-guardring` runs the project's own guard-ring check on the built layouts, and `make check-coupling`
+extracts the mixer and holds its LO-to-RF gate coupling to the layout's rule (doc/mixer.rst, Floorplan).
+`make study-quad` runs
 the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model,
 `make study-crossings` the mixer's benches on its extracted layout and the primitives' balance benches on their
 extracted cells at the corners that the specification leaves out, and
@@ -84,9 +86,12 @@ extracted cells at the corners that the specification leaves out, and
 The studies are kept out of CI. After a sign-off run, `.venv/bin/python benches/sim_cost.py build/signoff/mixer`
 gives the points and seconds of every bench run from ngspice's rusage, and
 `.venv/bin/python benches/rail_resistance.py build/extracted/gilbert_mixer.spice` (after `signoff extract
-signoff/mixer.toml gilbert_mixer`) the supply resistance from each pin to the devices on it. CI runs
-`bash .ci/run`, which installs what is missing, runs the tests, builds every view and runs both sign-off
-configurations and the worked example whole.
+signoff/mixer.toml gilbert_mixer`) the supply resistance from each pin to the devices on it. On the same netlist,
+`benches/divider.py` probes the input divider at every corner, `benches/offset_seeds.py` draws the offset row's
+samples from another seed range, and `benches/cost_study.py` runs the shortened two-tone, enable and power-down
+benches against finer or longer runs of themselves. CI runs
+`bash .ci/run`, which installs what is missing, runs the tests, builds every view, runs both checks of the
+project's own and runs both sign-off configurations and the worked example whole.
 
 ## Tools
 
