@@ -88,7 +88,7 @@ check-coupling: spice gds
 signoff: views check-guardring check-coupling
 	@echo "sign-off of the primitives starts (about 1 minute)"
 	signoff run signoff/primitives.toml
-	@echo "sign-off of the mixer starts (about 45 minutes on two cores)"
+	@echo "sign-off of the mixer starts (about 50 minutes on two cores)"
 	signoff run signoff/mixer.toml
 
 # the worked example of doc/library.rst, built from its file and signed off whole

@@ -49,13 +49,14 @@ First review
      - Mixer benches need 41 to 82 minutes on 2 cores against 60 minutes for all of CI.
      - serious
      - Short conversion and two-tone windows, fewer and wider fingers (the pair test cells use 4 µm and 3 µm
-       fingers), and the cost per time point measured on the first extracted mixer.
-     - benches/sim_cost.py on the mixer's sign-off in the clean-clone CI run of 2026-12-23 on two cores:
-       3.3 ms a point, 5,327 core seconds for every bench at every corner with 30 offset samples each, after KLU,
-       one-finger mirror units and a shorter offset window (mixer notes, Simulation cost). That run took
-       2,897 s, 2,735 s of it in the mixer's sign-off, and two later ones 3,256 s and 3,262 s. With the
-       conversion and offset benches at steps of up to 20 ps, the CI run of 2026-12-23 at 200aeff with both mixer
-       faults took 3,405 s
+       fingers), and the cost per time point measured on the first extracted mixer. Later, both two-tone levels
+       in one run at up to 20 ps and a 320 ns enable run.
+     - benches/sim_cost.py on the mixer's sign-off in the clean-clone CI run at commit 200aeff on two cores:
+       4,493 core seconds for the sign-off's own runs at 3.36 ms a point, and 3,405 s for all of CI. The same
+       runs after the two-tone and enable changes, in ``signoff run signoff/mixer.toml`` of commit 095620c on
+       eight quiet cores: 2,826 core seconds, 37 % fewer. The clean-clone CI run ci-21 at commit 2faa289, with the
+       33 runs of the new rows of revision B, took 3,769 s on two cores while six other runs shared the machine,
+       at 4.64 ms a point (mixer notes, Simulation cost)
    * - R5
      - The hand model of the gain predicts 18.3 dB where the FFT gives 13.0 dB, so any tolerance wide enough for
        the design also passes a factor of 2 error in the gain script.
@@ -140,8 +141,8 @@ held for the plan as written.
        powerdown.oxide_v of at most 1.32 V, the largest voltage across a quad switch's gate oxide in the
        power-down bench, as its own row oxide_stress.
      - the pull to VDD itself failed the kit's rating and was replaced (P10, P11). oxide_stress reads 0.90 V to
-       1.05 V on the extracted mixer at every corner (sign-off run of 2026-12-23), 0.93 V to 1.08 V on the
-       schematic
+       1.05 V on the extracted mixer at every corner (clean-clone CI run ci-21 at commit 2faa289), 0.93 V to
+       1.08 V on the schematic (``make study-prelayout`` at the same commit)
    * - S3
      - The mixer's extraction mode was not set, so with capacitance alone 5 Ω of VSS wiring could take a quarter
        or more of the switch current unseen, and a late change to rc would upset the CI budget.
@@ -258,7 +259,7 @@ The mixer's figures are in its design notes
      - At first PMOS switches clamped the gate nets to VDD in power-down (1.47 V), which P11 showed not to hold.
        The LO bias now rests at 0.55 V to 0.70 V between a long PMOS diode and two long NMOS diodes, switched in
        by en, which draw 9 nA to 66 nA.
-     - oxide_stress on the extracted mixer, 0.90 V to 1.05 V (sign-off run of 2026-12-23), and
+     - oxide_stress on the extracted mixer, 0.90 V to 1.05 V (clean-clone CI run ci-21 at commit 2faa289), and
        tests/test_measure_powerdown.py with the LO bias pulled to VDD and to VSS (both fail the rating)
    * - P11
      - With the clamps of P10, the gates still rested at VDD when en rose, and the LO returned at full swing before
@@ -267,7 +268,8 @@ The mixer's figures are in its design notes
      - serious
      - The rest level of P10, close to the operating bias, and an own row oxide_stress_enable that holds the
        oxide figure over the whole enable run.
-     - oxide_stress_enable on the extracted mixer, 0.95 V to 1.16 V (CI run of 2026-12-23 at 200aeff), and
+     - oxide_stress_enable on the extracted mixer, 0.95 V to 1.16 V (clean-clone CI run ci-21 at commit 2faa289),
+       and
        tests/test_measure_enable.py
    * - P12
      - With the wider transconductor of P2 the supply current at ff, 85 °C and 1.32 V with bcs resistors rose to

@@ -84,7 +84,8 @@ mirror of ratios 1:3:1 and a guard ring of 2 µm with three contact rows around 
 
 ``make example`` builds it into build/lna_cells and signs off the configuration that the build writes. CI runs it
 after the primitives' sign-off (.ci/run), and the step fails unless the run ends in SIGNOFF PASS. The figures below
-are from ``make example`` on 2026-12-23, which ended in SIGNOFF PASS.
+are from ``make example`` in the clean-clone CI run ci-21 at commit 2faa289 (2026-12-23), which ended in
+SIGNOFF PASS.
 
 .. list-table:: Worked example, extracted
    :header-rows: 1

@@ -12,8 +12,12 @@ size, given in the parameter tables below. The maxima were drawn in eleven cells
 generator: NMOS and PMOS pairs, quads, mirrors and guard-ring probes at the shortest and the longest length, rings
 of 5 µm, and MiM arrays of 6 × 6 units of 50 µm, of 16 × 16 units and of one row of 16. The kit's DRC decks
 (ihp-sg13g2.drc with the recommended rules, and sg13g2_maximal.drc) found no error in any of them in KLayout
-0.30.8 on 2026-12-23, a run outside CI. The mixer's largest sizes (8 µm fingers, 0.5 µm length, 16 fingers a
-side, ratio 5, 18 µm MiM units in 4 × 4 arrays and 1 µm rings) are inside every maximum.
+0.30.8 on 2026-12-23, in a run outside CI whose script was not kept, so that run cannot be named or repeated.
+Part of the maxima are drawn by size-corner cells that CI checks on every landing (Size-corner cells): the NMOS
+and PMOS pairs and the quad at the largest width and length, the MiM array of 50 µm units and the rings of 5 µm,
+all clean in DRC and LVS in the clean-clone CI run ci-21 at commit 2faa289. The mixer's largest sizes (8 µm
+fingers, 0.5 µm length, 16 fingers a side, ratio 5, 18 µm MiM units in 4 × 4 arrays and 1 µm rings) are inside
+every maximum.
 
 Every coordinate is snapped to the 5 nm grid by one function, which takes a value halfway between grid points up.
 A placement origin is snapped before any edge is taken from it, so a shape and a label drawn at the same offset
@@ -686,8 +690,8 @@ Size-corner cells
 A fixed table in cusp_cells/cells.py (``SIZE_CELLS``) builds each generator at the ends of its ranges, through
 the public functions, as cells named size_*. Each is listed in signoff/primitives.toml with capacitance-only
 extraction and no bench, so it gets DRC, LVS and extraction in CI, and each that holds MOS devices is in the
-guard-ring check. The states below are from ``signoff run signoff/primitives.toml`` of 2026-12-23, which ends in
-SIGNOFF OPEN with the failing cells listed in signoff/pending.
+guard-ring check. The states below are from ``signoff run signoff/primitives.toml`` in the clean-clone CI run
+ci-21 at commit 2faa289, which ends in SIGNOFF OPEN with the failing cells listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -745,10 +749,9 @@ starts where the kit's gates end; the primitives do not use it yet.
 Sign-off results
 ----------------
 
-The figures below are from ``signoff run signoff/primitives.toml`` of 2026-12-23 on the change that widened the
-mixer's pairs and split the coupling capacitors, which ended in SIGNOFF PASS. The current mirror's figures are
-from the clean-clone CI run of 2026-12-23 at commit 90cae75, after the mirror was redrawn in units of one 8 µm
-finger, which also ended in SIGNOFF PASS for the primitives.
+The figures below are from ``signoff run signoff/primitives.toml`` in the clean-clone CI run ci-21 at commit
+2faa289 (two cores, empty HOME, 2026-12-23), which ended in SIGNOFF OPEN with only the size-corner cells of
+signoff/pending failing. Every figure of the table agrees with that run's report.json to the digits shown.
 
 .. list-table::
    :header-rows: 1
