@@ -32,7 +32,7 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 .control
 set wr_singlescale
 set wr_vecnames
-* 12 digits keep the times of points 15 ps apart distinct to the end of the run
+* 12 digits keep the times of points 20 ps apart distinct to the end of the run
 set numdgt=12
 tran 10p 1400n 0 20p
 rusage all

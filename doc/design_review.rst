@@ -56,7 +56,8 @@ First review
        runs after the two-tone and enable changes, in ``signoff run signoff/mixer.toml`` of commit 095620c on
        eight quiet cores: 2,826 core seconds, 37 % fewer. The clean-clone CI run ci-21 at commit 2faa289, with the
        33 runs of the new rows of revision B, took 3,769 s on two cores while six other runs shared the machine,
-       at 4.64 ms a point (mixer notes, Simulation cost)
+       at 4.64 ms a point, and ci-22 at commit 7add833 took 3,328 s with nothing else of the project running
+       (mixer notes, Simulation cost)
    * - R5
      - The hand model of the gain predicts 18.3 dB where the FFT gives 13.0 dB, so any tolerance wide enough for
        the design also passes a factor of 2 error in the gain script.
