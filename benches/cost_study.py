@@ -64,30 +64,31 @@ def deck_body(step_ps=None, stop_ns=None, held_high=False, options=None):
     return text
 
 
-def header(corner):
-    return simulate.header(corner["process"], corner["temp"], corner["vdd"], corner.get("res", "typ"),
-                           corner.get("cap", "typ"))
-
-
 def simulate_corner(corner, netlist, folder, body):
-    simulate.run(folder, f"twotone study at {corner['name']}", header(corner), f".include {netlist}", body,
-                 timeout=3600)
+    simulate.run(folder, f"twotone study at {corner['name']}", simulate.corner_header(corner), f".include {netlist}",
+                 body, timeout=3600)
     cost = sim_cost.read_run("twotone", folder / "run.log")
     return read_table(folder / twotone.DATA, twotone.COLUMNS), cost
+
+
+def run_stretched(corner, netlist, folder, deck, stop, stop_ns):
+    """One run of a bench deck whose first transient, of length stop (as the deck writes it), ends at stop_ns
+    instead; the deck as it is without stop_ns."""
+    body = simulate.body(deck)
+    if stop_ns:
+        body, count = re.subn(rf"^tran 10p {re.escape(stop)} 0 10p$", f"tran 10p {stop_ns}n 0 10p", body, count=1,
+                              flags=re.M)
+        if count != 1:
+            raise SystemExit(f"{deck}: no tran line of {stop}")
+    simulate.run(folder, f"{deck.stem} study at {corner['name']}", simulate.corner_header(corner),
+                 f".include {netlist}", body, timeout=3600)
 
 
 def enable_job(corner, netlist, out, stop_ns):
     """Settling and oxide figure of the enable bench, with its first run ending at stop_ns if given."""
     folder = out / f"{corner['name']}_enable_{stop_ns or 'bench'}"
-    body = simulate.body(ENABLE_DECK)
-    if stop_ns:
-        body, count = re.subn(rf"^tran 10p {enable.STOP_S * 1e9:g}n 0 10p$", f"tran 10p {stop_ns}n 0 10p", body,
-                              flags=re.M)
-        if count != 1:
-            raise SystemExit(f"{ENABLE_DECK}: no tran line of {enable.STOP_S * 1e9:g} ns")
     try:
-        simulate.run(folder, f"enable study at {corner['name']}", header(corner), f".include {netlist}", body,
-                     timeout=3600)
+        run_stretched(corner, netlist, folder, ENABLE_DECK, f"{enable.STOP_S * 1e9:g}n", stop_ns)
         return enable.measure(folder), sim_cost.read_run("enable", folder / "run.log"), None
     except Exception as error:
         return None, None, str(error).splitlines()[0][:80]
@@ -112,8 +113,9 @@ def settling_job(corner, netlist, out):
     name = corner["name"]
     try:
         table, _ = simulate_corner(corner, netlist, out / f"{name}_long", deck_body(stop_ns=LONG_STOP_NS))
-        low = [later - bench for later, bench in zip(products(table, SETTLED_LOW), products(table, twotone.LATER))]
-        early = [later - bench for later, bench in zip(products(table, SETTLED_LOW), products(table, twotone.EARLIER))]
+        settled = products(table, SETTLED_LOW)
+        low = [later - bench for later, bench in zip(settled, products(table, twotone.LATER))]
+        early = [later - bench for later, bench in zip(settled, products(table, twotone.EARLIER))]
         table, _ = simulate_corner(corner, netlist, out / f"{name}_held", deck_body(stop_ns=HELD_HIGH_STOP_NS,
                                                                                    held_high=True))
         high = [later - bench for later, bench in zip(products(table, SETTLED_HIGH), products(table, twotone.HIGH))]
@@ -125,13 +127,8 @@ def settling_job(corner, netlist, out):
 def powerdown_job(corner, netlist, out):
     """Mean supply current in windows of the bench's 100 LO periods along a stretched power-down run, in A."""
     folder = out / f"{corner['name']}_powerdown_long"
-    body, count = re.subn(r"^tran 10p \S+ 0 10p$", f"tran 10p {POWERDOWN_LONG_NS}n 0 10p", simulate.body(POWERDOWN_DECK),
-                          flags=re.M)
-    if count != 1:
-        raise SystemExit(f"{POWERDOWN_DECK}: no tran line")
     try:
-        simulate.run(folder, f"power-down study at {corner['name']}", header(corner), f".include {netlist}", body,
-                     timeout=3600)
+        run_stretched(corner, netlist, folder, POWERDOWN_DECK, "142n", POWERDOWN_LONG_NS)
         table = read_table(folder / powerdown.DATA, powerdown.COLUMNS)
         span = powerdown.PERIODS / LO_HZ
         currents = [-window_mean(table["time"], table["i(vsup)"], start * 1e-9, start * 1e-9 + span)
@@ -142,7 +139,7 @@ def powerdown_job(corner, netlist, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/twotone_study.py")
+    parser = argparse.ArgumentParser(prog="benches/cost_study.py")
     parser.add_argument("study", choices=["step", "settling", "enable", "powerdown"])
     parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "gilbert_mixer.spice"))
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "mixer.limits.toml"))
@@ -165,8 +162,8 @@ def main(argv=None):
         with ThreadPoolExecutor(args.workers) as pool:
             results = list(pool.map(lambda job: step_job(*job, netlist, out, args.options), jobs))
         reference = {name: figures for name, step, figures, _, _ in results if step == args.steps[0] and figures}
-        print(f"| corner | step (ps) | IIP3 (dBm) | against {args.steps[0]:g} ps (dB) | IIP3 at -25 dBm | slopes (dB/dB) "
-              "| drift (dB) | points | s |")
+        print(f"| corner | step (ps) | IIP3 (dBm) | against {args.steps[0]:g} ps (dB) | IIP3 at -25 dBm "
+              "| slopes (dB/dB) | drift (dB) | points | s |")
         print("|---|---|---|---|---|---|---|---|---|")
         for name, step, figures, cost, error in results:
             if error:

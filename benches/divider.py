@@ -96,13 +96,9 @@ def corners():
     return tomllib.loads((ROOT / "signoff" / "mixer.limits.toml").read_text())["corner"]
 
 
-def header(corner):
-    return simulate.header(corner["process"], corner["temp"], corner["vdd"], corner.get("res", "typ"),
-                           corner.get("cap", "typ"))
-
-
 def probe(corner, netlist, folder):
-    simulate.run(folder, f"input divider at {corner['name']}", header(corner), f".include {netlist}", probe_body())
+    simulate.run(folder, f"input divider at {corner['name']}", simulate.corner_header(corner), f".include {netlist}",
+                 probe_body())
     found = ratios(folder)
     found["gain_db"] = conversion.measure(folder)["gain_db"]
     return found
@@ -115,11 +111,15 @@ def probe_all(netlist, out, workers=2):
     return {corner["name"]: values for corner, values in zip(table, found)}
 
 
-def coupling_f(corner, params=MIXER.coupling):
-    """One half of a coupling array, from its drawn units."""
+def mim(params, scale):
+    """Capacitance of one group of a MiM array, from its drawn units."""
     side = params.unit_side
-    scale = CAP_SCALE[corner.get("cap", "typ")]
     return scale * (MIM_AREA_F * side * side + MIM_EDGE_F * 4 * side) * params.units(params.groups[0])
+
+
+def coupling_f(corner, params=MIXER.coupling):
+    """One half of a coupling array at the corner's capacitors."""
+    return mim(params, CAP_SCALE[corner.get("cap", "typ")])
 
 
 def gate_load(corner, folder, side, found):
@@ -130,7 +130,7 @@ def gate_load(corner, folder, side, found):
                             source=0.0 if side == "nmos" else corner["vdd"], device=pair.device,
                             width=pair.finger_w * pair.fingers_per_side, length=pair.length,
                             fingers=pair.fingers_per_side, rf_hz=RF_HZ)
-    output = simulate.run(folder, f"{side} gate load at {corner['name']}", header(corner), deck)
+    output = simulate.run(folder, f"{side} gate load at {corner['name']}", simulate.corner_header(corner), deck)
     return simulate.printed(output, "total"), simulate.printed(output, "drain")
 
 

@@ -15,10 +15,6 @@ import divider  # noqa: E402
 from cusp_cells import simulate  # noqa: E402
 from cusp_cells.design import MIXER  # noqa: E402
 
-# the kit's cap_cmim: area and edge capacitance, and the scale of each capacitor corner
-MIM_AREA_F = 1.5e-15
-MIM_EDGE_F = 40e-18
-CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 IF_LOAD_F = 1e-12
 
 DEVICES = {
@@ -57,9 +53,8 @@ def operating_point(corner, folder, netlist):
                        for path, kind in DEVICES.values() for quantity in QUANTITIES)
     deck = DECK.format(netlist=netlist, vdd=corner["vdd"], devices=devices,
                        nodes=" ".join(f"v(xdut.{node})" for node in NODES))
-    header = simulate.header(corner["process"], corner["temp"], corner["vdd"], corner.get("res", "typ"),
-                             corner.get("cap", "typ"))
-    output = simulate.run(folder, f"gilbert_mixer operating point at {corner['name']}", header, deck)
+    output = simulate.run(folder, f"gilbert_mixer operating point at {corner['name']}",
+                          simulate.corner_header(corner), deck)
     values = dict(re.findall(r"^(\S+) = (\S+)$", output, re.M))
     if "-i(vsup)" not in values:
         raise RuntimeError(f"no operating point in {folder}")
@@ -98,16 +93,10 @@ def hand_gain(point, load_ohm, dividers, if_f, rf_hz=2.45e9, if_hz=10e6):
     }
 
 
-def mim(params, scale):
-    """Capacitance of one group of a MiM array, from its drawn units."""
-    side = params.unit_side
-    return scale * (MIM_AREA_F * side * side + MIM_EDGE_F * 4 * side) * params.units(params.groups[0])
-
-
 def rows(corner, point, probed):
-    scale = CAP_SCALE[corner.get("cap", "typ")]
+    scale = divider.CAP_SCALE[corner.get("cap", "typ")]
     load = (corner["vdd"] - point["ifcm"]) / (2 * point["ms1_ids"])
-    if_f = mim(MIXER.if_filter, scale) + IF_LOAD_F
+    if_f = divider.mim(MIXER.if_filter, scale) + IF_LOAD_F
     gain, parts = hand_gain(point, load, (probed["nmos"], probed["pmos"]), if_f)
     return load, if_f, gain, parts
 

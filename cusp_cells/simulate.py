@@ -26,6 +26,11 @@ def header(process="tt", temp=27, vdd=1.2, res="typ", cap="typ"):
     ])
 
 
+def corner_header(corner):
+    """header() of a corner of a limits file, whose resistors and capacitors are typical unless it names them."""
+    return header(corner["process"], corner["temp"], corner["vdd"], corner.get("res", "typ"), corner.get("cap", "typ"))
+
+
 def body(path):
     """A deck's lines without its title and .end."""
     lines = Path(path).read_text().splitlines()
