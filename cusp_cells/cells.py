@@ -20,8 +20,9 @@ from .layouts.mixer import gilbert_mixer as gilbert_mixer_layout
 from .layouts.mirror import mirror as mirror_layout
 from .layouts.quad import quad as quad_layout
 from .layouts.rows import strip_to_track
-from .params import (FINGER_MAX, FINGERS_MAX, LENGTH_MAX, MIM_SIDE_MAX, RING_WIDTH_MAX, MimParams, MirrorParams,
-                     PairParams, QuadParams, RingParams, SizeError, check_device, check_finger, check_length)
+from .params import (DUMMIES_MAX, FINGER_MAX, FINGERS_MAX, LENGTH_MAX, MIM_SIDE_MAX, RING_WIDTH_MAX, MimParams,
+                     MirrorParams, PairParams, QuadParams, RingParams, SizeError, check_device, check_finger,
+                     check_length)
 from .schematics.primitives import diff_pair as pair_schematic
 from .schematics.primitives import mim_array as mim_schematic
 from .schematics.primitives import mirror as mirror_schematic
@@ -368,15 +369,15 @@ SPLIT = (("a", "b"), ("a", "b"))
 SIZE_CELLS = [
     pair_cell(PairParams("nmos", 0.15, 0.13, 4, 0), "size_pair_n_smallest"),
     pair_cell(PairParams("pmos", 0.15, 0.13, 4, 0), "size_pair_p_smallest"),
-    pair_cell(PairParams("nmos", FINGER_MAX, LENGTH_MAX, FINGERS_MAX, 2), "size_pair_n_largest"),
-    pair_cell(PairParams("pmos", FINGER_MAX, LENGTH_MAX, FINGERS_MAX, 2), "size_pair_p_largest"),
-    mirror_cell(MirrorParams("nmos", 0.15, 0.13, (1, 1), 0, 1), "size_mirror_n_two"),
-    mirror_cell(MirrorParams("pmos", 0.15, 0.13, (1, 1), 0, 1), "size_mirror_p_two"),
+    pair_cell(PairParams("nmos", FINGER_MAX, LENGTH_MAX, FINGERS_MAX, DUMMIES_MAX), "size_pair_n_largest"),
+    pair_cell(PairParams("pmos", FINGER_MAX, LENGTH_MAX, FINGERS_MAX, DUMMIES_MAX), "size_pair_p_largest"),
+    mirror_cell(MirrorParams("nmos", 0.15, 0.13, (1, 1, 1), 0, 1), "size_mirror_n_two"),
+    mirror_cell(MirrorParams("pmos", 0.15, 0.13, (1, 1, 1), 0, 1), "size_mirror_p_two"),
     mirror_cell(MirrorParams("nmos", 5.0, 2.0, (1, 6, 2, 3, 5, 6), 2, 2), "size_mirror_n_five"),
     mirror_cell(MirrorParams("pmos", 5.0, 2.0, (1, 6, 2, 3, 5, 6), 2, 2), "size_mirror_p_five"),
     quad_cell(QuadParams(0.15, 0.13, 4, 0), "size_quad_smallest"),
-    quad_cell(QuadParams(FINGER_MAX, LENGTH_MAX, 16, 2), "size_quad_largest"),
-    mim_cell(MimParams(7.0, 2, 2, (("a", "b"), ("b", "a")), 1), "size_mim_smallest"),
+    quad_cell(QuadParams(FINGER_MAX, LENGTH_MAX, 16, DUMMIES_MAX), "size_quad_largest"),
+    mim_cell(MimParams(6.18, 2, 2, (("a", "b"), ("b", "a")), 1), "size_mim_smallest"),
     mim_cell(MimParams(MIM_SIDE_MAX, 2, 2, (("a", "b"), ("b", "a")), 1), "size_mim_large"),
     mim_cell(MimParams(6.5, 2, 6, (("a", "a", "a", "b", "b", "b"),) * 2, 1), "size_mim_oblong"),
     mim_cell(MimParams(6.5, 3, 3, (("a", "b", "a"), ("b", "a", "b"), ("a", "b", "a")), 0), "size_mim_bare"),

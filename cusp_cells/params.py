@@ -17,9 +17,11 @@ DEVICES = {
 FINGER_MAX = 16.0
 LENGTH_MAX = 10.0
 FINGERS_MAX = 64
+DUMMIES_MAX = 8
 OUTPUTS_MAX = 8
 RATIO_MAX = 8
 MIM_SIDE_MAX = 50.0
+MIM_GAP = 2.1
 ARRAY_MAX = 16
 RING_WIDTH_MAX = 5.0
 
@@ -87,6 +89,8 @@ def check_dummies(count):
     check_whole(count, "dummies_per_end")
     if count < 0:
         raise SizeError(f"dummies per end cannot be negative ({count})")
+    if count > DUMMIES_MAX:
+        raise SizeError(f"{count} dummies per end are over the generator maximum of {DUMMIES_MAX}")
 
 
 @dataclass(frozen=True)
@@ -241,6 +245,15 @@ def top_plate_width(side):
     return round(cuts * RULES["vmim_pitch"], 4)
 
 
+def bus_width(side):
+    """Width over a column that its TopMetal2 buses may take.
+
+    A plate can be wider than its unit (6.30 um over a unit of 6.18 um), so buses spread over the whole plate
+    would come closer than the TopMetal2 space to those of the next column.
+    """
+    return min(top_plate_width(side), round(side + MIM_GAP - RULES["tm2_space"], 4))
+
+
 DUMMY = "."
 
 
@@ -311,12 +324,12 @@ class MimParams:
             raise SizeError("a split array needs a dummy ring to tie its shield to vss")
 
         # Every group's top plates are taken up to a TopMetal2 bus of its own over every column.
-        plate = top_plate_width(self.unit_side)
+        plate = bus_width(self.unit_side)
         count = len(self.groups)
         needed = count * RULES["tm2_width"] + (count - 1) * RULES["tm2_space"]
         if plate + 1e-9 < needed:
             raise SizeError(
-                f"unit side {self.unit_side} um leaves a top plate of {plate:g} um, too narrow for {count} "
+                f"unit side {self.unit_side} um leaves {plate:g} um of top plate for buses, too narrow for {count} "
                 f"TopMetal2 buses of {RULES['tm2_width']:g} um at {RULES['tm2_space']:g} um spacing"
             )
 

@@ -2,8 +2,10 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from cusp_cells.cells import SIZE_CELLS, SIZE_PROBES, Cell
-from cusp_cells.params import MimParams, MirrorParams, PairParams, QuadParams
+from cusp_cells.params import DUMMIES_MAX, MimParams, MirrorParams, PairParams, QuadParams, SizeError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,10 +51,20 @@ def test_parameter_sets_reach_both_ends():
         sets = of_kind(kind)
         assert min(params.finger_w for params in sets) == 0.15
         assert min(params.length for params in sets) == 0.13 and max(params.length for params in sets) >= 2.0
-        assert {params.dummies_per_end for params in sets} >= {0, 2}
+        assert min(params.dummies_per_end for params in sets) == 0
+    for kind in (PairParams, QuadParams):
+        assert max(params.dummies_per_end for params in of_kind(kind)) == DUMMIES_MAX
     assert {params.device for params in of_kind(PairParams)} == {"nmos", "pmos"}
     mirrors = of_kind(MirrorParams)
-    assert {len(params.ratios) - 1 for params in mirrors} >= {1, 5} and max(max(p.ratios) for p in mirrors) == 6
+    assert {len(params.ratios) - 1 for params in mirrors} == {2, 5} and max(max(p.ratios) for p in mirrors) == 6
     arrays = of_kind(MimParams)
     assert any(params.rows != params.columns for params in arrays)
     assert any(params.dummy_rings == 0 for params in arrays)
+
+
+def test_smallest_mim_is_the_smallest_accepted():
+    smallest = next(cell.params for cell in SIZE_CELLS if cell.name == "size_mim_smallest")
+    assert smallest.unit_side == min(params.unit_side for params in of_kind(MimParams))
+    with pytest.raises(SizeError):
+        MimParams(round(smallest.unit_side - 0.005, 3), smallest.rows, smallest.columns, smallest.assignment,
+                  smallest.dummy_rings)

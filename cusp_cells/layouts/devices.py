@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..kit import RULES
 from .draw import Rect, contacts, pcell, rect, region, snap
 
@@ -35,13 +37,44 @@ class Unit:
 
 def mos_unit(layout, device, finger_w, length, fingers):
     cell = pcell(layout, device, w=round(finger_w * fingers, 4), l=length, ng=fingers)
-    activ = Rect.from_box(region(cell, "Activ").bbox())
-    strips = sorted((Rect.from_box(p.bbox()) for p in region(cell, "Metal1").merged().each()), key=lambda r: r.x0)
-    fingers_drawn = sorted((Rect.from_box(p.bbox()) for p in region(cell, "GatPoly").merged().each()),
-                           key=lambda r: r.x0)
+    activ, strips, fingers_drawn = unit_geometry(cell)
     if len(strips) != fingers + 1 or len(fingers_drawn) != fingers:
         raise RuntimeError(f"the kit's {device} PCell drew {len(strips)} strips and {len(fingers_drawn)} gates "
                            f"for {fingers} fingers")
+    return Unit(cell, activ, strips, fingers_drawn)
+
+
+def unit_geometry(cell):
+    activ = Rect.from_box(region(cell, "Activ").bbox())
+    strips = sorted((Rect.from_box(p.bbox()) for p in region(cell, "Metal1").merged().each()), key=lambda r: r.x0)
+    fingers = sorted((Rect.from_box(p.bbox()) for p in region(cell, "GatPoly").merged().each()), key=lambda r: r.x0)
+    return activ, strips, fingers
+
+
+def row_unit(layout, device, finger_w, length, fingers):
+    """A kit MOS PCell drawn so that a row's gate bar and strip runs join it.
+
+    Under 0.3 um the kit draws a dogbone: the Activ narrows to the finger width under the gates, the gates end
+    0.18 um past the narrow part, short of a bar placed 0.18 um past the contact heads, and the Metal1 strips
+    stop 0.02 um inside the heads. A cell of its own then carries the kit's PCell, each gate carried on to the
+    usual extension past the heads at both ends, and each strip carried over the heads' whole height, so the
+    unit has the outline of a finger of 0.3 um or more.
+    """
+    unit = mos_unit(layout, device, finger_w, length, fingers)
+    top = unit.activ.y1 + RULES["gat_extension"]
+    bottom = unit.activ.y0 - RULES["gat_extension"]
+    short_gates = any(finger.y1 < top - 1e-6 or finger.y0 > bottom + 1e-6 for finger in unit.fingers)
+    short_strips = any(strip.y1 < unit.activ.y1 - 1e-6 or strip.y0 > unit.activ.y0 + 1e-6
+                       for strip in unit.strips)
+    if not (short_gates or short_strips):
+        return unit
+    cell = layout.create_cell(layout.unique_cell_name(f"{unit.cell.name}_row"))
+    cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans()))
+    for finger in unit.fingers:
+        rect(cell, "GatPoly", Rect(finger.x0, bottom, finger.x1, top))
+    for strip in unit.strips:
+        rect(cell, "Metal1", Rect(strip.x0, unit.activ.y0, strip.x1, unit.activ.y1))
+    activ, strips, fingers_drawn = unit_geometry(cell)
     return Unit(cell, activ, strips, fingers_drawn)
 
 

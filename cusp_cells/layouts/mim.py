@@ -2,10 +2,10 @@ import math
 from dataclasses import dataclass
 
 from ..kit import RULES
-from ..params import DUMMY, MimParams
+from ..params import DUMMY, MIM_GAP, MimParams, bus_width
 from .draw import Block, Rect, cut_array, pcell, place, rect, region, snap, via
 
-GAP = 2.1
+GAP = MIM_GAP
 TAB_W = 1.0
 METAL5_BAR = 1.0
 TOPMETAL1_BAR = 2.0
@@ -36,11 +36,12 @@ def mim_unit(layout, side):
     return Unit(cell, (-corner.x0, -corner.y0), shifted["MIM"], shifted["Metal5"], shifted["TopMetal1"])
 
 
-def bus_slots(unit, count):
-    """x ranges of the groups' TopMetal2 buses over a column, spread over the top plate."""
+def bus_slots(unit, side, count):
+    """x ranges of the groups' TopMetal2 buses over a column, spread over the middle of the top plate."""
     plate = unit.top
+    usable = min(plate.width, bus_width(side))
     space = RULES["tm2_space"]
-    width = math.floor((plate.width - (count - 1) * space) / count / RULES["grid"] + 1e-6) * RULES["grid"]
+    width = math.floor((usable - (count - 1) * space) / count / RULES["grid"] + 1e-6) * RULES["grid"]
     x = plate.x0 + snap((plate.width - count * width - (count - 1) * space) / 2)
     slots = []
     for _ in range(count):
@@ -229,7 +230,7 @@ def mim_array(layout, params: MimParams, name=None):
 
     # a group's Metal4 bus runs under another group's TopMetal2 bus, away from its own. The first group of a split
     # array is its left half, so the TopMetal2 buses of both halves keep to the side away from the shield.
-    slots = bus_slots(unit, len(groups))
+    slots = bus_slots(unit, side, len(groups))
     spans = {}
     for index, group in enumerate(groups):
         middle = sum(slots[len(groups) - 1 - index]) / 2

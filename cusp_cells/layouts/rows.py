@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from ..kit import RULES
-from .devices import GATE_TAP, STRIP_WIDTH, gate_bar, mos_unit
+from .devices import GATE_TAP, STRIP_WIDTH, gate_bar, row_unit
 from .draw import Rect, place, rect, snap, via
 
 
@@ -67,11 +67,11 @@ class Row:
 
 
 def unit_row(layout, device, finger_w, length, fingers, dummies, order, gap):
-    unit = mos_unit(layout, device, finger_w, length, fingers)
+    unit = row_unit(layout, device, finger_w, length, fingers)
     kinds = list(order)
     drawn = [unit] * len(kinds)
     if dummies:
-        dummy = mos_unit(layout, device, finger_w, length, dummies)
+        dummy = row_unit(layout, device, finger_w, length, dummies)
         kinds = [DUMMY] + kinds + [DUMMY]
         drawn = [dummy] + drawn + [dummy]
     return Row(kinds, drawn, row_positions([unit.width for unit in drawn], gap))
