@@ -5,6 +5,7 @@ import tempfile
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = Path("/opt/pdk")
 
 # gds layer, datatype
 LAYERS = {
@@ -111,7 +112,10 @@ class KitError(RuntimeError):
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError(f"PDK_ROOT is not set; it must name the folder that holds {KIT_NAME}")
+        if not DEFAULT_PDK_ROOT.is_dir():
+            raise KitError(f"PDK_ROOT is not set and its default {DEFAULT_PDK_ROOT} is not a folder; PDK_ROOT must "
+                           f"name the folder that holds {KIT_NAME}")
+        return DEFAULT_PDK_ROOT
     if not Path(root).is_dir():
         raise KitError(f"PDK_ROOT={root} is not a folder")
     return Path(root)
@@ -130,6 +134,17 @@ def klayout_python_dir(kit=KIT_NAME):
     return kit_dir(kit) / "libs.tech" / "klayout" / "python"
 
 
+def pcell_paths(kit=KIT_NAME):
+    """The folders that the kit's PCell library loads from, each checked to be there."""
+    python_dir = klayout_python_dir(kit)
+    api = python_dir / "pycell4klayout-api" / "source" / "python"
+    if not (python_dir / "sg13g2_pycell_lib" / "__init__.py").is_file():
+        raise KitError(f"the kit's PCell library sg13g2_pycell_lib is not in {python_dir}")
+    if not api.is_dir():
+        raise KitError(f"the kit's PCell interface is not in {api}")
+    return [api, python_dir]
+
+
 _library = None
 
 
@@ -138,8 +153,7 @@ def pcell_library(kit=KIT_NAME):
     global _library
     if _library is not None:
         return _library
-    python_dir = klayout_python_dir(kit)
-    for path in (python_dir / "pycell4klayout-api" / "source" / "python", python_dir):
+    for path in pcell_paths(kit):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
     import klayout.db as db
@@ -165,3 +179,10 @@ def pcell_library(kit=KIT_NAME):
 def on_grid(value, grid=RULES["grid"]):
     steps = round(value / grid)
     return abs(value - steps * grid) < 1e-9
+
+
+if __name__ == "__main__":
+    try:
+        pcell_paths()
+    except KitError as error:
+        sys.exit(f"{error}")

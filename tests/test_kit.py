@@ -1,6 +1,7 @@
 import pytest
 
-from cusp_cells.kit import KitError, kit_dir, pdk_root
+from cusp_cells import kit
+from cusp_cells.kit import KitError, kit_dir, pcell_paths, pdk_root
 
 
 def test_kit_found():
@@ -12,10 +13,35 @@ def test_wrong_kit_name_is_refused():
         kit_dir("nokit")
 
 
-def test_missing_pdk_root(monkeypatch):
+@pytest.mark.parametrize("value", [None, ""])
+def test_unset_pdk_root_takes_the_default(monkeypatch, tmp_path, value):
+    monkeypatch.setattr(kit, "DEFAULT_PDK_ROOT", tmp_path)
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    assert pdk_root() == tmp_path
+
+
+def test_unset_pdk_root_without_its_default(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "DEFAULT_PDK_ROOT", tmp_path / "missing")
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+    with pytest.raises(KitError, match="PDK_ROOT is not set and its default .*missing is not a folder"):
         pdk_root()
+
+
+def test_kit_without_its_pcell_library(monkeypatch, tmp_path):
+    python_dir = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    python_dir.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="PCell library sg13g2_pycell_lib is not in"):
+        pcell_paths()
+    (python_dir / "sg13g2_pycell_lib").mkdir()
+    (python_dir / "sg13g2_pycell_lib" / "__init__.py").write_text("")
+    with pytest.raises(KitError, match="PCell interface is not in"):
+        pcell_paths()
+    (python_dir / "pycell4klayout-api" / "source" / "python").mkdir(parents=True)
+    assert pcell_paths()[1] == python_dir
 
 
 def test_pdk_root_without_the_kit(monkeypatch, tmp_path):
