@@ -25,15 +25,17 @@ print-python:
 
 venv: $(VENV)/stamp
 
-$(VENV)/stamp: requirements.txt
+# The package is installed editable by the in-tree backend, offline and without its requirements, which
+# requirements.txt has installed already. The venv is cleared first, so that no path file of an earlier install
+# is left beside it.
+$(VENV)/stamp: requirements.txt pyproject.toml backend/editable.py
 	@test -n "$(PYTHON)" || { echo "no Python 3.11 or 3.12 on PATH (hdl21 7.0.0 needs Python below 3.13); set PYTHON=..." >&2; exit 1; }
 	@$(PYTHON) -c '$(PYTHON_RANGE)' || { echo "$(PYTHON) is not Python 3.11 or 3.12 (hdl21 7.0.0 needs Python below 3.13)" >&2; exit 1; }
 	@echo "venv from $(PYTHON) ($$($(PYTHON) --version))"
-	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -m venv --clear $(VENV)
 	@echo "installing requirements.txt into $(VENV) (about 30 s, pip prints nothing meanwhile)"
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
-	@# the package is installed as a path in the venv, which needs no build backend and follows the source tree
-	echo "$(CURDIR)" > "$$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/cusp-cells.pth"
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-build-isolation --no-deps --no-index -e .
 	touch $@
 
 views: spice gds benches lef osdi

@@ -62,7 +62,9 @@ A cell of one's own comes from the public functions, for example
 `cusp_cells.diff_pair(PairParams(device="nmos", finger_w=1.5, length=0.2, fingers_per_side=8))`, which returns a
 cell with `write_spice(path)`, `write_gds(path)` and its `ports`; `current_mirror`, `lo_quad`, `mim_array` and
 `guard_ring` work the same way (doc/primitives.rst, Generator interface). `make venv` installs the package into
-.venv, so `.venv/bin/python` imports it from any folder.
+.venv in editable form with its metadata (`.venv/bin/pip show cusp-cells`), so `.venv/bin/python` imports it from
+any folder. An in-tree build backend (backend/editable.py) builds the install from the standard library alone,
+with no package fetched for it.
 
 `python -m cusp_cells.build VIEW [CELL ...] --out DIR` writes the views (spice, gds or benches) of the named cells,
 or of every cell. A TOML file of one's own cells may stand among the names, and adds its cells. It checks PDK_ROOT,
