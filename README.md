@@ -58,6 +58,10 @@ On a fresh machine with the tools listed below, two commands do everything:
     make          # venv, every schematic and layout, then sign-off
     make test     # unit tests
 
+The kit is taken from PDK_ROOT, or from /opt/pdk when PDK_ROOT is not set, and make checks its PCell library
+before it makes the venv. Only one make runs at a time in a clone, and a second one stops at once with a message,
+because it would rebuild the venv and the views under the first.
+
 A cell of one's own comes from the public functions, for example
 `cusp_cells.diff_pair(PairParams(device="nmos", finger_w=1.5, length=0.2, fingers_per_side=8))`, which returns a
 cell with `write_spice(path)`, `write_gds(path)` and its `ports`; `current_mirror`, `lo_quad`, `mim_array` and
