@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from .benches import BenchError, write_benches
-from .cells import CELLS, BuildError, replacing  # noqa: F401  replacing is part of the build's interface
-from .kit import KitError, kit_dir
+from .cells import CELLS, BuildError, output_folder, replacing  # noqa: F401  replacing is part of the build's interface
+from .kit import KitError, pcell_paths
 from .library import LibraryError, read_library, write_library
 from .params import SizeError
 
@@ -37,7 +37,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_intermixed_args(argv)
 
-    # every name, every file and the kit are checked before the first file is written
+    # every name, every file, the output folder and the kit are checked before the first file is written
     files = [name for name in args.cells if name.endswith(".toml")]
     names = [name for name in args.cells if not name.endswith(".toml")]
     libraries = []
@@ -59,8 +59,14 @@ def main(argv=None):
         undrawn = [cell.name for cell in chosen if cell.layout is None]
         if undrawn:
             parser.error(f"{', '.join(undrawn)} has no layout generator yet, so its GDS cannot be written")
+    if not args.out:
+        parser.exit(1, f"{parser.prog}: --out is empty; it must name the folder to write into\n")
     try:
-        kit_dir()
+        output_folder(args.out)
+    except BuildError as error:
+        parser.exit(1, f"{parser.prog}: {error}\n")
+    try:
+        pcell_paths()
     except KitError as error:
         parser.exit(1, f"{parser.prog}: cannot build the {args.view} views: {error}\n")
 

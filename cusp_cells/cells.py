@@ -1,7 +1,7 @@
 import hashlib
 import os
 import re
-from contextlib import contextmanager
+from contextlib import contextmanager, suppress
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Optional
@@ -187,6 +187,7 @@ class Cell:
 
     def write_spice(self, path):
         """The schematic as SPICE at path; nothing is left at path if the build fails."""
+        output_file(path)
         with replacing(path) as scratch:
             module = self.schematic()
             ihp_hdl21.compile(module)
@@ -199,6 +200,7 @@ class Cell:
         build fails."""
         if self.layout is None:
             raise BuildError(f"{self.name} has no layout generator yet, so its GDS cannot be written")
+        output_file(path, ".gds")
         with replacing(path) as scratch:
             layout = new_layout()
             top = self.layout(layout)
@@ -221,6 +223,31 @@ class BuildError(RuntimeError):
     pass
 
 
+def output_folder(folder):
+    """Refuse a folder that is a file, or that cannot be made or written, before anything is written to it."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise BuildError(f"{folder} is a file, not a folder")
+    existing = next(parent for parent in (folder, *folder.parents) if parent.exists())
+    if not existing.is_dir():
+        raise BuildError(f"{folder} cannot be made, because {existing} is a file")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        if existing == folder:
+            raise BuildError(f"{folder} is not writable")
+        raise BuildError(f"{folder} cannot be made, because {existing} is not writable")
+    return folder
+
+
+def output_file(path, suffix=None):
+    path = Path(path)
+    if path.is_dir():
+        raise BuildError(f"{path} is a folder, not a file")
+    if suffix and path.suffix != suffix:
+        raise BuildError(f"{path} does not end in {suffix}")
+    output_folder(path.parent)
+    return path
+
+
 @contextmanager
 def replacing(path):
     """A temporary name beside path, renamed to path on success.
@@ -235,8 +262,10 @@ def replacing(path):
         yield partial
         os.replace(partial, path)
     except BaseException:
-        partial.unlink(missing_ok=True)
-        path.unlink(missing_ok=True)
+        # a failed clean-up must not hide the build's own error
+        for leftover in (partial, path):
+            with suppress(OSError):
+                leftover.unlink(missing_ok=True)
         raise
 
 

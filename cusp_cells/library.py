@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .benches import BenchError, bench_of, write_benches
-from .cells import ProbeParams, mim_cell, mirror_cell, pair_cell, quad_cell, ring_cell
+from .cells import ProbeParams, mim_cell, mirror_cell, output_folder, pair_cell, quad_cell, ring_cell
 from .params import MimParams, MirrorParams, PairParams, QuadParams, RingParams, SizeError
 
 # the project's primitive limits, whose corners and balance rows a library takes
@@ -57,6 +57,10 @@ def read_library(path):
             data = tomllib.load(handle)
     except FileNotFoundError:
         raise LibraryError(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise LibraryError(f"{path}: is a folder, not a file") from None
+    except OSError as error:
+        raise LibraryError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise LibraryError(f"{path}: {error}") from None
 
@@ -229,6 +233,15 @@ def write_library(library, folder, limits_path=PROJECT_LIMITS, log=print):
     folder = Path(folder)
     config = folder / f"{library.name}.toml"
     limits_file = folder / f"{library.name}.limits.toml"
+
+    # outputs checked before the old ones are removed
+    for part in (folder, folder / "spice", folder / "gds", folder / "benches"):
+        output_folder(part)
+    for output in (config, limits_file):
+        for source in (library.source, Path(limits_path)):
+            if output.exists() and source.exists() and output.samefile(source):
+                raise LibraryError(f"writing {output} would overwrite the input {source}; give another output folder")
+
     for stale in (config, limits_file):
         stale.unlink(missing_ok=True)
 

@@ -1,17 +1,19 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import hdl21
 import klayout.db as db
 import pytest
 
-from cusp_cells import build, cells
+from cusp_cells import build, cells, kit
 from cusp_cells.build import BuildError, main, replacing, write_gds, write_spice
 from cusp_cells.cells import CELLS, Cell
 from cusp_cells.layouts.draw import DBU
 from cusp_cells.params import PairParams
 from cusp_cells.schematics.mixer import PORTS
+from tests.read_only import run_read_only
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -145,6 +147,91 @@ def test_replacing_keeps_the_new_file_only_on_success(tmp_path):
     assert files(tmp_path) == []
 
 
+# output folder and files
+
+def refusal(capsys):
+    """The one line of a refusal on stderr."""
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1, lines
+    return lines[0]
+
+
+@pytest.mark.parametrize("out, reason", [
+    ("", "--out is empty"),
+    ("afile", "afile is a file, not a folder"),
+    ("afile/spice", "afile/spice cannot be made, because afile is a file"),
+])
+def test_output_folder_is_checked_before_writing(tmp_path, monkeypatch, capsys, out, reason):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "afile").write_text("kept")
+    with pytest.raises(SystemExit) as stop:
+        main(["spice", "diff_pair_n", "--out", out])
+    assert stop.value.code == 1
+    assert reason in refusal(capsys)
+    assert files(tmp_path) == ["afile"] and (tmp_path / "afile").read_text() == "kept"
+
+
+def test_input_that_is_a_folder_is_refused(tmp_path, capsys):
+    (tmp_path / "cells.toml").mkdir()
+    with pytest.raises(SystemExit) as stop:
+        main(["spice", str(tmp_path / "cells.toml"), "--out", str(tmp_path / "out")])
+    assert stop.value.code == 1
+    assert "cells.toml: is a folder, not a file" in refusal(capsys)
+    assert files(tmp_path) == ["cells.toml"]
+
+
+def test_unwritable_output_folder_is_refused(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    run = run_read_only(out, [sys.executable, "-m", "cusp_cells.build", "spice", "diff_pair_n", "--out", str(out)],
+                        cwd=ROOT)
+    assert run.returncode == 1
+    assert run.stderr.splitlines() == [f"python -m cusp_cells.build: {out} is not writable"]
+    assert files(out) == []
+
+
+@pytest.mark.parametrize("target, reason", [
+    ("pair", "pair does not end in .gds"),
+    ("afile/pair.gds", "afile is a file, not a folder"),
+    ("adir", "adir is a folder, not a file"),
+])
+def test_gds_path_is_checked_before_writing(tmp_path, monkeypatch, target, reason):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "afile").write_text("kept")
+    (tmp_path / "adir").mkdir()
+    with pytest.raises(BuildError, match=reason):
+        CELLS["diff_pair_n"].write_gds(target)
+    assert files(tmp_path) == ["adir", "afile"] and files(tmp_path / "adir") == []
+
+
+def test_spice_path_that_is_a_folder_is_refused(tmp_path):
+    with pytest.raises(BuildError, match="is a folder, not a file"):
+        CELLS["diff_pair_n"].write_spice(tmp_path)
+    assert files(tmp_path) == []
+
+
+def test_failed_clean_up_keeps_the_build_error(tmp_path):
+    path = tmp_path / "cell.gds"
+    with pytest.raises(ValueError, match="layout stopped"):
+        with replacing(path):
+            path.mkdir()
+            raise ValueError("layout stopped")
+
+
+def test_read_only_build_folder_stops_make_in_one_line(tmp_path):
+    stamp = ROOT / ".venv" / "stamp"
+    sources = [ROOT / name for name in ("requirements.txt", "pyproject.toml", "backend/editable.py")]
+    assert stamp.exists() and all(stamp.stat().st_mtime >= source.stat().st_mtime for source in sources), \
+        "the venv is older than its sources, and this make would rebuild it under the tests; run make venv first"
+    folder = tmp_path / "build"
+    folder.mkdir()
+    run = run_read_only(folder, ["make", "--no-print-directory", "spice", f"BUILD={folder}"], cwd=ROOT)
+    assert run.returncode != 0
+    own = [line for line in run.stderr.splitlines() if not line.startswith("make")]
+    assert own == [f"python -m cusp_cells.build: {folder}/spice cannot be made, because {folder} is not writable"]
+    assert files(folder) == []
+
+
 # kit
 
 @pytest.mark.parametrize("view", ["spice", "gds"])
@@ -157,6 +244,7 @@ def test_missing_kit_writes_nothing(tmp_path, monkeypatch, capsys, view, root):
         monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
     else:
         monkeypatch.delenv("PDK_ROOT", raising=False)
+        monkeypatch.setattr(kit, "DEFAULT_PDK_ROOT", tmp_path / "missing")
     with pytest.raises(SystemExit) as stop:
         main([view, "--out", str(out)])
     assert stop.value.code == 1
@@ -172,3 +260,13 @@ def test_make_views_without_the_kit(tmp_path):
     assert run.returncode != 0
     assert "PDK_ROOT" in run.stderr
     assert not (tmp_path / "build").exists()
+
+
+def test_kit_without_its_pcell_library_writes_nothing(tmp_path, monkeypatch, capsys):
+    (tmp_path / "kits" / "ihp-sg13g2").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
+    with pytest.raises(SystemExit) as stop:
+        main(["spice", "--out", str(tmp_path / "out")])
+    assert stop.value.code == 1
+    assert "the kit's PCell library sg13g2_pycell_lib is not in" in refusal(capsys)
+    assert not (tmp_path / "out").exists()

@@ -217,6 +217,17 @@ def test_failed_build_leaves_no_configuration(tmp_path, monkeypatch):
     assert not Path("out/lna_cells.limits.toml").exists()
 
 
+def test_output_over_an_input_is_refused(tmp_path):
+    source = write(tmp_path, EXAMPLE.read_text().replace('name = "lna_cells"', 'name = "own"'), "own.toml")
+    (tmp_path / "out").mkdir()
+    limits = write(tmp_path / "out", "kept\n", "own.limits.toml")
+    for folder, input_path in ((tmp_path, source), (tmp_path / "out", limits)):
+        with pytest.raises(LibraryError, match=f"would overwrite the input {input_path}"):
+            write_library(read_library(source), folder, limits_path=limits, log=lambda path: None)
+    assert sorted(path.name for path in tmp_path.rglob("*")) == ["out", "own.limits.toml", "own.toml"]
+    assert limits.read_text() == "kept\n"
+
+
 # command line
 
 def test_library_view_takes_one_file(tmp_path, capsys):
@@ -250,6 +261,19 @@ def test_benches_view_of_project_and_file_cells(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["mirror.sp", "pair.sp"]
     deck = (tmp_path / "mirror.sp").read_text()
     assert "xcurrent_mirror " in deck and "xlna_mirror " in deck
+
+
+def test_library_view_keeps_its_own_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    own = EXAMPLE.read_text().replace('name = "lna_cells"', 'name = "own"')
+    write(tmp_path, own, "own.toml")
+    with pytest.raises(SystemExit) as stop:
+        main(["library", "own.toml", "--out", "."])
+    assert stop.value.code == 1
+    assert capsys.readouterr().err.splitlines() == [
+        "python -m cusp_cells.build: writing own.toml would overwrite the input own.toml; give another output folder"]
+    assert [path.name for path in tmp_path.iterdir()] == ["own.toml"]
+    assert (tmp_path / "own.toml").read_text() == own
 
 
 def test_documented_example_is_the_one_that_ci_signs_off():

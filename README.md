@@ -71,8 +71,9 @@ any folder. An in-tree build backend (backend/editable.py) builds the install fr
 with no package fetched for it.
 
 `python -m cusp_cells.build VIEW [CELL ...] --out DIR` writes the views (spice, gds or benches) of the named cells,
-or of every cell. A TOML file of one's own cells may stand among the names, and adds its cells. It checks PDK_ROOT,
-every name and every file before writing, and a cell that fails leaves no file of that view behind.
+or of every cell. A TOML file of one's own cells may stand among the names, and adds its cells. It checks every
+name and every file, the output folder and the kit's PCell library before writing, and a cell that fails leaves no
+file of that view behind. An output that would overwrite an input is refused.
 
 `python -m cusp_cells.build library cells.toml --out build/cells` writes every view of the file's cells, a balance
 testbench of each kind for them, and a sign-off configuration with its own limits, which
