@@ -287,11 +287,18 @@ def figure(value):
     return f"{value:g}".replace(".", "p")
 
 
+def check_params(params, kind, function):
+    if not isinstance(params, kind):
+        raise SizeError(f"{function} takes a {kind.__name__}, not a {type(params).__name__}")
+
+
 def ring_for(device, ring):
     """The ring of the device's type, or the one given if it is of that type."""
     expected = design.NMOS_RING if device == "nmos" else design.PMOS_RING
     if ring is None:
         return expected
+    if not isinstance(ring, RingParams):
+        raise SizeError(f"ring must be a RingParams or None, not {ring!r}")
     if ring.kind != expected.kind:
         raise SizeError(f"a {device} cell needs a {expected.kind} ring on {expected.supply}, not a {ring.kind} ring")
     return ring
@@ -306,6 +313,7 @@ def ring_suffix(device, ring):
 
 def pair_cell(params: PairParams, name=None, ring: RingParams = None):
     """A common-centroid pair in its guard ring: ports gp gn dp dn s and the ring's supply."""
+    check_params(params, PairParams, "diff_pair")
     ring = ring_for(params.device, ring)
     if name is None:
         name = (f"diff_pair_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}"
@@ -320,6 +328,7 @@ def pair_cell(params: PairParams, name=None, ring: RingParams = None):
 def mirror_cell(params: MirrorParams, name=None, ring: RingParams = None):
     """A current mirror in its guard ring, sources and bulk on the ring's supply: ports ref, out1... and the
     supply."""
+    check_params(params, MirrorParams, "current_mirror")
     ring = ring_for(params.device, ring)
     ratios = "_".join(str(ratio) for ratio in params.ratios)
     if name is None:
@@ -334,6 +343,7 @@ def mirror_cell(params: MirrorParams, name=None, ring: RingParams = None):
 
 def quad_cell(params: QuadParams, name=None, ring: RingParams = None):
     """The LO switching quad in its p ring: ports sp sn lop lon ifp ifn vss."""
+    check_params(params, QuadParams, "lo_quad")
     ring = ring_for("nmos", ring)
     if name is None:
         name = (f"lo_quad_w{figure(params.finger_w)}_l{figure(params.length)}_f{params.fingers_per_switch}"
@@ -347,6 +357,7 @@ def quad_cell(params: QuadParams, name=None, ring: RingParams = None):
 
 def mim_cell(params: MimParams, name=None):
     """A MiM capacitor array: ports tGROUP and bGROUP for each group, and vss where there are dummies."""
+    check_params(params, MimParams, "mim_array")
     assignment = hashlib.sha1(repr(params.assignment).encode()).hexdigest()[:6]
     if name is None:
         name = (f"mim_array_s{figure(params.unit_side)}_{params.rows}x{params.columns}"
@@ -359,6 +370,7 @@ def mim_cell(params: MimParams, name=None):
 
 def ring_cell(probe: ProbeParams = PROBE_DEVICE, name=None, ring: RingParams = None):
     """A guard ring of the probe's type around one probe device: ports d g s and the ring's supply."""
+    check_params(probe, ProbeParams, "guard_ring")
     ring = ring_for(probe.device, ring)
     if name is None:
         name = (f"guard_ring_{probe.device[0]}_w{figure(probe.finger_w)}_l{figure(probe.length)}"

@@ -55,12 +55,13 @@ views (cusp_cells/cells.py, ``Cell``):
 ``cell.write_spice(path)`` and ``cell.write_gds(path)`` write the views. Each writes to a scratch file beside the
 path and renames it when it is whole, so a build that fails leaves nothing at the path. A path that is a folder,
 lies under a file or in a folder that cannot be written, and a GDS path that does not end in .gds are refused with a
-BuildError before anything is written. The ring follows the device type unless one is given, and a ring of the other
-type is refused. Without a name, the name is made from the sizes (``diff_pair_n_w1p5_l0p2_f8_d1`` for 8 fingers of
-1.5 µm by 0.2 µm a side), so cells of different sizes never share one. An explicit name that a cell of other
-parameters already holds is refused. Every subcell of the schematic and of the GDS carries the cell's name, the
-kit's PCells too, so two GDS files read into one layout never merge cells of different sizes.
-tests/test_public_api.py builds a pair and a mirror from a script outside the project's root.
+BuildError before anything is written. A parameter object or ring of another class is refused with a SizeError. The
+ring follows the device type unless one is given, and a ring of the other type is refused. Without a name, the name
+is made from the sizes (``diff_pair_n_w1p5_l0p2_f8_d1`` for 8 fingers of 1.5 µm by 0.2 µm a side), so cells of
+different sizes never share one. An explicit name that a cell of other parameters already holds is refused. Every
+subcell of the schematic and of the GDS carries the cell's name, the kit's PCells too, so two GDS files read into
+one layout never merge cells of different sizes. tests/test_public_api.py builds a pair and a mirror from a script
+outside the project's root.
 
 Differential pair
 -----------------

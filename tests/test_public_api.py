@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -100,6 +101,22 @@ def test_failed_gds_leaves_nothing(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="read failed"):
         cusp_cells.diff_pair(SMALL).write_gds(tmp_path / "pair.gds")
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("function, arguments, reason", [
+    ("diff_pair", (RingParams(kind="p"),), "diff_pair takes a PairParams, not a RingParams"),
+    ("diff_pair", ({"device": "nmos"},), "diff_pair takes a PairParams, not a dict"),
+    ("diff_pair", (SMALL, None, "p"), "ring must be a RingParams or None, not 'p'"),
+    ("current_mirror", (SMALL,), "current_mirror takes a MirrorParams, not a PairParams"),
+    ("current_mirror", (MIRROR, None, {"kind": "n"}), "ring must be a RingParams or None"),
+    ("lo_quad", (None,), "lo_quad takes a QuadParams, not a NoneType"),
+    ("mim_array", (MIRROR,), "mim_array takes a MimParams, not a MirrorParams"),
+    ("guard_ring", (SMALL,), "guard_ring takes a ProbeParams, not a PairParams"),
+    ("diff_pair", (SMALL, 5), "cell name 5 is not lower-case letters"),
+])
+def test_argument_of_the_wrong_type_is_refused(function, arguments, reason):
+    with pytest.raises(SizeError, match=re.escape(reason)):
+        getattr(cusp_cells, function)(*arguments)
 
 
 @pytest.mark.parametrize("name", ["Pair", "pair one", "1pair", "pair-1", ""])
