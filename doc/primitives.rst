@@ -100,9 +100,6 @@ each side's tracks in the two halves.
    * - ``dummies_per_end``
      - dummy fingers at each row end
      - negative
-   * - ``unit_fingers``
-     - fingers of each unit, 1 or 2 (default 2)
-     - any other value
 
 .. list-table:: Ports
    :header-rows: 1

@@ -1,4 +1,6 @@
+import dataclasses
 import re
+from pathlib import Path
 
 import pytest
 
@@ -392,3 +394,21 @@ def test_mim_area_limit():
     with pytest.raises(SizeError, match="over the kit's recommended total"):
         mim_params(unit_side=40.0, rows=7, columns=6, assignment=halves, dummy_rings=2)
     assert mim_params(unit_side=40.0, rows=7, columns=6, assignment=halves, dummy_rings=1).dummy_rings == 1
+
+
+# the parameter tables of the primitives' reference
+SECTIONS = {"Differential pair": PairParams, "Guard ring": RingParams, "Current mirror": MirrorParams,
+            "LO switching quad": QuadParams, "MiM capacitor array": MimParams}
+
+
+def documented_parameters(text, heading):
+    section = text.split(f"\n{heading}\n{'-' * len(heading)}\n", 1)[1]
+    table = section.split(".. list-table:: Parameters", 1)[1].split("\n\n.. ", 1)[0]
+    first_cells = re.findall(r"^   \* - (.+)$", table, re.MULTILINE)[1:]
+    return sorted(name for cell in first_cells for name in re.findall(r"``(\w+)``", cell))
+
+
+@pytest.mark.parametrize("heading, params", SECTIONS.items())
+def test_parameter_tables_list_the_fields(heading, params):
+    text = (Path(__file__).resolve().parents[1] / "doc" / "primitives.rst").read_text()
+    assert documented_parameters(text, heading) == sorted(field.name for field in dataclasses.fields(params))
