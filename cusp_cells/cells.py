@@ -1,7 +1,7 @@
 import hashlib
 import os
 import re
-from contextlib import contextmanager
+from contextlib import contextmanager, suppress
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Optional
@@ -188,6 +188,7 @@ class Cell:
 
     def write_spice(self, path):
         """The schematic as SPICE at path; nothing is left at path if the build fails."""
+        output_file(path)
         with replacing(path) as scratch:
             module = self.schematic()
             ihp_hdl21.compile(module)
@@ -200,6 +201,7 @@ class Cell:
         build fails."""
         if self.layout is None:
             raise BuildError(f"{self.name} has no layout generator yet, so its GDS cannot be written")
+        output_file(path, ".gds")
         with replacing(path) as scratch:
             layout = new_layout()
             top = self.layout(layout)
@@ -222,6 +224,31 @@ class BuildError(RuntimeError):
     pass
 
 
+def output_folder(folder):
+    """Refuse a folder that is a file, or that cannot be made or written, before anything is written to it."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise BuildError(f"{folder} is a file, not a folder")
+    existing = next(parent for parent in (folder, *folder.parents) if parent.exists())
+    if not existing.is_dir():
+        raise BuildError(f"{folder} cannot be made, because {existing} is a file")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        if existing == folder:
+            raise BuildError(f"{folder} is not writable")
+        raise BuildError(f"{folder} cannot be made, because {existing} is not writable")
+    return folder
+
+
+def output_file(path, suffix=None):
+    path = Path(path)
+    if path.is_dir():
+        raise BuildError(f"{path} is a folder, not a file")
+    if suffix and path.suffix != suffix:
+        raise BuildError(f"{path} does not end in {suffix}")
+    output_folder(path.parent)
+    return path
+
+
 @contextmanager
 def replacing(path):
     """A temporary name beside path, renamed to path on success.
@@ -236,8 +263,10 @@ def replacing(path):
         yield partial
         os.replace(partial, path)
     except BaseException:
-        partial.unlink(missing_ok=True)
-        path.unlink(missing_ok=True)
+        # a failed clean-up must not hide the build's own error
+        for leftover in (partial, path):
+            with suppress(OSError):
+                leftover.unlink(missing_ok=True)
         raise
 
 
@@ -259,11 +288,18 @@ def figure(value):
     return f"{value:g}".replace(".", "p")
 
 
+def check_params(params, kind, function):
+    if not isinstance(params, kind):
+        raise SizeError(f"{function} takes a {kind.__name__}, not a {type(params).__name__}")
+
+
 def ring_for(device, ring):
     """The ring of the device's type, or the one given if it is of that type."""
     expected = design.NMOS_RING if device == "nmos" else design.PMOS_RING
     if ring is None:
         return expected
+    if not isinstance(ring, RingParams):
+        raise SizeError(f"ring must be a RingParams or None, not {ring!r}")
     if ring.kind != expected.kind:
         raise SizeError(f"a {device} cell needs a {expected.kind} ring on {expected.supply}, not a {ring.kind} ring")
     return ring
@@ -278,6 +314,7 @@ def ring_suffix(device, ring):
 
 def pair_cell(params: PairParams, name=None, ring: RingParams = None):
     """A common-centroid pair in its guard ring: ports gp gn dp dn s and the ring's supply."""
+    check_params(params, PairParams, "diff_pair")
     ring = ring_for(params.device, ring)
     if name is None:
         name = (f"diff_pair_{params.device[0]}_w{figure(params.finger_w)}_l{figure(params.length)}"
@@ -292,6 +329,7 @@ def pair_cell(params: PairParams, name=None, ring: RingParams = None):
 def mirror_cell(params: MirrorParams, name=None, ring: RingParams = None):
     """A current mirror in its guard ring, sources and bulk on the ring's supply: ports ref, out1... and the
     supply."""
+    check_params(params, MirrorParams, "current_mirror")
     ring = ring_for(params.device, ring)
     ratios = "_".join(str(ratio) for ratio in params.ratios)
     if name is None:
@@ -306,6 +344,7 @@ def mirror_cell(params: MirrorParams, name=None, ring: RingParams = None):
 
 def quad_cell(params: QuadParams, name=None, ring: RingParams = None):
     """The LO switching quad in its p ring: ports sp sn lop lon ifp ifn vss."""
+    check_params(params, QuadParams, "lo_quad")
     ring = ring_for("nmos", ring)
     if name is None:
         name = (f"lo_quad_w{figure(params.finger_w)}_l{figure(params.length)}_f{params.fingers_per_switch}"
@@ -319,6 +358,7 @@ def quad_cell(params: QuadParams, name=None, ring: RingParams = None):
 
 def mim_cell(params: MimParams, name=None):
     """A MiM capacitor array: ports tGROUP and bGROUP for each group, and vss where there are dummies."""
+    check_params(params, MimParams, "mim_array")
     assignment = hashlib.sha1(repr(params.assignment).encode()).hexdigest()[:6]
     if name is None:
         name = (f"mim_array_s{figure(params.unit_side)}_{params.rows}x{params.columns}"
@@ -331,6 +371,7 @@ def mim_cell(params: MimParams, name=None):
 
 def ring_cell(probe: ProbeParams = PROBE_DEVICE, name=None, ring: RingParams = None):
     """A guard ring of the probe's type around one probe device: ports d g s and the ring's supply."""
+    check_params(probe, ProbeParams, "guard_ring")
     ring = ring_for(probe.device, ring)
     if name is None:
         name = (f"guard_ring_{probe.device[0]}_w{figure(probe.finger_w)}_l{figure(probe.length)}"

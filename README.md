@@ -58,15 +58,22 @@ On a fresh machine with the tools listed below, two commands do everything:
     make          # venv, every schematic and layout, then sign-off
     make test     # unit tests
 
+The kit is taken from PDK_ROOT, or from /opt/pdk when PDK_ROOT is not set, and make checks its PCell library
+before it makes the venv. Only one make runs at a time in a clone, and a second one stops at once with a message,
+because it would rebuild the venv and the views under the first.
+
 A cell of one's own comes from the public functions, for example
 `cusp_cells.diff_pair(PairParams(device="nmos", finger_w=1.5, length=0.2, fingers_per_side=8))`, which returns a
 cell with `write_spice(path)`, `write_gds(path)` and its `ports`; `current_mirror`, `lo_quad`, `mim_array` and
 `guard_ring` work the same way (doc/primitives.rst, Generator interface). `make venv` installs the package into
-.venv, so `.venv/bin/python` imports it from any folder.
+.venv in editable form with its metadata (`.venv/bin/pip show cusp-cells`), so `.venv/bin/python` imports it from
+any folder. An in-tree build backend (backend/editable.py) builds the install from the standard library alone,
+with no package fetched for it.
 
 `python -m cusp_cells.build VIEW [CELL ...] --out DIR` writes the views (spice, gds or benches) of the named cells,
-or of every cell. A TOML file of one's own cells may stand among the names, and adds its cells. It checks PDK_ROOT,
-every name and every file before writing, and a cell that fails leaves no file of that view behind.
+or of every cell. A TOML file of one's own cells may stand among the names, and adds its cells. It checks every
+name and every file, the output folder and the kit's PCell library before writing, and a cell that fails leaves no
+file of that view behind. An output that would overwrite an input is refused.
 
 `python -m cusp_cells.build library cells.toml --out build/cells` writes every view of the file's cells, a balance
 testbench of each kind for them, and a sign-off configuration with its own limits, which
