@@ -11,6 +11,12 @@ from cusp_cells.params import SizeError
 from cusp_cells.schematics.mixer import PORTS
 
 TEXT_LAYERS = [name for name in LAYERS if name.endswith(".text")]
+# the supplies are labelled a second time on their TopMetal2 straps, which a router reaches from above
+LABELS = {
+    "rfp": ["Metal5"], "rfn": ["Metal5"], "lop": ["Metal5"], "lon": ["Metal5"],
+    "en": ["Metal2"], "ifp": ["Metal3"], "ifn": ["Metal3"],
+    "vdd": ["Metal2", "TopMetal2"], "vss": ["Metal2", "TopMetal2"],
+}
 
 
 @pytest.fixture(scope="module")
@@ -58,14 +64,17 @@ def vdd_feed(layout):
     return db.Region(db.Box(0, pin.y - half, round(100 / layout.dbu), pin.y + half))
 
 
-def test_every_port_labelled_once_in_the_top_cell(drawn):
+def test_every_port_labelled_in_the_top_cell(drawn):
     top = drawn.top_cell()
-    names = []
+    found = {}
     for name in TEXT_LAYERS:
         index = drawn.find_layer(*LAYERS[name])
         if index is not None:
-            names += [shape.text.string for shape in top.shapes(index).each() if shape.is_text()]
-    assert sorted(names) == sorted(PORTS)
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    found.setdefault(shape.text.string, []).append(name.removesuffix(".text"))
+    assert sorted(LABELS) == sorted(PORTS)
+    assert {port: sorted(metals) for port, metals in found.items()} == LABELS
 
 
 @pytest.mark.parametrize("name", ["Activ", "GatPoly", "MIM"])

@@ -221,8 +221,11 @@ def gilbert_mixer(layout, params=design.MIXER, name="gilbert_mixer"):
     column.loads()
     column.supplies()
     column.bias(bias_block(layout, params, name=f"{name}_bias"))
+    column.supply_straps()
     for port, (metal, area) in column.pins.items():
         label(top, port, metal, area)
+    for net, area in column.straps.items():
+        label(top, net, "TopMetal2", area)
     return Block(top, column.pins)
 
 
@@ -233,6 +236,7 @@ class Column:
         self.params = params
         self.name = name
         self.pins = {}
+        self.straps = {}
         self.rails = {}
 
     def cell(self, suffix):
@@ -654,3 +658,20 @@ class Column:
         if metal == "Metal3":
             stack(self.top, port.x0 + 0.3, port.cy, M2, M3, PAD, min(port.height, WIDE))
         self.pins["en"] = ports["en"]
+
+    def supply_straps(self):
+        """vdd and vss again on TopMetal2 straps across the bias block, where a router or a power grid reaches them
+        from above. vdd leaves the VDD lane at mb1's supply strap, and vss is stacked up from its trunk at mn1's
+        source track."""
+        left = self.bias_block.bbox.x0
+        right = self.bias_block.bbox.x1
+        source = self.mb1.port("s")
+        self.straps["vdd"] = hwire(self.top, TM2, self.vdd_lane.x1, right, source.cy, STRAP)
+
+        # TopMetal2 over the trunk would lie 1 um from the VDD lane, so the stack steps right on Metal4 first
+        track = self.mn1.port("s")
+        trunk = self.trunk("vss")
+        stack(self.top, trunk, track.cy, M3, M4, 1.0, STRAP)
+        hwire(self.top, M4, trunk - 0.5, left + STRAP, track.cy, STRAP)
+        stack(self.top, left + STRAP / 2, track.cy, M4, TM2, STRAP, STRAP)
+        self.straps["vss"] = hwire(self.top, TM2, left, right, track.cy, STRAP)
