@@ -27,12 +27,24 @@ and the plan's review findings in doc/design_review.rst.
 | LEF of gilbert_mixer | build/lef/gilbert_mixer.lef, committed as lef/gilbert_mixer.lef | `make lef` (Magic) |
 | Verilog-A model of gilbert_mixer | models/gilbert_mixer.va and models/gilbert_mixer.sp, compiled to build/osdi/gilbert_mixer.osdi | `make osdi` (OpenVAF) |
 
-The LEF is a CLASS BLOCK macro of 196.27 µm by 412.31 µm. Each pin is the labelled metal only (rfp, rfn, lop,
-lon on Metal5, vdd, vss, en on Metal2, ifp, ifn on Metal3), and every other shape on every layer is an
-obstruction, so a router reaches a pin only where the LEF leaves it open. To place the mixer in a flow, read
+The LEF is a CLASS BLOCK macro of 196.27 µm by 412.31 µm. Each pin is the labelled metal only, and every other
+shape on every layer is an obstruction, so a router reaches a pin only where the LEF leaves it open.
+
+| Pin | Layer | Direction | Use |
+|---|---|---|---|
+| rfp, rfn, lop, lon | Metal5 | INPUT | SIGNAL |
+| en | Metal2 | INPUT | SIGNAL |
+| ifp, ifn | Metal3 | OUTPUT | SIGNAL |
+| vdd | Metal2 and TopMetal2 | INOUT | POWER |
+| vss | Metal2 and TopMetal2 | INOUT | GROUND |
+
+The Metal2 shapes of vdd and vss lie inside the core under other metal. Each supply is connected from above on
+its second shape, a 4 µm TopMetal2 strap across the bias block on the right. To place the mixer in a flow, read
 lef/gilbert_mixer.lef after the kit's technology LEF and take the macro's layout from build/gds/gilbert_mixer.gds
-when the GDS is streamed out. signoff/mixer.toml holds the LEF to the layout (signoff's lef check) and the
-committed copy equal to a fresh build ([[rebuilt]]).
+when the GDS is streamed out. tests/test_lef_openroad.py reads both LEFs in OpenROAD, places the macro in a small
+die and runs pin access, which must find an access point on every pin and one on TopMetal2 for each supply.
+signoff/mixer.toml holds the LEF to the layout (signoff's lef check) and the committed copy equal to a fresh build
+([[rebuilt]]).
 
 The Verilog-A model gives the mixer's conversion gain with the IF pole of its loads, a cubic term for the
 intercept, the output offset and common mode, the enable time constant, and the supply current enabled and in
