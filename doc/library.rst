@@ -11,8 +11,9 @@ without touching the project's configurations:
    .venv/bin/python -m cusp_cells.build library cells.toml --out build/cells
    signoff run build/cells/NAME.toml
 
-Both commands run from the same folder, because the configuration's paths are relative to it. The first prints
-every file that it writes.
+Both commands run from the same folder, because the configuration's paths are relative to it. The output folder
+must lie inside that folder when the file holds a MOS cell (Guard-ring check). The first command prints every file
+that it writes.
 
 .. list-table:: What the library view writes under the output folder
    :header-rows: 1
@@ -27,8 +28,8 @@ every file that it writes.
    * - NAME.limits.toml
      - the project's primitive corners, and a balance row for each cell that has a testbench
    * - NAME.toml
-     - the sign-off configuration: DRC, LVS and extraction of every cell, and the testbenches with their post
-       scripts
+     - the sign-off configuration: DRC, LVS and extraction of every cell, the testbenches with their post scripts,
+       and the guard-ring check of every cell that holds MOS devices
 
 NAME is the file's ``name``, or the file's name without ``.toml``. Every name, size and file is checked before the
 first view is written. The configuration and its limits are written last, and an older pair of them is removed
@@ -72,6 +73,56 @@ a mirror (below). An unknown key, a field of the wrong type, a size outside the 
 name used twice, and a name that a project cell of other parameters holds are each refused with the file, the cell's
 number and name, and the reason. A file that holds only rings gives views but no configuration, because a sign-off
 configuration needs at least one row.
+
+Guard rings
+-----------
+
+Every primitive but the MiM array is drawn inside a guard ring of its own, a p ring on vss around NMOS devices and
+an n ring on vdd around PMOS devices (Primitives, Guard ring), so a pair, mirror or quad needs no ring added. The
+``ring`` key of a cell's table sets the ring's width and contact rows, and so does the ``ring=`` argument of each
+primitive's function in Python:
+
+.. code-block:: python
+
+   from cusp_cells import PairParams, RingParams, diff_pair
+
+   pair = diff_pair(PairParams(device="nmos", finger_w=1.5, length=0.2, fingers_per_side=8),
+                    ring=RingParams(kind="p", width=2.0, contact_rows=3))
+
+The public ``guard_ring`` function is the project's guard-ring test cell, one probe device (``ProbeParams``) in a
+ring, and it takes ``ring=`` as well. It cannot enclose another cell. A ring round a cell of one's own is drawn by
+``guard_ring(layout, ring, inner, name)`` of cusp_cells.layouts.guard_ring, which draws every primitive's ring. It
+adds the ring to the layout as a cell named ``name``, with its inner edge on the box ``inner`` (a ``Rect`` in µm),
+and returns a block whose ``ports`` give the Metal1 port of the ring's supply. The script below draws an NMOS from
+the kit's PCell in place of a cell of one's own, places it and its ring in a top cell, labels vss there, and runs
+the guard-ring check on the file it writes:
+
+.. code-block:: python
+
+   from cusp_cells import RingParams
+   from cusp_cells.checks.guard_ring import check_file
+   from cusp_cells.layouts.draw import drawn_bbox, label, new_layout, pcell, place
+   from cusp_cells.layouts.guard_ring import guard_ring
+
+   layout = new_layout()
+   own = pcell(layout, "nmos", w=2.0, l=0.13, ng=2)
+   top = layout.create_cell("own_ringed")
+   place(top, own)
+
+   inner = drawn_bbox(own).grown(0.8)
+   ring = guard_ring(layout, RingParams(kind="p", width=2.0, contact_rows=3), inner, name="own_ringed_ring")
+   place(top, ring.cell)
+   label(top, "vss", *ring.ports["vss"])
+   layout.write("own_ringed.gds")
+   print(check_file("own_ringed.gds").summary())
+
+It prints ``PASS own_ringed.gds: 1 NMOS region in a p ring tied to vss``. A cell from a GDS file of one's own is
+read into the same layout with ``layout.read(path)`` and taken by name with ``layout.cell(name)``. The box must
+clear the cell's devices by the kit's spacings, because the ring is drawn exactly on it. The example keeps the
+0.8 µm margin of the project's test cell, and KLayout 0.30.8 found no error in its output with the kit's decks
+ihp-sg13g2.drc and sg13g2_maximal.drc, run by hand on 2026-12-23 in flat mode with the recommended rules. Each
+ring needs a name of its own in the layout, and its supply label must be in the top cell, where LVS and the
+guard-ring check look for it.
 
 Worked example
 --------------
@@ -199,5 +250,29 @@ row for that kind:
      - mimarray.CELL_ratio_error_pct
      - −0.5 % to 0.5 %
 
-A guard ring has no testbench, so it is judged by DRC, LVS and extraction alone. signoff's lock check accepts a
-configuration that includes no locked limits and notes that its limits are its own.
+A guard ring has no testbench, so it is judged by DRC, LVS, extraction and the guard-ring check. signoff's lock
+check accepts a configuration that includes no locked limits and notes that its limits are its own.
+
+Guard-ring check
+----------------
+
+Extraction cannot show a missing guard ring, so the configuration runs the project's guard-ring check (Primitives,
+Guard-ring check) on the layout of every cell that holds MOS devices. As in the project's own configurations, it is
+held by a fault, which for the worked example reads:
+
+.. code-block:: toml
+
+   [[fault]]
+   name = "guard_ring_missing"
+   build = ".venv/bin/python -m cusp_cells.faults build/lna_cells/gds/lna_pair.gds"
+   command = ".venv/bin/python -m cusp_cells.checks.guard_ring build/lna_cells/gds/lna_pair.gds build/lna_cells/gds/lna_mirror.gds build/lna_cells/gds/lna_ring.gds"
+   says = "guard ring missing"
+
+signoff's faults check runs the command in a copy of the folder that signoff runs from, where it must pass. It runs
+it again in another copy, after the build command has removed the ring of the first MOS cell there, and there it
+must fail and print "guard ring missing". A built layout whose ring is missing, open, of the wrong type or not tied
+to its supply therefore fails the faults check, and the run cannot end in SIGNOFF PASS. Both commands call the
+installed package, so the folder needs neither the project's Makefile nor its tests.
+
+A layout outside the copied folder would lose its ring for good, so the build refuses an output folder outside the
+folder that it runs from when the file holds a MOS cell. A file of MiM arrays only gives no fault.

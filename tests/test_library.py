@@ -1,15 +1,25 @@
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from cusp_cells import library
 from cusp_cells.build import main
 from cusp_cells.cells import CELLS
-from cusp_cells.library import LibraryError, read_library, spec_rows, write_library
+from cusp_cells.faults import main as remove_ring
+from cusp_cells.library import LibraryError, read_library, ring_fault, spec_rows, write_library
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "doc" / "examples" / "lna_cells.toml"
+OUT = "build/lna_cells"
+DOC = (ROOT / "doc" / "library.rst").read_text()
 
 PAIR = """
 [[cell]]
@@ -215,6 +225,161 @@ def test_failed_build_leaves_no_configuration(tmp_path, monkeypatch):
         write_library(cells, "out", log=lambda path: None)
     assert not Path("out/lna_cells.toml").exists()
     assert not Path("out/lna_cells.limits.toml").exists()
+
+
+# guard-ring fault of the generated configuration
+
+MIM = """
+[[cell]]
+name = "{name}"
+primitive = "mim_array"
+unit_side = 7.0
+rows = 2
+columns = 2
+assignment = [["a", "b"], ["b", "a"]]
+"""
+
+
+@pytest.fixture(scope="module")
+def example_build(tmp_path_factory):
+    """The example built once into build/lna_cells, as make example builds it. Tests that change it take a copy."""
+    folder = tmp_path_factory.mktemp("example")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(folder)
+        write_library(read_library(EXAMPLE), OUT, log=lambda path: None)
+    return folder
+
+
+def run(command, folder):
+    return subprocess.run(["bash", "-eo", "pipefail", "-c", command], cwd=folder, capture_output=True, text=True)
+
+
+def test_configuration_checks_every_mos_layout(example_build):
+    fault = read(example_build / OUT / "lna_cells.toml")["fault"]
+    assert len(fault) == 1
+    assert fault[0]["name"] == "guard_ring_missing"
+    assert fault[0]["says"] == "guard ring missing"
+    assert shlex.split(fault[0]["build"]) == [sys.executable, "-m", "cusp_cells.faults", f"{OUT}/gds/lna_pair.gds"]
+    assert shlex.split(fault[0]["command"]) == [sys.executable, "-m", "cusp_cells.checks.guard_ring",
+                                                *(f"{OUT}/gds/{cell}.gds" for cell in ("lna_pair", "lna_mirror",
+                                                                                       "lna_ring"))]
+
+
+def test_fault_command_passes_on_the_clean_build_and_fails_once_planted(example_build, tmp_path):
+    shutil.copytree(example_build / OUT, tmp_path / OUT)
+    fault = read(tmp_path / OUT / "lna_cells.toml")["fault"][0]
+    clean = run(fault["command"], tmp_path)
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    assert clean.stdout.count("PASS ") == 3
+
+    planted = run(fault["build"], tmp_path)
+    assert planted.returncode == 0, planted.stderr
+    faulty = run(fault["command"], tmp_path)
+    assert faulty.returncode == 1
+    assert "build/lna_cells/gds/lna_pair.gds: NMOS at" in faulty.stdout and fault["says"] in faulty.stdout
+
+
+@pytest.mark.parametrize("cell", ["lna_mirror", "lna_ring"])
+def test_fault_command_fails_on_a_ring_missing_from_another_cell(example_build, tmp_path, cell):
+    shutil.copytree(example_build / OUT, tmp_path / OUT)
+    assert remove_ring([str(tmp_path / OUT / "gds" / f"{cell}.gds")]) == 0
+    fault = read(tmp_path / OUT / "lna_cells.toml")["fault"][0]
+    checked = run(fault["command"], tmp_path)
+    assert checked.returncode == 1
+    assert f"FAIL build/lna_cells/gds/{cell}.gds" in checked.stdout and "guard ring missing" in checked.stdout
+
+
+def test_mim_arrays_are_left_out_of_the_ring_check(tmp_path):
+    mixed = read_library(write(tmp_path, MIM.format(name="mix_mim") + PAIR.format(name="mix_pair")))
+    fault = ring_fault(mixed, Path("out"), "python")
+    assert fault["build"] == "python -m cusp_cells.faults out/gds/mix_pair.gds"
+    assert fault["command"] == "python -m cusp_cells.checks.guard_ring out/gds/mix_pair.gds"
+
+    alone = read_library(write(tmp_path, MIM.format(name="only_mim"), "only.toml"))
+    assert ring_fault(alone, Path("out"), "python") is None
+
+
+def test_ring_fault_quotes_paths():
+    cells = read_library(EXAMPLE)
+    fault = ring_fault(cells, Path("my cells"), "python")
+    assert shlex.split(fault["build"])[-1] == "my cells/gds/lna_pair.gds"
+
+
+def test_output_folder_inside_the_run_folder_is_taken(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    fault = ring_fault(read_library(EXAMPLE), tmp_path, "python")
+    assert shlex.split(fault["build"])[-1] == "gds/lna_pair.gds"
+
+
+@pytest.mark.parametrize("out", ["../elsewhere", "../run_other"])
+def test_output_folder_outside_the_run_folder_is_refused_before_writing(tmp_path, monkeypatch, out):
+    (tmp_path / "run").mkdir()
+    monkeypatch.chdir(tmp_path / "run")
+    with pytest.raises(LibraryError, match="is not inside .*, the folder that signoff runs from"):
+        write_library(read_library(EXAMPLE), out, log=lambda path: None)
+    assert not (tmp_path / out.removeprefix("../")).exists()
+
+
+def test_output_folder_outside_is_taken_without_mos_cells(tmp_path, monkeypatch):
+    (tmp_path / "run").mkdir()
+    monkeypatch.chdir(tmp_path / "run")
+    alone = read_library(write(tmp_path, MIM.format(name="far_mim")))
+    config = write_library(alone, "../far", log=lambda path: None)
+    assert "fault" not in read(config)
+
+
+@pytest.mark.parametrize("content, reason", [
+    (None, "no such file"),
+    (b"not a layout", "cannot be read as a layout"),
+])
+def test_ring_remover_refuses_a_missing_or_garbled_file(tmp_path, capsys, content, reason):
+    path = tmp_path / "cell.gds"
+    if content is not None:
+        path.write_bytes(content)
+    assert remove_ring([str(path)]) == 1
+    assert reason in capsys.readouterr().err
+
+
+def test_ring_remover_refuses_a_layout_without_a_ring(example_build, tmp_path, capsys):
+    path = tmp_path / "lna_pair.gds"
+    shutil.copy(example_build / OUT / "gds" / "lna_pair.gds", path)
+    assert remove_ring([str(path)]) == 0
+    assert remove_ring([str(path)]) == 1
+    assert "places no cell named *_ring, nothing removed" in capsys.readouterr().err
+    assert remove_ring([str(path), "--ring", "lna_pair_ring"]) == 1
+    assert "no cell named lna_pair_ring" in capsys.readouterr().err
+
+
+def test_ring_remover_refuses_two_top_cells(tmp_path, capsys):
+    layout = db.Layout()
+    for name in ("first", "second"):
+        layout.create_cell(name).insert(db.CellInstArray(layout.create_cell(f"{name}_ring").cell_index(),
+                                                         db.Trans()))
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    assert remove_ring([str(path)]) == 1
+    assert "2 top cells" in capsys.readouterr().err
+
+
+def code_blocks(language):
+    blocks = re.findall(rf"^\.\. code-block:: {language}\n\n((?:   .*\n|\n)+)", DOC, re.M)
+    return [textwrap.dedent(block).strip() + "\n" for block in blocks]
+
+
+def test_documented_fault_is_the_one_that_the_build_writes(example_build):
+    written = (example_build / OUT / "lna_cells.toml").read_text().replace(sys.executable, ".venv/bin/python")
+    (documented,) = code_blocks("toml")
+    assert documented in written
+
+
+def test_documented_ring_scripts_run(tmp_path):
+    ring_argument, own_cell = code_blocks("python")
+    (printed,) = re.findall(r"It prints ``(PASS [^`]+)``", DOC)
+    for script, output in ((ring_argument, ""), (own_cell, printed + "\n")):
+        (tmp_path / "script.py").write_text(script)
+        run = subprocess.run([sys.executable, "script.py"], cwd=tmp_path, capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        assert run.stdout == output
 
 
 # command line
