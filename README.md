@@ -97,8 +97,10 @@ project's own and runs both sign-off configurations and the worked example whole
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: the kit's DRC, Magic and Netgen LVS, parasitic extraction and the testbenches at every corner |
-| KLayout, Magic, Netgen, ngspice | called by `signoff` |
+| `signoff` | the project's sign-off (`make signoff`, `make example`): the kit's DRC, Magic and Netgen LVS, parasitic extraction and the testbenches at every corner |
+| Magic | writes the mixer's LEF in `make lef`, part of `make views`, and is called by `signoff` |
+| OpenVAF | compiles the mixer's Verilog-A model for ngspice in `make osdi`, part of `make views` |
+| KLayout, Netgen, ngspice | called by `signoff` |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | PCells, models, rule decks |
 | Python 3.11 or 3.12 | the venv in .venv, with the packages pinned in requirements.txt |
 
@@ -111,6 +113,16 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 listed in signoff/pending, and SIGNOFF FAIL means that something not listed failed. The configurations are
 signoff/primitives.toml and signoff/mixer.toml. Each includes its locked limits file, which is never edited. A
 configuration that the library view writes includes a limits file generated from the primitives' locked one.
+
+signoff prints a line when it starts and then a line for each check group as the group ends, so the mixer's
+sign-off is silent for long stretches. In the clean-clone CI run ci-22 on two cores its spec group, the benches at
+every corner with the offset samples, ran for 36 minutes and its faults for 15 more without a line of output, and
+in ci-21, on a busier machine, for 41 and 17 minutes (Gilbert mixer, Simulation cost). Progress can be followed in
+build/signoff/mixer/, which each run empties when it starts. Every run of a bench gets a folder
+spec/BENCH/CORNER/ (CORNER_sample_N for a mismatch sample) that holds the deck run.sp and cells.spice when the run
+is set up, ngspice's log run.log once it starts, and the waveforms BENCH.dat and the post script's figures in
+post.log when it has ended. Each fault gets faults/FAULT/ with the log of each step. spec/table.md and
+spec/values.csv are written when the spec group ends, and report.json when the run ends.
 
 ## Known upstream defect
 
