@@ -123,7 +123,7 @@ def test_a_given_current_is_the_one_in_the_deck():
 def test_drawn_lines_follow_the_cells():
     mirror = benches.mirror_deck([CELLS["current_mirror"], CELLS["size_mirror_n_two"]])
     assert ('echo "current_mirror device=pmos ref=1 out1=1 out2=5 out3=2 out4=2" > mirror.drawn\n'
-            'echo "size_mirror_n_two device=nmos ref=1 out1=1" >> mirror.drawn\n') in mirror
+            'echo "size_mirror_n_two device=nmos ref=1 out1=1 out2=1" >> mirror.drawn\n') in mirror
     pair = benches.pair_deck([CELLS["diff_pair_p"], CELLS["diff_pair_n"]])
     assert 'echo "diff_pair_p device=pmos" > pair.drawn\necho "diff_pair_n device=nmos" >> pair.drawn\n' in pair
     assert 'echo "lo_quad" > quad.drawn\n' in benches.quad_deck([CELLS["lo_quad"]])
@@ -132,7 +132,8 @@ def test_drawn_lines_follow_the_cells():
 
 def test_instances_follow_the_port_order():
     deck = benches.mirror_deck([CELLS["size_mirror_n_two"]])
-    assert "xsize_mirror_n_two ref_size_mirror_n_two out1_size_mirror_n_two vss size_mirror_n_two\n" in deck
+    assert ("xsize_mirror_n_two ref_size_mirror_n_two out1_size_mirror_n_two out2_size_mirror_n_two vss "
+            "size_mirror_n_two\n") in deck
     deck = benches.mim_deck([CELLS["mim_array"]])
     assert "xmim_array top1_mim_array top2_mim_array bot1_mim_array bot2_mim_array 0 mim_array\n" in deck
 

@@ -4,8 +4,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 README = (ROOT / "README.md").read_text()
 
-# shell words that start a recipe line without calling a tool
-SHELL = {"echo", "touch", "mkdir", "test", "rm", "for", "{", "cat", "tee", "tail", "grep", "cd", "exit"}
+# shell words, and programs of Debian's essential packages (flock is util-linux), that start a recipe line
+SHELL = {"echo", "touch", "mkdir", "test", "rm", "for", "{", "cat", "tee", "tail", "grep", "cd", "exit", ":", "flock"}
 
 
 def makefile_tools(text):
