@@ -13,11 +13,11 @@ generator: NMOS and PMOS pairs, quads, mirrors and guard-ring probes at the shor
 of 5 µm, and MiM arrays of 6 × 6 units of 50 µm, of 16 × 16 units and of one row of 16. The kit's DRC decks
 (ihp-sg13g2.drc with the recommended rules, and sg13g2_maximal.drc) found no error in any of them in KLayout
 0.30.8 on 2026-12-23, in a run outside CI whose script was not kept, so that run cannot be named or repeated.
-Part of the maxima are drawn by size-corner cells that CI checks on every landing (Size-corner cells): the NMOS
-and PMOS pairs and the quad at the largest width and length, the MiM array of 50 µm units and the rings of 5 µm,
-all clean in DRC and LVS in the clean-clone CI run ci-21 at commit 2faa289. The mixer's largest sizes (8 µm
-fingers, 0.5 µm length, 16 fingers a side, ratio 5, 18 µm MiM units in 4 × 4 arrays and 1 µm rings) are inside
-every maximum.
+Part of the maxima are drawn by size-corner cells that CI checks on every landing (Size-corner cells): the NMOS and
+PMOS pairs and the quad at the largest width and length with eight dummies per end, the MiM array of 50 µm units and
+the rings of 5 µm, all clean in DRC and LVS in the clean-clone CI run ci-26. The mixer's largest sizes (8 µm
+fingers, 0.5 µm length, 16 fingers a side, ratio 5, 18 µm MiM units in 4 × 4 arrays and 1 µm rings) are inside every
+maximum.
 
 Every coordinate is snapped to the 5 nm grid by one function, which takes a value halfway between grid points up.
 A placement origin is snapped before any edge is taken from it, so a shape and a label drawn at the same offset
@@ -99,7 +99,7 @@ each side's tracks in the two halves.
      - zero or negative, over 64 (the most fingers drawn and checked), or not a multiple of 4
    * - ``dummies_per_end``
      - dummy fingers at each row end
-     - negative
+     - negative, or over 8 (the largest pair and quad are drawn with eight)
 
 .. list-table:: Ports
    :header-rows: 1
@@ -179,7 +179,7 @@ the reference track on Metal3 at the left end. The dummies' gates, sources and d
        (eight outputs of ratio 8 were drawn and checked)
    * - ``dummies_per_end``
      - dummy fingers at each row end
-     - negative
+     - negative, or over 8 (the largest pair and quad are drawn with eight)
    * - ``unit_fingers``
      - fingers of each unit, 1 or 2 (default 2)
      - any other value
@@ -256,7 +256,7 @@ the others.
      - zero or negative, over 64 (the most fingers drawn and checked), or not a multiple of 4
    * - ``dummies_per_end``
      - dummy fingers at each row end
-     - negative
+     - negative, or over 8 (the largest pair and quad are drawn with eight)
 
 The ports are sp, sn, lop, lon, ifp and ifn on Metal3, and the bulk rail b on Metal1.
 
@@ -311,14 +311,16 @@ surround the active ones. The dummies' plates are joined along the rings and to 
 must reach the ring through other dummies, and their top plates are tied to their bottom plates through TopVia1 in
 the gaps between them. LVS therefore drops the dummies, and they are brought out as vss.
 
-Each group's top plates rise through TopVia2 to a TopMetal2 bus of its own over every column, and its bottom
-plates drop through Via4 to a Metal4 bus of its own under the column. Via4 must stay 0.81 µm off the MIM, so the
-cuts sit on short Metal5 tabs out of the bottom plates. A group's Metal4 bus runs under another group's TopMetal2
-bus rather than its own. The buses end on bars beyond the top and bottom rows, TopMetal1 for the top plates and
-Metal5 for the bottom plates, and the ports are labelled on these bars. Groups in even places, counted in the
+Each group's top plates rise through TopVia2 to a TopMetal2 bus of its own over every column, and its bottom plates
+drop through Via4 to a Metal4 bus of its own under the column. Via4 must stay 0.81 µm off the MIM, so the cuts sit
+on short Metal5 tabs out of the bottom plates. A group's Metal4 bus runs under another group's TopMetal2 bus rather
+than its own. The kit's top plate can be wider than its unit (6.30 µm on a unit of 6.18 µm), so the TopMetal2 buses
+of a column keep to the plate's middle, within the unit side plus the 2.1 µm gap less the 2 µm TopMetal2 space, and
+stay clear of the next column's. The buses end on bars beyond the top and bottom rows, TopMetal1 for the top plates
+and Metal5 for the bottom plates, and the ports are labelled on these bars. Groups in even places, counted in the
 order in which they first appear in the matrix, take their top plates up and their bottom plates down, and the
-others go the other way. Routing between the units on TopMetal1 and Metal5 would need gaps of about 8 µm, because
-of TopMetal1's width and spacing of 1.64 µm.
+others go the other way. Routing between the units on TopMetal1 and Metal5 would need gaps of about 8 µm, because of
+TopMetal1's width and spacing of 1.64 µm.
 
 Every group must have its centroid at the centre of the array, unless the array is split. In a common-centroid
 array such as p n n p over n p p n, twice, a half turn about the centre maps every p unit onto an n unit, and
@@ -396,8 +398,8 @@ them.
      - Refused when
    * - ``unit_side``
      - side of a square unit in µm
-     - under 1.14 µm, off the 5 nm grid, too small for a top plate that holds one 2 µm TopMetal2 bus for each
-       group at 2 µm spacing (6.18 µm for two groups), or over 50 µm (the kit allows 75 µm, but the buses of two
+     - under 1.14 µm, off the 5 nm grid, too small for one 2 µm TopMetal2 bus for each group at 2 µm spacing
+       (6.18 µm for two groups), or over 50 µm (the kit allows 75 µm, but the buses of two
        groups on 75 µm units are 36.17 µm wide, over the 30 µm that TopMetal2 may have without slits, rule
        Slt.c.TM2)
    * - ``rows``, ``columns``
@@ -689,61 +691,52 @@ Size-corner cells
 A fixed table in cusp_cells/cells.py (``SIZE_CELLS``) builds each generator at the ends of its ranges, through
 the public functions, as cells named size_*. Each is listed in signoff/primitives.toml with capacitance-only
 extraction and no bench, so it gets DRC, LVS and extraction in CI, and each that holds MOS devices is in the
-guard-ring check. The states below are from ``signoff run signoff/primitives.toml`` in the clean-clone CI run
-ci-21 at commit 2faa289, which ends in SIGNOFF OPEN with the failing cells listed in signoff/pending.
+guard-ring check. Every one of them is clean in DRC and LVS in ``signoff run signoff/primitives.toml`` of the
+clean-clone CI run ci-26.
 
 .. list-table::
    :header-rows: 1
 
    * - Cells
      - Parameters
-     - State
    * - size_pair_n_smallest, size_pair_p_smallest
      - pair, 4 fingers of 0.15 µm by 0.13 µm a side, no dummies
-     - fails DRC and LVS
    * - size_pair_n_largest, size_pair_p_largest
-     - pair at the generator's maxima, 64 fingers of 16 µm by 10 µm a side, two dummies per end
-     - clean
+     - pair at the generator's maxima, 64 fingers of 16 µm by 10 µm a side, eight dummies per end
    * - size_mirror_n_two, size_mirror_p_two
-     - mirror, ratios 1, 1 in one-finger units of 0.15 µm by 0.13 µm, no dummies
-     - fails DRC and LVS
+     - mirror, ratios 1, 1, 1 (two outputs) in one-finger units of 0.15 µm by 0.13 µm, no dummies
    * - size_mirror_n_five, size_mirror_p_five
      - mirror, ratios 1, 6, 2, 3, 5, 6 in two-finger units of 5 µm by 2 µm, two dummies per end
-     - clean
    * - size_quad_smallest
      - quad, 4 fingers of 0.15 µm by 0.13 µm a switch, no dummies
-     - fails DRC and LVS
    * - size_quad_largest
-     - quad, 16 fingers of 16 µm by 10 µm a switch (the maximum width and length), two dummies per end
-     - clean
-   * - size_mim_smallest, size_mim_large
-     - MiM array of 2 × 2 common-centroid units of 7 µm and of 50 µm (the maximum), one dummy ring
-     - clean
+     - quad, 16 fingers of 16 µm by 10 µm a switch (the maximum width and length), eight dummies per end
+   * - size_mim_smallest
+     - MiM array of 2 × 2 common-centroid units of 6.18 µm (the smallest side for two groups), one dummy ring
+   * - size_mim_large
+     - MiM array of 2 × 2 common-centroid units of 50 µm (the maximum), one dummy ring
    * - size_mim_oblong
      - MiM array of 2 × 6 units of 6.5 µm, split into halves
-     - clean
    * - size_mim_bare
      - MiM array of 3 × 3 units of 6.5 µm, common-centroid, no dummy ring
-     - clean
    * - size_ring_p_narrow, size_ring_n_narrow
      - the default probe in a ring 0.3 µm wide with one contact row
-     - clean
    * - size_ring_p_wide, size_ring_n_wide
      - the default probe in a ring 5 µm wide (the maximum) with 14 contact rows
-     - clean
    * - size_guard_ring_long, size_guard_ring_fingers, size_guard_ring_pmos
      - the probes that once broke the generator (Guard ring)
-     - clean
 
-In the clean-clone CI run of 2026-12-23 at commit ee78ebc, on two cores, the primitives' sign-off took 85 s with
-the size-corner cells, against 46 s to 48 s without them in the two runs before, and the guard-ring check 14 s
-against 6 s to 7 s.
+``benches/size_budget.py`` runs signoff's DRC, LVS and extraction on the 21 size-corner cells alone. On two
+quiet cores (2026-12-23, after the changes above) DRC took 22.7 s and LVS and extraction 19.0 s each, side by side
+in 23 s of wall time.
 
-The row generator of the pair, mirror and quad cannot yet draw fingers under 0.3 µm. The kit draws such a finger
-with its gate ending short of the usual extension over the Activ, so the generator's poly bar stands apart from
-the gates (Gat.e, Gat.b) and the gates are not joined (LVS), and its narrow contact pads leave Metal1 slivers
-beside the strips (M1.b, M1.d). The bias block of the mixer draws its 0.15 µm devices with a bar of its own that
-starts where the kit's gates end; the primitives do not use it yet.
+Under 0.3 µm the kit draws a finger as a dogbone. The Activ narrows to the finger width under the gate, the gate
+ends 0.18 µm past the narrow part, which is short of a bar placed 0.18 µm past the contact heads, and the Metal1
+strips stop 0.02 µm inside the heads. The row generator therefore places such a PCell in a unit cell of its own
+that carries each gate on to the usual extension past the heads at both ends and each strip over the heads' whole
+height, so a narrow unit has the outline of a wide one, and the gate bars, strip runs and dummy ties of the rows
+are drawn as for any other width. From 0.3 µm the kit's PCell is placed as it is. The bias block of the mixer
+keeps its own bar, which starts where the kit's gates end.
 
 Sign-off results
 ----------------
