@@ -386,6 +386,12 @@ def mixer_cell(params=design.MIXER, name="gilbert_mixer"):
                 lambda layout: gilbert_mixer_layout(layout, params, name).cell, params)
 
 
+def mixer_b_cell(params=design.MIXER_B, name="gilbert_mixer_b"):
+    """Revision B of the mixer, which has no layout generator yet."""
+    claim(name, ("mixer", params))
+    return Cell(name, PORTS, lambda: gilbert_mixer_schematic(params, name), None, params)
+
+
 CELLS = {cell.name: cell for cell in (
     pair_cell(design.TRANSCONDUCTOR, "diff_pair_n"),
     pair_cell(design.BLEEDER, "diff_pair_p"),
@@ -393,6 +399,7 @@ CELLS = {cell.name: cell for cell in (
     quad_cell(design.LO_QUAD, "lo_quad"),
     ring_cell(PROBE_DEVICE, "guard_ring"),
     mixer_cell(),
+    mixer_b_cell(),
     mim_cell(design.COUPLING, "mim_array"),
 )}
 

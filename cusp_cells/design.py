@@ -1,4 +1,5 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from typing import Optional
 
 from .params import MimParams, MirrorParams, PairParams, QuadParams, RingParams
 
@@ -74,8 +75,32 @@ class MixerParams:
     logic_n: tuple = (0.5, 0.13, 1)
     lo_rest: tuple = (0.15, 20.0, 1)
 
+    # revision B; None keeps the part of revision A
+    coupling_n: Optional[MimParams] = None
+    coupling_p: Optional[MimParams] = None
+    gate_r: Optional[tuple] = None
+
+    @property
+    def rf_couplings(self):
+        """The coupling arrays of the NMOS and the PMOS gates."""
+        return self.coupling_n or self.coupling, self.coupling_p or self.coupling
+
+    @property
+    def rf_gate_r(self):
+        """The rhigh size of the RF gates' bias resistors."""
+        return self.gate_r or self.bias_r
+
 
 MIXER = MixerParams()
+
+# Revision B, schematic only until its layout is drawn.
+MIXER_B = replace(
+    MIXER,
+    coupling_n=replace(COUPLING, unit_side=10.0),
+    coupling_p=replace(COUPLING, unit_side=9.0),
+    if_filter=replace(IF_FILTER, unit_side=7.5),
+    gate_r=(1.0, 1.65),
+)
 
 NMOS_RING = RingParams(kind="p", width=1.0, contact_rows=2)
 PMOS_RING = RingParams(kind="n", width=1.0, contact_rows=2)

@@ -151,14 +151,18 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
         add(row.name, generator(row, name), **row.connections)
 
     # bias resistors to the gates
-    rhigh = resistor("rhigh", params.bias_r)
-    for resistor_name, source, gate in (("rbnp", "nbias", "gnp"), ("rbnn", "nbias", "gnn"), ("rbpp", "m", "gpp"),
-                                        ("rbpn", "m", "gpn"), ("rblp", "vlo", "glp"), ("rbln", "vlo", "gln")):
-        add(resistor_name, rhigh, p=source, n=gate, b="vss")
+    rf_gate = resistor("rhigh", params.rf_gate_r)
+    lo_gate = resistor("rhigh", params.bias_r)
+    for resistor_name, source, gate, size in (
+            ("rbnp", "nbias", "gnp", rf_gate), ("rbnn", "nbias", "gnn", rf_gate), ("rbpp", "m", "gpp", rf_gate),
+            ("rbpn", "m", "gpn", rf_gate), ("rblp", "vlo", "glp", lo_gate), ("rbln", "vlo", "gln", lo_gate)):
+        add(resistor_name, size, p=source, n=gate, b="vss")
 
     # coupling capacitors, top plates on the gates
-    for array, plus, minus in (("cn", "rf", "gn"), ("cp", "rf", "gp"), ("cl", "lo", "gl")):
-        add(array, mim_array(params.coupling, name=f"{name}_coupling_{array}")(),
+    coupling_n, coupling_p = params.rf_couplings
+    for array, plus, minus, sizes in (("cn", "rf", "gn", coupling_n), ("cp", "rf", "gp", coupling_p),
+                                      ("cl", "lo", "gl", params.coupling)):
+        add(array, mim_array(sizes, name=f"{name}_coupling_{array}")(),
             tp=f"{minus}p", tn=f"{minus}n", bp=f"{plus}p", bn=f"{plus}n", vss="vss")
 
     # core
