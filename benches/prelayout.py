@@ -42,6 +42,28 @@ ROUTES = [
     ("lon", "metal5", 30.0, 2.0, None),
 ]
 
+# Routes of revision B's compact floorplan: mn1 and mb1 against the quad, so that xp and xn run 15 um, and cp beside
+# cn, so that both gate lanes are short. The RF lines pass both coupling arrays side by side.
+ROUTES_B = [
+    ("xp", "metal3", 15.0, 1.0, ("xn", 2.0)),
+    ("xn", "metal3", 15.0, 1.0, None),
+    ("gnp", "metal3", 20.0, 0.5, None),
+    ("gnn", "metal3", 20.0, 0.5, None),
+    ("gpp", "metal4", 25.0, 0.5, None),
+    ("gpn", "metal4", 25.0, 0.5, None),
+    ("glp", "metal3", 25.0, 0.5, None),
+    ("gln", "metal3", 25.0, 0.5, None),
+    ("ifp", "metal3", 40.0, 1.0, None),
+    ("ifn", "metal3", 40.0, 1.0, None),
+    ("rfp", "metal4", 80.0, 2.0, ("rfn", 4.0)),
+    ("rfn", "metal4", 80.0, 2.0, None),
+    ("lop", "metal5", 30.0, 2.0, None),
+    ("lon", "metal5", 30.0, 2.0, None),
+]
+
+# revision B's RF coupling arrays, extracted as cells of a library of their own
+ARRAYS_B = {"cn": "study_b_coupling_n", "cp": "study_b_coupling_p"}
+
 # the estimate of the review of the schematic, applied as it was given
 REVIEW = {
     ("xp", GROUND): 40e-15, ("xn", GROUND): 40e-15, ("xn", "xp"): 21e-15,
@@ -140,9 +162,42 @@ def extracted_caps(path, ports):
     return caps
 
 
-def estimate(extracted_folder):
-    caps = route_caps()
-    for instance, (cell, ports) in PRIMITIVES.items():
+def primitives_b():
+    """PRIMITIVES with revision B's coupling arrays in place of the drawn ones."""
+    found = dict(PRIMITIVES)
+    for instance, cell in ARRAYS_B.items():
+        found[instance] = (cell, PRIMITIVES[instance][1])
+    return found
+
+
+def array_library(params, folder):
+    """A library file of revision B's RF coupling arrays, which the build turns into cells that signoff extracts."""
+    coupling = dict(zip(("cn", "cp"), params.rf_couplings))
+    lines = ['name = "study_b_arrays"']
+    for instance, cell in ARRAYS_B.items():
+        array = coupling[instance]
+        rows = ", ".join("[" + ", ".join(f'"{group}"' for group in row) + "]" for row in array.assignment)
+        lines += ["", "[[cell]]", f'name = "{cell}"', 'primitive = "mim_array"', f"unit_side = {array.unit_side}",
+                  f"rows = {array.rows}", f"columns = {array.columns}", f"assignment = [{rows}]",
+                  f"dummy_rings = {array.dummy_rings}"]
+    path = Path(folder) / "study_b_arrays.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def extract_arrays(params, folder):
+    library = array_library(params, folder)
+    out = Path(folder) / "arrays"
+    for command in ([sys.executable, "-m", "cusp_cells.build", "library", str(library), "--out", str(out)],
+                    ["signoff", "extract", str(out / "study_b_arrays.toml"), *ARRAYS_B.values()]):
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            raise StudyError(f"{' '.join(command[:4])} failed:\n{(done.stdout + done.stderr)[-1500:]}")
+
+
+def estimate(extracted_folder, routes=ROUTES, primitives=PRIMITIVES):
+    caps = route_caps(routes)
+    for instance, (cell, ports) in primitives.items():
         path = Path(extracted_folder) / f"{cell}.spice"
         if not path.is_file():
             raise StudyError(f"{path} is missing; run signoff extract on the primitives first")
@@ -152,7 +207,8 @@ def estimate(extracted_folder):
 
 
 def annotated(netlist, caps, cell="gilbert_mixer"):
-    """The netlist with the capacitors added inside the cell's subcircuit."""
+    """The netlist with the capacitors added inside the cell's subcircuit. Another cell than gilbert_mixer is
+    renamed to it, because the benches instantiate gilbert_mixer."""
     lines = Path(netlist).read_text().splitlines()
     start = next((index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I)), None)
     if start is None:
@@ -163,6 +219,10 @@ def annotated(netlist, caps, cell="gilbert_mixer"):
         raise StudyError(f"{netlist}: {cell} has no .ends")
     added = [f"cwire{index} {first} {second} {value:.4e}"
              for index, ((first, second), value) in enumerate(sorted(caps.items()))]
+    if cell != "gilbert_mixer":
+        if any(re.match(r"\.subckt\s+gilbert_mixer\s*$", line, re.I) for line in lines):
+            raise StudyError(f"{netlist}: holds gilbert_mixer as well as {cell}")
+        lines[start] = re.sub(rf"{cell}\b", "gilbert_mixer", lines[start])
     return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 

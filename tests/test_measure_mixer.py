@@ -236,11 +236,13 @@ def test_figure_comes_from_the_later_window(tmp_path):
     ((-30.0, -30.0), "window at 150 ns sees -30 dBm"),
     ((-25.0, -25.0), "window at 600 ns sees -25 dBm"),
     ((-30.0, -25.0), "window at 150 ns sees -30 dBm"),
-    ((-25.49, -30.49), None),
-    ((-24.51, -29.51), None),
+    ((-26.49, -31.49), None),
+    ((-23.51, -28.51), None),
+    ((-26.51, -30.0), "window at 150 ns sees -26.5 dBm"),
+    ((-25.0, -28.49), "window at 600 ns sees -28.5 dBm"),
 ])
 def test_level_of_each_window(tmp_path, levels, reason):
-    """A step that came late, early or not at all puts a window at the wrong level; 0.49 dB off is read."""
+    """A step that came late, early or not at all puts a window at the wrong level; 1.49 dB off is read."""
     write_twotone(tmp_path, (40.0, 40.0), (50.0, 50.0), levels=levels)
     if reason is None:
         assert twotone.measure(tmp_path, grid=TONE_STEP)["pin_dbm"] == pytest.approx(levels[1], abs=1e-3)

@@ -15,8 +15,10 @@ LATER = TWOTONE_LOW_LATER_S
 DRIFT_DB = 0.5
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.5
-# each window's input power must lie within this of its level, so that a step that came late or not at all fails
-LEVEL_TOLERANCE_DB = 0.5
+# Each window's input power must lie within this of its level, so that a step that came late or not at all fails
+# (5 dB off). The RF pins of revision B, with its larger coupling arrays and 2.5 kohm gate resistors, read 0.5 dB to
+# 0.6 dB under the source's level, so the tolerance is not tighter.
+LEVEL_TOLERANCE_DB = 1.5
 GRID_S = 10e-12
 
 
