@@ -48,6 +48,45 @@ IF_FILTER = MimParams(
 
 
 @dataclass(frozen=True)
+class LoopParams:
+    """IF common-mode loop of revision B. MOS sizes are (finger width, length, fingers) and resistors (width,
+    length), in um."""
+
+    sense_r: tuple = (0.5, 34.0)
+    reference_r: tuple = (0.5, 33.0)
+    reference_sink: tuple = (2.0, 1.0, 2)
+    cascode: tuple = (2.0, 0.5, 1)
+    tail: tuple = (1.0, 1.0, 1)
+    pair: tuple = (1.0, 4.0, 1)
+    load: tuple = (1.0, 2.0, 1)
+    correction: tuple = (4.0, 0.5, 8)
+    correction_r: tuple = (0.5, 3.2)
+    compensation: tuple = (10.0, 3.0, 1)
+    zero_r: tuple = (0.5, 8.0)
+    preset_copies: int = 4
+    preset_sink: tuple = (1.6, 1.0, 4)
+    switch: tuple = (1.0, 0.13, 1)
+
+
+@dataclass(frozen=True)
+class BoostParams:
+    """EN-timed boost and preset of revision B. After en rises the boost lasts until the tap between boost_r and
+    preset_r, and the preset until the far end of preset_r, has charged delay_c (an NMOS gate) past the logic
+    threshold. Resistors are rhigh (width, length) and MOS sizes (finger width, length, fingers), in um."""
+
+    boost_r: tuple = (0.5, 43.5)
+    preset_r: tuple = (0.5, 24.5)
+    delay_c: tuple = (7.0, 6.0, 1)
+    kick: tuple = (1.0, 0.13, 1)
+    kick_r: tuple = (0.5, 12.0)
+    pull: tuple = (2.0, 0.13, 1)
+    pull_r: tuple = (1.0, 3.8)
+    pull_n_r: tuple = (1.0, 2.6)
+    preset_pull_r: tuple = (0.5, 4.0)
+    clamp_copies: int = 4
+
+
+@dataclass(frozen=True)
 class MixerParams:
     """Sizes of the Gilbert mixer. MOS sizes are (finger width, length, fingers) and resistors (width, length), in um."""
 
@@ -79,6 +118,9 @@ class MixerParams:
     coupling_n: Optional[MimParams] = None
     coupling_p: Optional[MimParams] = None
     gate_r: Optional[tuple] = None
+    mirror_extra: tuple = ()
+    loop: Optional[LoopParams] = None
+    boost: Optional[BoostParams] = None
 
     @property
     def rf_couplings(self):
@@ -96,10 +138,15 @@ MIXER = MixerParams()
 # Revision B, schematic only until its layout is drawn.
 MIXER_B = replace(
     MIXER,
-    coupling_n=replace(COUPLING, unit_side=10.0),
-    coupling_p=replace(COUPLING, unit_side=9.0),
+    coupling_n=replace(COUPLING, unit_side=10.5),
+    coupling_p=replace(COUPLING, unit_side=10.0),
     if_filter=replace(IF_FILTER, unit_side=7.5),
     gate_r=(1.0, 1.65),
+    bias_mirror=replace(BIAS_MIRROR, ratios=(1, 1, 5, 1, 2, 1)),
+    source_r=(0.5, 16.0),
+    mirror_extra=("ncas",),
+    loop=LoopParams(),
+    boost=BoostParams(),
 )
 
 NMOS_RING = RingParams(kind="p", width=1.0, contact_rows=2)

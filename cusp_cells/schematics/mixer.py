@@ -4,6 +4,7 @@ import hdl21 as h
 from hdl21.prefix import µ
 
 from .. import design
+from ..params import SizeError
 from .primitives import diff_pair, mim_array, mirror, mos, quad
 
 PORTS = ("vdd", "vss", "en", "rfp", "rfn", "lop", "lon", "ifp", "ifn")
@@ -46,7 +47,8 @@ def bias_devices(params=design.MIXER):
         Device("mref2", "nmos", reference_k, dict(d="pref", g="n1", s="nr", b="vss")),
         Device("rref", "rppd", params.reference_r, dict(p="nr", n="vss", b="vss")),
         Device("mirror", "mirror", params.bias_mirror,
-               dict(ref="pref", out1="n1", out2="nbias", out3="m", out4="vlo", s="vdd")),
+               dict(ref="pref", out1="n1", out2="nbias", out3="m", out4="vlo", s="vdd",
+                    **{f"out{index}": net for index, net in enumerate(params.mirror_extra, start=5)})),
         Device("msu_p", "pmos", params.startup_p, dict(d="sg", g="enb", s="vdd", b="vdd")),
         Device("msu_n", "nmos", params.startup_n, dict(d="sg", g="n1", s="vss", b="vss")),
         Device("msu", "nmos", params.startup_kick, dict(d="pref", g="sg", s="n1", b="vss")),
@@ -100,10 +102,119 @@ def switch_replicas(params=design.MIXER):
     )
 
 
+def scaled(size, count):
+    """A MOS size with count times the fingers."""
+    width, length, fingers = size
+    return (width, length, fingers * count)
+
+
+def preset_devices(params):
+    """Two windows after en rises: the boost (bs high) until dm has charged, and the preset (pr high) until dl has.
+    dm lies between the two delay resistors, so it crosses the logic threshold first."""
+    boost = params.boost
+    logic_p = params.logic_p
+    logic_n = params.logic_n
+    rows = [
+        # delay
+        Device("mdl_p", "pmos", logic_p, dict(d="dr", g="enb", s="vdd", b="vdd")),
+        Device("rdl_a", "rhigh", boost.boost_r, dict(p="dr", n="dm", b="vss")),
+        Device("rdl_b", "rhigh", boost.preset_r, dict(p="dm", n="dl", b="vss")),
+        Device("mdl_n", "nmos", logic_n, dict(d="dl", g="enb", s="vss", b="vss")),
+        Device("cdl", "nmos", boost.delay_c, dict(d="vss", g="dl", s="vss", b="vss")),
+    ]
+
+    # each window: not (en and not tap), and its inverse
+    for tap, low, high, node in (("dm", "bsb", "bs", "bn"), ("dl", "prb", "pr", "pn")):
+        rows += [
+            Device(f"m{tap}i_p", "pmos", logic_p, dict(d=f"{tap}b", g=tap, s="vdd", b="vdd")),
+            Device(f"m{tap}i_n", "nmos", logic_n, dict(d=f"{tap}b", g=tap, s="vss", b="vss")),
+            Device(f"m{low}_pa", "pmos", logic_p, dict(d=low, g="en", s="vdd", b="vdd")),
+            Device(f"m{low}_pb", "pmos", logic_p, dict(d=low, g=f"{tap}b", s="vdd", b="vdd")),
+            Device(f"m{low}_na", "nmos", logic_n, dict(d=low, g="en", s=node, b="vss")),
+            Device(f"m{low}_nb", "nmos", logic_n, dict(d=node, g=f"{tap}b", s="vss", b="vss")),
+            Device(f"m{high}_p", "pmos", logic_p, dict(d=high, g=low, s="vdd", b="vdd")),
+            Device(f"m{high}_n", "nmos", logic_n, dict(d=high, g=low, s="vss", b="vss")),
+        ]
+
+    # boost: the reference's mirror gate pulled towards n1, which raises every bias current for the window
+    rows += [
+        Device("mbk", "nmos", boost.kick, dict(d="pref", g="bs", s="kb", b="vss")),
+        Device("rbk", "rhigh", boost.kick_r, dict(p="kb", n="n1", b="vss")),
+    ]
+
+    # nbias pulled up from vss onto copies of the NMOS bias diode mnr
+    rows += [
+        Device("mbn_s", "pmos", boost.pull, dict(d="bp", g="bsb", s="vdd", b="vdd")),
+        Device("rbn", "rhigh", boost.pull_n_r, dict(p="bp", n="nbias", b="vss")),
+        Device("mbd", "nmos", scaled(params.n_replica, boost.clamp_copies), dict(d="nbias", g="nbias", s="bd", b="vss")),
+        Device("mbd_s", "nmos", boost.pull, dict(d="bd", g="bs", s="vss", b="vss")),
+    ]
+
+    # m pulled down from vdd onto copies of the bleeding replica mbr, which hold it near its final level
+    rows += [
+        Device("mbm", "nmos", boost.pull, dict(d="bm", g="bs", s="vss", b="vss")),
+        Device("rbm", "rhigh", boost.pull_r, dict(p="m", n="bm", b="vss")),
+        Device("mbc", "pmos", scaled(params.p_replica, boost.clamp_copies), dict(d="m", g="m", s="bc", b="vdd")),
+        Device("mbc_s", "pmos", boost.pull, dict(d="bc", g="bsb", s="vdd", b="vdd")),
+    ]
+    return tuple(rows)
+
+
+def loop_devices(params):
+    """The IF common-mode loop. Its correction current adds to the mirror's share of the replica switches'
+    current at m, so a low IF common mode (too much switch current) lowers it."""
+    loop = params.loop
+    copies = loop.preset_copies
+    width, length, fingers = loop.correction
+    return (
+        # Cascode bias: two diodes on one unit, so that a cascode on ncas holds its sink at the reference diode's
+        # drain voltage. Without it the target's sink drew 0.93 to 1.03 units for one at the four corners.
+        Device("mnb_b", "nmos", params.reference_unit, dict(d="nct", g="nct", s="vss", b="vss")),
+        Device("mnb_t", "nmos", loop.cascode, dict(d="ncas", g="ncas", s="nct", b="vss")),
+
+        # sense and a target that follows vdd and the loads' corner
+        Device("rsp", "rhigh", loop.sense_r, dict(p="ifp", n="cms", b="vss")),
+        Device("rsn", "rhigh", loop.sense_r, dict(p="ifn", n="cms", b="vss")),
+        Device("rcm", "rppd", loop.reference_r, dict(p="vdd", n="cmr", b="vss")),
+        Device("mcm_c", "nmos", scaled(loop.cascode, 2), dict(d="cmr", g="ncas", s="cmk", b="vss")),
+        Device("mcm", "nmos", loop.reference_sink, dict(d="cmk", g="n1", s="vss", b="vss")),
+
+        # amplifier, its tail off while the preset holds its output
+        Device("mia", "nmos", loop.pair, dict(d="oa", g="cmr", s="ct", b="vss")),
+        Device("mib", "nmos", loop.pair, dict(d="cmo", g="cms", s="ct", b="vss")),
+        Device("mla", "pmos", loop.load, dict(d="oa", g="oa", s="vdd", b="vdd")),
+        Device("mlb", "pmos", loop.load, dict(d="cmo", g="oa", s="vdd", b="vdd")),
+        Device("mts", "nmos", loop.switch, dict(d="ct", g="prb", s="tl", b="vss")),
+        Device("mtl", "nmos", loop.tail, dict(d="tl", g="n1", s="vss", b="vss")),
+        Device("rcz", "rhigh", loop.zero_r, dict(p="cmo", n="cz", b="vss")),
+        Device("mcomp", "pmos", loop.compensation, dict(d="vdd", g="cz", s="vdd", b="vdd")),
+        Device("mpd_cmo", "pmos", params.logic_p, dict(d="cmo", g="en", s="vdd", b="vdd")),
+
+        # correction into m
+        Device("rcc", "rhigh", loop.correction_r, dict(p="vdd", n="cs", b="vss")),
+        Device("mcc", "pmos", loop.correction, dict(d="m", g="cmo", s="cs", b="vdd")),
+
+        # preset: copies of the correction at one unit each, switched onto the amplifier output
+        Device("mpv", "pmos", (width, length, fingers * copies), dict(d="pv", g="pv", s="ps", b="vdd")),
+        *(Device(f"rpv{index}", "rhigh", loop.correction_r, dict(p="vdd", n="ps", b="vss"))
+          for index in range(copies)),
+        Device("mpq", "nmos", loop.switch, dict(d="pv", g="pr", s="pq", b="vss")),
+        Device("mps_c", "nmos", scaled(loop.cascode, copies), dict(d="pq", g="ncas", s="pk", b="vss")),
+        Device("mps", "nmos", loop.preset_sink, dict(d="pk", g="n1", s="vss", b="vss")),
+        Device("mpp_n", "nmos", loop.switch, dict(d="cmo", g="pr", s="pv", b="vss")),
+        Device("mpp_p", "pmos", loop.switch, dict(d="cmo", g="prb", s="pv", b="vdd")),
+    ) + ((
+        # The preset replica's gates hold about a picofarad, which its own units would take 40 ns to pull down, so
+        # the boost overdrives it and the diode brings it back up once the boost ends.
+        Device("rpb", "rhigh", params.boost.preset_pull_r, dict(p="pv", n="pb", b="vss")),
+        Device("mpb", "nmos", params.boost.pull, dict(d="pb", g="bs", s="vss", b="vss")),
+    ) if params.boost else ())
+
+
 def generator(row: Device, owner):
     """The instance generator of a row; a subcircuit takes its owner's name."""
-    if row.kind == "rppd":
-        return resistor("rppd", row.size)
+    if row.kind in ("rppd", "rhigh"):
+        return resistor(row.kind, row.size)
     if row.kind == "mirror":
         return mirror(row.size, name=f"{owner}_{row.name}")()
     return device(row.kind, row.size)
@@ -148,6 +259,13 @@ def gilbert_mixer(params=design.MIXER, name="gilbert_mixer"):
     rows = bias_devices(params)
     split = [row.name for row in rows].index("msl")
     for row in rows[:split] + supply_replicas(params) + switch_replicas(params) + rows[split:]:
+        add(row.name, generator(row, name), **row.connections)
+
+    # revision B: the preset and the common-mode loop
+    if params.loop and not params.boost:
+        raise SizeError("the common-mode loop needs the boost's timing for its preset")
+    extra = (preset_devices(params) if params.boost else ()) + (loop_devices(params) if params.loop else ())
+    for row in extra:
         add(row.name, generator(row, name), **row.connections)
 
     # bias resistors to the gates
