@@ -15,9 +15,9 @@ of 5 µm, and MiM arrays of 6 × 6 units of 50 µm, of 16 × 16 units and of one
 0.30.8 on 2026-12-23, in a run outside CI whose script was not kept, so that run cannot be named or repeated.
 Part of the maxima are drawn by size-corner cells that CI checks on every landing (Size-corner cells): the NMOS and
 PMOS pairs and the quad at the largest width and length with eight dummies per end, the MiM array of 50 µm units and
-the rings of 5 µm, all clean in DRC and LVS in the clean-clone CI run ci-26. The mixer's largest sizes (8 µm
-fingers, 0.5 µm length, 16 fingers a side, ratio 5, 18 µm MiM units in 4 × 4 arrays and 1 µm rings) are inside every
-maximum.
+the rings of 5 µm, all clean in DRC and LVS in the clean-clone CI run ci-26 at commit c7b8c5b. The mixer's largest
+sizes (8 µm fingers, 0.5 µm length, 16 fingers a side, ratio 5, 18 µm MiM units in 4 × 4 arrays and 1 µm rings) are
+inside every maximum.
 
 Every coordinate is snapped to the 5 nm grid by one function, which takes a value halfway between grid points up.
 A placement origin is snapped before any edge is taken from it, so a shape and a label drawn at the same offset
@@ -692,7 +692,7 @@ A fixed table in cusp_cells/cells.py (``SIZE_CELLS``) builds each generator at t
 the public functions, as cells named size_*. Each is listed in signoff/primitives.toml with capacitance-only
 extraction and no bench, so it gets DRC, LVS and extraction in CI, and each that holds MOS devices is in the
 guard-ring check. Every one of them is clean in DRC and LVS in ``signoff run signoff/primitives.toml`` of the
-clean-clone CI run ci-26.
+clean-clone CI run ci-26 at commit c7b8c5b.
 
 .. list-table::
    :header-rows: 1
@@ -743,7 +743,9 @@ Sign-off results
 
 The figures below are from ``signoff run signoff/primitives.toml`` in the clean-clone CI run ci-21 at commit
 2faa289 (two cores, empty HOME, 2026-12-23), which ended in SIGNOFF OPEN with only the size-corner cells of
-signoff/pending failing. Every figure of the table agrees with that run's report.json to the digits shown.
+signoff/pending failing. Every figure of the table agrees with that run's report.json to the digits shown. The
+clean-clone CI run ci-26 at commit c7b8c5b ended in SIGNOFF PASS with the same figures for the cells of the table,
+whose layouts are unchanged.
 
 .. list-table::
    :header-rows: 1
