@@ -14,3 +14,7 @@ TWOTONE_HIGH_S = (150e-9, 550e-9)
 TWOTONE_STEP_S = 550e-9
 TWOTONE_LOW_EARLIER_S = (600e-9, 1000e-9)
 TWOTONE_LOW_LATER_S = (1000e-9, 1400e-9)
+# three tones 5 MHz apart at the IF repeat every 200 ns, which also holds 488 LO periods
+FLATNESS_HZ = (2.445e9, 2.450e9, 2.455e9)
+FLATNESS_DBM = -30.0
+FLATNESS_WINDOW_S = (50e-9, 250e-9)
