@@ -2,7 +2,8 @@
 * the window of one ripple period opens at 100 ns, where the 10 MHz differential IF of every sample reads within
 * 0.8 uV of a window at 250 ns; from 50 ns the start-up transient moved it by up to 28 uV
 * KLU factors the extracted netlist's matrix in about a third of the time that the default solver takes
-* the time step may reach 20 ps, as in the conversion and offset benches
+* the time step may reach 30 ps, which costs about a quarter less than 20 ps and reads the rejection 0.02 dB to
+* 0.21 dB higher on the extracted netlist, at most 0.07 dB for the samples under 47 dB
 .options klu
 * rusage after each analysis reports its points and time, which benches/sim_cost.py reads
 .param lo_vpk=0.4
@@ -24,7 +25,7 @@ xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 200n 0 20p
+tran 10p 200n 0 30p
 rusage all
 linearize v(ifp) v(ifn) v(vdd)
 wrdata ripple.dat v(ifp) v(ifn) v(vdd)
