@@ -138,10 +138,13 @@ study-crossings: views
 	$(PY) benches/crossings.py --netlist $(BUILD)/extracted/gilbert_mixer.spice --workers 6 --out $(BUILD)/study/crossings
 	$(PY) benches/crossings.py --primitives $(BUILD)/extracted --out $(BUILD)/study/crossings_primitives
 
-# the primitives' own extracted netlists give most of the wiring estimate
+# The primitives' own extracted netlists give most of the wiring estimate. It runs revision B (gilbert_mixer_b)
+# by default; PRELAYOUT_CELL=gilbert_mixer runs the signed-off revision A.
+PRELAYOUT_CELL ?= gilbert_mixer_b
+
 study-prelayout: views
 	signoff extract signoff/primitives.toml diff_pair_n diff_pair_p lo_quad mim_array
-	$(PY) benches/prelayout.py --out $(BUILD)/study/prelayout
+	$(PY) benches/prelayout.py --cell $(PRELAYOUT_CELL) --out $(BUILD)/study/prelayout_$(PRELAYOUT_CELL)
 
 PICTURES := diff_pair_n mim_array gilbert_mixer
 

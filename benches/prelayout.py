@@ -261,6 +261,67 @@ def simulate(config, bench, samples):
     return found
 
 
+def rows(config, bench):
+    """Every row that signoff sim judged on one bench, at each corner and condition, from its values.csv, with the
+    status it printed for the row."""
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    status = dict(re.findall(r"(?m)^row (\w+), (met|missed|not measured)", done.stdout))
+    values = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / "values.csv"
+    found = []
+    if values.is_file():
+        with open(values) as handle:
+            found = [dict(row, status=status.get(row["row"], "-")) for row in csv.DictReader(handle)]
+    if not found:
+        tail = " ".join((done.stdout + done.stderr).strip().splitlines()[-3:])[:300]
+        found = [{"row": f"({bench})", "where": "-", "value": "fails", "unit": "", "status": tail}]
+    return found
+
+
+def bench_names():
+    return re.findall(r'(?m)^name = "(\w+)"\s*\ndeck', (ROOT / "signoff" / "mixer.toml").read_text())
+
+
+def revision_b(args, folder):
+    """Revision B's schematic, bare and with the wiring estimate of its compact floorplan, through every bench of
+    the mixer's configuration with the rows' own conditions and samples."""
+    from cusp_cells import design
+
+    netlist = Path(args.netlist)
+    extract_arrays(design.MIXER_B, folder)
+    wiring = estimate(args.extracted, ROUTES_B, primitives_b())
+    variants = {"schematic": {}, "estimate": wiring}
+    chosen = args.variants.split(",") if args.variants else list(variants)
+    unknown = [name for name in chosen if name not in variants]
+    if unknown:
+        raise StudyError(f"unknown variant {', '.join(unknown)}; known: {', '.join(variants)}")
+    benches = args.benches.split(",") if args.benches else bench_names()
+
+    jobs = []
+    for variant in chosen:
+        path = folder / f"gilbert_mixer_b_{variant}.spice"
+        path.write_text(annotated(netlist, variants[variant], "gilbert_mixer_b"))
+        config = study_config(f"b_{variant}", path, folder)
+        jobs += [(variant, config, bench) for bench in benches]
+
+    # signoff sim runs the four corners of one bench in parallel
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda job: rows(job[1], job[2]), jobs))
+
+    nodes = {net: sum(value for pair, value in wiring.items() if net in pair) for net in ("xp", "xn")}
+    report = ["Wiring estimate of revision B (fF)", "", "| net | other net | fF |", "|---|---|---|"]
+    report += [f"| {first} | {second} | {value * 1e15:.2f} |" for (first, second), value in sorted(wiring.items())]
+    report += ["", "Total on each quad node: " + ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in
+                                                        nodes.items())]
+    for variant in chosen:
+        report += ["", f"Variant {variant}", "", "| row | where | value | unit | status |", "|---|---|---|---|---|"]
+        for (name, _, bench), found in zip(jobs, results):
+            if name == variant:
+                report += [f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | {row['status']} |"
+                           for row in found]
+    return report
+
+
 def cell(figures, name):
     if "fails" in figures:
         return "fails"
@@ -284,10 +345,21 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "study" / "prelayout"))
     parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--variants", default="schematic,estimate,review," + ",".join(COUPLED))
+    parser.add_argument("--variants", help="default: schematic,estimate,review and the LO-to-RF couplings for "
+                                               "gilbert_mixer, schematic,estimate for gilbert_mixer_b")
+    parser.add_argument("--cell", default="gilbert_mixer", choices=("gilbert_mixer", "gilbert_mixer_b"))
+    parser.add_argument("--benches", help="gilbert_mixer_b only: benches to run (default: every bench)")
     args = parser.parse_args(argv)
     folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if args.cell == "gilbert_mixer_b":
+        if args.netlist == str(ROOT / "build" / "spice" / "gilbert_mixer.spice"):
+            args.netlist = str(ROOT / "build" / "spice" / "gilbert_mixer_b.spice")
+        text = "\n".join(revision_b(args, folder)) + "\n"
+        (folder / "report.md").write_text(text)
+        print(text)
+        return 0
+    args.variants = args.variants or "schematic,estimate,review," + ",".join(COUPLED)
 
     wiring = estimate(args.extracted)
     variants = {"schematic": {}, "estimate": wiring, "review": REVIEW}

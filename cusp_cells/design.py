@@ -59,12 +59,12 @@ class LoopParams:
     tail: tuple = (1.0, 1.0, 1)
     pair: tuple = (1.0, 4.0, 1)
     load: tuple = (1.0, 2.0, 1)
-    correction: tuple = (4.0, 0.5, 8)
-    correction_r: tuple = (0.5, 3.2)
+    correction: tuple = (4.0, 0.5, 16)
+    correction_r: tuple = (0.5, 1.6)
     compensation: tuple = (10.0, 3.0, 1)
     zero_r: tuple = (0.5, 8.0)
     preset_copies: int = 4
-    preset_sink: tuple = (1.6, 1.0, 4)
+    preset_sink: tuple = (1.6, 1.0, 8)
     switch: tuple = (1.0, 0.13, 1)
 
 
@@ -78,7 +78,7 @@ class BoostParams:
     preset_r: tuple = (0.5, 24.5)
     delay_c: tuple = (7.0, 6.0, 1)
     kick: tuple = (1.0, 0.13, 1)
-    kick_r: tuple = (0.5, 12.0)
+    kick_r: tuple = (0.5, 6.5)
     pull: tuple = (2.0, 0.13, 1)
     pull_r: tuple = (1.0, 3.8)
     pull_n_r: tuple = (1.0, 2.6)
@@ -119,6 +119,7 @@ class MixerParams:
     coupling_p: Optional[MimParams] = None
     gate_r: Optional[tuple] = None
     mirror_extra: tuple = ()
+    replica_copies: int = 1
     loop: Optional[LoopParams] = None
     boost: Optional[BoostParams] = None
 
@@ -142,7 +143,8 @@ MIXER_B = replace(
     coupling_p=replace(COUPLING, unit_side=10.0),
     if_filter=replace(IF_FILTER, unit_side=7.5),
     gate_r=(1.0, 1.65),
-    bias_mirror=replace(BIAS_MIRROR, ratios=(1, 1, 5, 1, 2, 1)),
+    bias_mirror=replace(BIAS_MIRROR, ratios=(1, 1, 5, 2, 2, 1)),
+    replica_copies=2,
     source_r=(0.5, 16.0),
     mirror_extra=("ncas",),
     loop=LoopParams(),

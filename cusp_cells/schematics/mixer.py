@@ -86,19 +86,21 @@ def supply_replicas(params=design.MIXER):
     Replica of one side: the bleeding gate settles where the replica switches carry their share. The NMOS bias
     keeps its cascode on the quiet LO bias, because LO on the NMOS gates raises the IM3 products.
     """
+    copies = params.replica_copies
     return (
         Device("mnr", "nmos", params.n_replica, dict(d="xr", g="nbias", s="vss", b="vss")),
-        Device("mnr2", "nmos", params.n_replica, dict(d="yr", g="nbias", s="vss", b="vss")),
-        Device("mbr", "pmos", params.p_replica, dict(d="yr", g="m", s="vdd", b="vdd")),
+        Device("mnr2", "nmos", scaled(params.n_replica, copies), dict(d="yr", g="nbias", s="vss", b="vss")),
+        Device("mbr", "pmos", scaled(params.p_replica, copies), dict(d="yr", g="m", s="vdd", b="vdd")),
     )
 
 
 def switch_replicas(params=design.MIXER):
     """Replica switches of the bleeding replica. They take their gates from the quad's own gates, so the LO
     lifts the replica node as it lifts the quad node."""
+    size = scaled(params.switch_replica, params.replica_copies)
     return (
-        Device("mcr_p", "nmos", params.switch_replica, dict(d="m", g="glp", s="yr", b="vss")),
-        Device("mcr_n", "nmos", params.switch_replica, dict(d="m", g="gln", s="yr", b="vss")),
+        Device("mcr_p", "nmos", size, dict(d="m", g="glp", s="yr", b="vss")),
+        Device("mcr_n", "nmos", size, dict(d="m", g="gln", s="yr", b="vss")),
     )
 
 
@@ -136,9 +138,9 @@ def preset_devices(params):
             Device(f"m{high}_n", "nmos", logic_n, dict(d=high, g=low, s="vss", b="vss")),
         ]
 
-    # boost: the reference's mirror gate pulled towards n1, which raises every bias current for the window
+    # boost: current from vdd into the reference's diode, which raises every bias current for the window
     rows += [
-        Device("mbk", "nmos", boost.kick, dict(d="pref", g="bs", s="kb", b="vss")),
+        Device("mbk", "pmos", boost.kick, dict(d="kb", g="bsb", s="vdd", b="vdd")),
         Device("rbk", "rhigh", boost.kick_r, dict(p="kb", n="n1", b="vss")),
     ]
 
