@@ -155,6 +155,105 @@ def headroom_table(args):
     return 0
 
 
+PRESET_DECK = """.include {netlist}
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vss vss 0 0
+rrfp rfp 0 25
+rrfn rfn 0 25
+rlop lop 0 50
+rlon lon 0 50
+cifp ifp 0 1p
+cifn ifn 0 1p
+xdut vdd vss en rfp rfn lop lon ifp ifn gilbert_mixer
+.control
+op
+print v(ifp) v(xdut.cmr) v(xdut.cmo) @n.xdut.xmcc.nsg13_lv_pmos[ids]
+.endc
+"""
+
+
+def held(netlist, folder):
+    """The netlist with the preset held on: the delay's far end at vss, so that pr stays high, and its tap at
+    vdd, so that the boost stays off."""
+    text = Path(netlist).read_text()
+    start = text.find(".SUBCKT gilbert_mixer\n")
+    if start < 0:
+        raise prelayout.StudyError(f"{netlist}: no subcircuit gilbert_mixer")
+    end = text.index(".ENDS", start)
+    path = Path(folder) / "preset_held.spice"
+    path.write_text(text[:end] + "vhold_dl dl vss 0\nvhold_dm dm vdd 0\n" + text[end:])
+    return path
+
+
+def preset_point(corner, netlist, folder):
+    found = {}
+    for state, path in (("closed", netlist), ("preset", held(netlist, folder))):
+        output = simulate.run(Path(folder) / state, f"preset against the closed loop at {corner['name']}",
+                              simulate.corner_header(corner), PRESET_DECK.format(netlist=path, vdd=corner["vdd"]))
+        found[state] = {"if_cm_v": simulate.printed(output, "v(ifp)"), "target_v": simulate.printed(output,
+                                                                                                   "v(xdut.cmr)"),
+                        "correction_ua": abs(simulate.printed(output, "@n.xdut.xmcc.nsg13_lv_pmos[ids]")) * 1e6}
+    return found
+
+
+def preset_table(args):
+    """The IF common mode that the preset leaves, against the closed loop's, at the operating point of every
+    corner: what the loop has left to correct after the preset, at nominal."""
+    netlist = Path(args.netlist).resolve() if args.netlist else \
+        study_netlists(design.MIXER_B, Path(args.out) / "preset", args.extracted)["estimate"]
+    table = divider.corners()
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(lambda corner: preset_point(corner, netlist, Path(args.out) / "preset" /
+                                                          corner["name"]), table))
+    print(f"Preset against the closed loop, {netlist}")
+    print()
+    print("| corner | target V | IF CM, loop closed V | correction, loop closed uA | IF CM, preset V "
+          "| correction, preset uA | preset less closed mV |")
+    print("|---" * 7 + "|")
+    for corner, values in zip(table, found):
+        closed, preset = values["closed"], values["preset"]
+        print(f"| {corner['name']} | {closed['target_v']:.4f} | {closed['if_cm_v']:.4f} "
+              f"| {closed['correction_ua']:.2f} | {preset['if_cm_v']:.4f} | {preset['correction_ua']:.2f} "
+              f"| {(preset['if_cm_v'] - closed['if_cm_v']) * 1e3:.1f} |")
+    return 0
+
+
+def tilt_body(cload, rdiff):
+    """The flatness deck with another IF load."""
+    text = simulate.body(ROOT / "benches" / "flatness.sp")
+    for line in ("cifp ifp 0 1p", "cifn ifn 0 1p"):
+        if line not in text:
+            raise prelayout.StudyError(f"benches/flatness.sp: no '{line}' line")
+        text = text.replace(line, line.replace("1p", cload))
+    return text.replace("cifn ifn 0", f"rifd ifp ifn {rdiff}\ncifn ifn 0", 1)
+
+
+def tilt_table(args):
+    """The flatness bench's tilt at the largest IF load of the operating conditions, at every corner."""
+    from cusp_cells.measure import flatness
+
+    netlist = Path(args.netlist).resolve() if args.netlist else \
+        study_netlists(design.MIXER_B, Path(args.out) / "tilt", args.extracted)["estimate"]
+    table = divider.corners()
+
+    def one(corner):
+        folder = Path(args.out) / "tilt" / corner["name"]
+        simulate.run(folder, f"flatness at {args.cload} and {args.rdiff} at {corner['name']}",
+                     simulate.corner_header(corner), f".include {netlist}", tilt_body(args.cload, args.rdiff))
+        return flatness.measure(folder)
+
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(one, table))
+    print(f"Tilt over IF 5 MHz to 15 MHz with {args.cload} a pin and {args.rdiff} across the pins, {netlist}")
+    print()
+    print("| corner | tilt dB |")
+    print("|---|---|")
+    for corner, values in zip(table, found):
+        print(f"| {corner['name']} | {values['tilt_db']:.2f} |")
+    return 0
+
+
 def front(args):
     """Input divider and gain at every corner for a range of coupling arrays, with the wiring estimate."""
     variants = {}
@@ -195,8 +294,14 @@ def main(argv=None):
     quad = commands.add_parser("headroom")
     quad.add_argument("--netlist", help="a study netlist; by default revision B with its wiring estimate")
     quad.add_argument("--levels", default="0.283,0.4,0.566")
+    preset = commands.add_parser("preset")
+    preset.add_argument("--netlist", help="a study netlist; by default revision B with its wiring estimate")
+    slope = commands.add_parser("tilt")
+    slope.add_argument("--netlist", help="a study netlist; by default revision B with its wiring estimate")
+    slope.add_argument("--cload", default="5p")
+    slope.add_argument("--rdiff", default="10k")
     args = parser.parse_args(argv)
-    return {"front": front, "headroom": headroom_table}[args.command](args)
+    return {"front": front, "headroom": headroom_table, "preset": preset_table, "tilt": tilt_table}[args.command](args)
 
 
 if __name__ == "__main__":
