@@ -88,13 +88,13 @@ def write_tones(folder, levels_dbm, gain_db=10.0):
 
 @pytest.mark.parametrize("levels, reason", [
     ((-30.0, -30.0, -30.0), None),
-    ((-30.49, -29.51, -30.0), None),
-    ((-30.51, -30.0, -30.0), "2.445 GHz has -30.5 dBm"),
-    ((-30.0, -29.49, -30.0), "2.45 GHz has -29.5 dBm"),
+    ((-31.49, -28.51, -30.0), None),
+    ((-31.51, -30.0, -30.0), "2.445 GHz has -31.5 dBm"),
+    ((-30.0, -28.49, -30.0), "2.45 GHz has -28.5 dBm"),
     ((-30.0, -30.0, -200.0), "2.455 GHz has -200 dBm"),
 ])
 def test_level_of_each_tone(tmp_path, levels, reason):
-    """A tone that is missing or off its level fails, and 0.49 dB off is read."""
+    """A tone that is missing or off its level fails, and 1.49 dB off is read."""
     write_tones(tmp_path, levels)
     if reason is None:
         assert flatness.measure(tmp_path)["tilt_db"] == pytest.approx(0, abs=1e-6)

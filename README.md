@@ -100,7 +100,11 @@ extracts the mixer and holds its LO-to-RF gate coupling to the layout's rule (do
 the quad's offset sensitivity study, `make study-mixer` the mixer's operating points and gain model,
 `make study-crossings` the mixer's benches on its extracted layout and the primitives' balance benches on their
 extracted cells at the corners that the specification leaves out, and
-`make study-prelayout` the mixer's benches with a wiring estimate taken from the primitives' extracted netlists.
+`make study-prelayout` the benches of revision B of the mixer (gilbert_mixer_b, schematic only) with a wiring
+estimate taken from the primitives' extracted netlists (`PRELAYOUT_CELL=gilbert_mixer` runs revision A).
+`benches/revision_b.py` holds revision B's own studies (coupling size, quad headroom, the preset and the tilt at the
+largest IF load), and `benches/loop_gain.py --netlist NETLIST` the loop gain of its IF common-mode loop by double
+injection.
 `make picture` renders the layouts of diff_pair_n, mim_array and gilbert_mixer to doc/pictures/ with KLayout.
 The studies are kept out of CI. After a sign-off run, `.venv/bin/python benches/sim_cost.py build/signoff/mixer`
 gives the points and seconds of every bench run from ngspice's rusage, and
