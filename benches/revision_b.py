@@ -182,6 +182,7 @@ def held(netlist, folder):
         raise prelayout.StudyError(f"{netlist}: no subcircuit gilbert_mixer")
     end = text.index(".ENDS", start)
     path = Path(folder) / "preset_held.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text[:end] + "vhold_dl dl vss 0\nvhold_dm dm vdd 0\n" + text[end:])
     return path
 
