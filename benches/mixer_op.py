@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
 from cusp_cells import simulate  # noqa: E402
-from cusp_cells.design import MIXER  # noqa: E402
+from cusp_cells.design import MIXER, MIXER_B  # noqa: E402
 
 IF_LOAD_F = 1e-12
 
@@ -93,10 +93,10 @@ def hand_gain(point, load_ohm, dividers, if_f, rf_hz=2.45e9, if_hz=10e6):
     }
 
 
-def rows(corner, point, probed):
+def rows(corner, point, probed, params=MIXER):
     scale = divider.CAP_SCALE[corner.get("cap", "typ")]
     load = (corner["vdd"] - point["ifcm"]) / (2 * point["ms1_ids"])
-    if_f = divider.mim(MIXER.if_filter, scale) + IF_LOAD_F
+    if_f = divider.mim(params.if_filter, scale) + IF_LOAD_F
     gain, parts = hand_gain(point, load, (probed["nmos"], probed["pmos"]), if_f)
     return load, if_f, gain, parts
 
@@ -105,7 +105,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python benches/mixer_op.py")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "spice" / "gilbert_mixer.spice"))
     parser.add_argument("--out", default=str(ROOT / "build" / "study" / "mixer_op"))
+    parser.add_argument("--revision", choices=("a", "b"), default="a",
+                        help="the sizes of the hand model's IF filter: revision A or B")
     args = parser.parse_args(argv)
+    params = MIXER_B if args.revision == "b" else MIXER
 
     table = list(corners())
     with ThreadPoolExecutor(2) as pool:
@@ -126,7 +129,7 @@ def main(argv=None):
     print("|---" * 12 + "|")
     for corner, point in zip(table, points):
         found = probed[corner["name"]]
-        load, if_f, gain, parts = rows(corner, point, found)
+        load, if_f, gain, parts = rows(corner, point, found, params)
         print(f"| {corner['name']} | {point['mn1_gm'] * 1e3:.2f} | {point['mb1_gm'] * 1e3:.2f} | {load:.0f} "
               f"| {found['nmos']:.3f} | {found['pmos']:.3f} "
               f"| {parts['divider_db']:.2f} | {parts['division_db']:.2f} | {parts['slope_db']:.2f} "

@@ -1,5 +1,7 @@
 import argparse
+import cmath
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -255,6 +257,70 @@ def tilt_table(args):
     return 0
 
 
+RIPPLE_PROBES = ["v(vdd)", "v(ifp)", "v(ifn)", "v(xdut.gpp)", "v(xdut.m)", "v(xdut.nbias)", "v(xdut.cmo)"]
+RIPPLE_DATA = "ripple_nodes.dat"
+
+
+def ripple_body():
+    """The ripple deck with the bias nodes written beside its own data."""
+    text = simulate.body(ROOT / "benches" / "ripple.sp")
+    lines = text.splitlines()
+    index = next((number for number, line in enumerate(lines) if line.startswith("wrdata ripple.dat")), None)
+    if index is None:
+        raise prelayout.StudyError("benches/ripple.sp: no 'wrdata ripple.dat' line")
+    extra = ["setplot tran1", f"linearize {' '.join(RIPPLE_PROBES)}",
+             f"wrdata {RIPPLE_DATA} {' '.join(RIPPLE_PROBES)}"]
+    return "\n".join(lines[:index + 1] + extra + lines[index + 1:])
+
+
+def ripple_transfer(table, start=100e-9, stop=200e-9, frequency=10e6):
+    """Each node's 10 MHz ripple as a phasor over the supply's: the IF common mode and difference, and the
+    source-to-gate voltage of the bleeding gate gpp, of m and of the correction device's gate cmo, and nbias."""
+    from cusp_cells.measure.spectrum import window
+
+    picked, times = window(table, start, stop, RIPPLE_PROBES)
+    supply = divider.phasor(picked["v(vdd)"], times, frequency)
+    if abs(supply) < 1e-6:
+        raise MeasureError(f"no ripple on vdd ({abs(supply):.3g} V at {frequency:g} Hz)")
+    series = {
+        "if_cm": [(p + n) / 2 for p, n in zip(picked["v(ifp)"], picked["v(ifn)"])],
+        "if_diff": [p - n for p, n in zip(picked["v(ifp)"], picked["v(ifn)"])],
+        "vsg_gpp": [s - g for s, g in zip(picked["v(vdd)"], picked["v(xdut.gpp)"])],
+        "vsg_m": [s - g for s, g in zip(picked["v(vdd)"], picked["v(xdut.m)"])],
+        "vsg_cmo": [s - g for s, g in zip(picked["v(vdd)"], picked["v(xdut.cmo)"])],
+        "nbias": picked["v(xdut.nbias)"],
+    }
+    return {name: divider.phasor(values, times, frequency) / supply for name, values in series.items()}
+
+
+def ripple_table(args):
+    """How 10 mV of 10 MHz on vdd reaches the bias nodes and the IF common mode, at every corner, without
+    mismatch."""
+    netlist = Path(args.netlist).resolve() if args.netlist else \
+        study_netlists(design.MIXER_B, Path(args.out) / "ripple", args.extracted)["estimate"]
+    if args.held:
+        netlist = held(netlist, Path(args.out) / "ripple")
+    table = divider.corners()
+
+    def one(corner):
+        folder = Path(args.out) / "ripple" / corner["name"]
+        simulate.run(folder, f"ripple at {corner['name']}", simulate.corner_header(corner), f".include {netlist}",
+                     ripple_body())
+        return ripple_transfer(read_table(folder / RIPPLE_DATA, ["time", *RIPPLE_PROBES]))
+
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(one, table))
+    print(f"Supply ripple at 10 MHz over the supply's, magnitude and phase in degrees, {netlist}")
+    print()
+    names = ["if_cm", "vsg_gpp", "vsg_m", "nbias", "vsg_cmo"]
+    print("| corner | " + " | ".join(names) + " |")
+    print("|---" * (len(names) + 1) + "|")
+    for corner, values in zip(table, found):
+        print(f"| {corner['name']} | " + " | ".join(f"{abs(values[name]):.3f} at {math.degrees(cmath.phase(values[name])):.0f}"
+                                                   for name in names) + " |")
+    return 0
+
+
 def front(args):
     """Input divider and gain at every corner for a range of coupling arrays, with the wiring estimate."""
     variants = {}
@@ -301,8 +367,12 @@ def main(argv=None):
     slope.add_argument("--netlist", help="a study netlist; by default revision B with its wiring estimate")
     slope.add_argument("--cload", default="5p")
     slope.add_argument("--rdiff", default="10k")
+    ripple = commands.add_parser("ripple")
+    ripple.add_argument("--netlist", help="a study netlist; by default revision B with its wiring estimate")
+    ripple.add_argument("--held", action="store_true", help="with the preset held, so that the loop does not act")
     args = parser.parse_args(argv)
-    return {"front": front, "headroom": headroom_table, "preset": preset_table, "tilt": tilt_table}[args.command](args)
+    return {"front": front, "headroom": headroom_table, "preset": preset_table, "tilt": tilt_table,
+            "ripple": ripple_table}[args.command](args)
 
 
 if __name__ == "__main__":

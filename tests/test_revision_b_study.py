@@ -135,3 +135,38 @@ def test_held_preset(tmp_path):
 
 def test_bench_names_follow_the_configuration():
     assert prelayout.bench_names() == ["conversion", "twotone", "enable", "powerdown", "offset", "flatness", "ripple"]
+
+
+def test_ripple_transfer_against_known_phasors():
+    """A supply of 10 mV at 10 MHz and nodes of known gain and phase read back as those ratios."""
+    table = {name: [] for name in ["time", *revision_b.RIPPLE_PROBES]}
+    for index in range(int(round(120e-9 / STEP))):
+        moment = 90e-9 + index * STEP
+        angle = 2 * math.pi * 10e6 * moment
+        ripple = 0.01 * math.sin(angle)
+        table["time"].append(moment)
+        table["v(vdd)"].append(1.2 + ripple)
+        table["v(ifp)"].append(0.85 + 2.5 * 0.01 * math.sin(angle + math.radians(60)) + 1e-4 * math.sin(angle))
+        table["v(ifn)"].append(0.85 + 2.5 * 0.01 * math.sin(angle + math.radians(60)) - 1e-4 * math.sin(angle))
+        table["v(xdut.gpp)"].append(0.65 + ripple - 0.5 * ripple)
+        table["v(xdut.m)"].append(0.65 + 0.7 * ripple)
+        table["v(xdut.nbias)"].append(0.55 + 0.05 * 0.01 * math.sin(angle - math.radians(20)))
+        table["v(xdut.cmo)"].append(0.7 + ripple)
+    found = revision_b.ripple_transfer(table)
+    assert abs(found["if_cm"]) == pytest.approx(2.5, rel=1e-3)
+    assert math.degrees(math.atan2(found["if_cm"].imag, found["if_cm"].real)) == pytest.approx(60, abs=0.1)
+    assert abs(found["if_diff"]) == pytest.approx(0.02, rel=1e-3)
+    assert abs(found["vsg_gpp"]) == pytest.approx(0.5, rel=1e-3)
+    assert abs(found["vsg_m"]) == pytest.approx(0.3, rel=1e-3)
+    assert math.degrees(math.atan2(found["nbias"].imag, found["nbias"].real)) == pytest.approx(-20, abs=0.1)
+    assert abs(found["vsg_cmo"]) < 1e-6
+
+
+def test_ripple_transfer_refuses_a_quiet_supply():
+    table = {name: [] for name in ["time", *revision_b.RIPPLE_PROBES]}
+    for index in range(int(round(120e-9 / STEP))):
+        table["time"].append(90e-9 + index * STEP)
+        for name in revision_b.RIPPLE_PROBES:
+            table[name].append(1.0)
+    with pytest.raises(MeasureError, match="no ripple on vdd"):
+        revision_b.ripple_transfer(table)
