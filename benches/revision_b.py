@@ -321,6 +321,19 @@ def ripple_table(args):
     return 0
 
 
+def held_bench(args):
+    """One bench through signoff sim with the preset held on, so that the loop's correction stays at its preset."""
+    netlist = Path(args.netlist).resolve() if args.netlist else \
+        study_netlists(design.MIXER_B, Path(args.out) / "held", args.extracted)["estimate"]
+    path = held(netlist, Path(args.out) / "held")
+    options = (["--corner", args.corner] if args.corner else []) + ["--samples", "0"]
+    printed, _ = signoff_sim("held", path, args.bench, *options)
+    print(f"{args.bench} with the preset held, {netlist}")
+    for where, values in printed.items():
+        print(f"{where}: " + ", ".join(f"{name}={value}" for name, value in values.items()))
+    return 0
+
+
 def front(args):
     """Input divider and gain at every corner for a range of coupling arrays, with the wiring estimate."""
     variants = {}
@@ -370,9 +383,13 @@ def main(argv=None):
     ripple = commands.add_parser("ripple")
     ripple.add_argument("--netlist", help="a study netlist; by default revision B with its wiring estimate")
     ripple.add_argument("--held", action="store_true", help="with the preset held, so that the loop does not act")
+    hold = commands.add_parser("held")
+    hold.add_argument("bench")
+    hold.add_argument("--netlist", help="a study netlist; by default revision B with its wiring estimate")
+    hold.add_argument("--corner")
     args = parser.parse_args(argv)
     return {"front": front, "headroom": headroom_table, "preset": preset_table, "tilt": tilt_table,
-            "ripple": ripple_table}[args.command](args)
+            "ripple": ripple_table, "held": held_bench}[args.command](args)
 
 
 if __name__ == "__main__":
