@@ -315,3 +315,129 @@ netlist, and from writing the mixer's faults.
      - minor
      - The loop has a name of its own.
      - tests/test_public_api.py: every subcircuit of the mixer's netlist carries the mixer's name
+
+Review of revision B
+--------------------
+
+The plan's revision B (its five added rows and its design direction) was reviewed by reading and hand calculation
+(V1 to V8), and a review of the first extracted layout under a receiver's conditions found the causes in the second
+table. Revision B is a schematic so far (gilbert_mixer_b), so the covering runs are on the schematic with the wiring
+estimate of its compact floorplan (mixer notes, Revision B), and the extracted layout is open for every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - V1
+     - The five rows as first drafted cost 2,300 core seconds, so CI on two cores would take 66 to 72 minutes.
+     - serious
+     - None yet in this revision. Revision B is not in signoff/mixer.toml, and its cost a point is measured on its
+       extracted netlist with its layout.
+     - open
+   * - V2
+     - A psrr of 40 dB cannot be met with the bleeding gates behind their resistors and coupled to RF pins that
+       are ground at 10 MHz, and a loop slow enough to be stable does not help at 10 MHz.
+     - serious
+     - Confirmed. Gate resistors of 2.5 kΩ and a 1/8 replica leave 0.45 to 0.64 of the ripple on the bleeding
+       gates' VSG and 2.3 to 3.7 times the ripple on the IF common mode. The analysis proposes a binding limit of
+       at least 30 dB at tt over 10 samples, which the design meets with 4.4 dB to spare; the stretch row's 40 dB
+       stays unmet.
+     - ``make study-prelayout`` at commit 1d9810b: 34.37 dB to 48.70 dB over 10 samples at tt with the estimate;
+       ``benches/revision_b.py ripple`` at commit 5849d83
+   * - V3
+     - Coupling capacitors twice as large double the charge that the slew-limited bias nodes move at enable, and a
+       loop that pulls the IF common mode by 0.3 V after en takes about 220 ns of its own.
+     - serious
+     - An EN-timed boost (the reference kicked from VDD, nbias, m and the preset node pulled onto copies of their
+       own devices) and a preset that sets the loop's output to its nominal correction before the loop starts.
+     - ``make study-prelayout``: enable settling 69.7 ns to 114.9 ns with the estimate; ``benches/revision_b.py
+       preset`` at commit 45421cf: the preset within 7.2 mV of the closed loop at every corner
+   * - V4
+     - With 5 pF a pin and 10 kΩ across the pins the output pole is 30 MHz to 33 MHz whatever the filter, so a
+       flatness row at that load cannot be met.
+     - serious
+     - if_flatness is held at the bench's 1 pF load with a 0.69 pF filter; the tilt at the largest load is a
+       datasheet figure.
+     - ``make study-prelayout``: 0.11 dB to 0.21 dB with the estimate; ``benches/revision_b.py tilt`` at commit
+       736a39f: 0.63 dB to 0.98 dB at 5 pF and 10 kΩ
+   * - V5
+     - A loop tuned to 45° at 1 pF keeps 33° to 36° at 5 pF, and a loop broken at an amplifier's output measures a
+       different loop.
+     - serious
+     - The loop gain is taken by double injection at the correction device's gate, at both loads and every
+       corner, and the compensation has a zero.
+     - ``benches/loop_gain.py`` at commit 736a39f: 67.7° to 78.3° at 4.9 MHz to 5.2 MHz; tests/test_loop_gain.py
+       against an ideal two-pole loop
+   * - V6
+     - A divider of 0.9 needs about 2.0 pF and 1.65 pF and lowers the pin-referred IIP3 by 2.2 dB.
+     - minor
+     - 1.34 pF and 1.21 pF for a divider of 0.855 to 0.883 by probe. The intercept at ff_cold is −2.58 dBm, under
+       the −2 dBm margin goal, against the −5 dBm limit.
+     - ``benches/revision_b.py front --twotone`` at commit 45421cf, three coupling sizes at every corner
+   * - V7
+     - psrr at tt misses ff_cold, about 2 dB worse.
+     - minor
+     - Confirmed at 4 dB: the worst of 10 samples at ff_cold is 30.3 dB. The proposed limit at tt holds there with
+       0.3 dB.
+     - ``signoff sim`` of the study's estimate configuration, ripple at ff_cold with 10 samples, at commit 736a39f
+   * - V8
+     - An area of 0.04 mm² needs about 70 % of the cell covered by instances.
+     - minor
+     - None in this revision, which has no layout.
+     - open
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Case on revision A's extracted layout
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - Q2
+     - Mismatch at ss_hot: gain 10.77 dB to 13.12 dB over 8 samples, mean less 3σ 9.96 dB; IF common mode 0.52 V
+       to 0.68 V.
+     - serious
+     - An IF common-mode loop into m holds the IF common mode, and the larger divider raises the gain.
+     - ``make study-prelayout``: gain_mismatch 14.35 dB with the estimate (30 samples at ss_hot)
+   * - Q3
+     - LO 3 dB above nominal at ss_hot: 10.69 dB, the quad node at 0.42 V and the switches with 0.12 V at the LO
+       peak.
+     - serious
+     - The loop holds the IF common mode, the target is 30 mV higher (rcm 33 µm) and the quad node 30 mV lower
+       (rx 16 µm).
+     - ``make study-prelayout``: 15.17 dB with the estimate; ``benches/revision_b.py headroom`` at commit
+       736a39f: 0.170 V at the LO peak
+   * - Q3
+     - IF load of 5 pF a pin and 10 kΩ across the pins at ss_hot: 10.73 dB.
+     - serious
+     - The larger divider and the filter; the output resistance is unchanged.
+     - ``make study-prelayout``: 13.65 dB with the estimate
+   * - Q3
+     - RF at 2.445 GHz and 2.455 GHz: the IF pole near 28 MHz tilts the gain by 0.9 dB.
+     - serious
+     - cf of 0.69 pF a side, a pole near 80 MHz at the 1 pF load.
+     - ``make study-prelayout``: if_flatness 0.11 dB to 0.21 dB with the estimate
+   * - Q4
+     - RF gate voltage over RF pin voltage 0.75 and 0.77 on the schematic, 0.70 and 0.74 extracted.
+     - serious
+     - Couplings of 1.34 pF and 1.21 pF.
+     - ``benches/revision_b.py front``: 0.855 to 0.883 with the estimate
+   * - Q4
+     - 74 fF of extracted wiring on each quad node (1.0 dB) and long PMOS gate lanes (0.7 dB).
+     - serious
+     - The estimate of the compact floorplan routes xp and xn over 15 µm (1.1 fF) and the gate lanes over 25 µm.
+       The pairs' and the quad's own cells still put 66 fF on each quad node, so the floorplan's 30 fF holds for
+       the routes only, unless the pairs' drain wiring is redrawn.
+     - ``make study-prelayout``: 68 fF on each quad node in the estimate; the layout is open
+   * - ripple
+     - 10 mV at 10 MHz on vdd at tt: 29 mV of IF common mode, 26 µV to 262 µV differential over 6 samples.
+     - serious
+     - See V2.
+     - See V2
