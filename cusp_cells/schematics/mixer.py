@@ -170,7 +170,8 @@ def loop_devices(params):
     width, length, fingers = loop.correction
     return (
         # Cascode bias: two diodes on one unit, so that a cascode on ncas holds its sink at the reference diode's
-        # drain voltage. Without it the target's sink drew 0.93 to 1.03 units for one at the four corners.
+        # drain voltage. Without a cascode the target's sink drew 1.08 to 1.37 units for one across the corners,
+        # because its drain sat 0.2 V to 0.6 V above n1.
         Device("mnb_b", "nmos", params.reference_unit, dict(d="nct", g="nct", s="vss", b="vss")),
         Device("mnb_t", "nmos", loop.cascode, dict(d="ncas", g="ncas", s="nct", b="vss")),
 
@@ -196,7 +197,7 @@ def loop_devices(params):
         Device("rcc", "rhigh", loop.correction_r, dict(p="vdd", n="cs", b="vss")),
         Device("mcc", "pmos", loop.correction, dict(d="m", g="cmo", s="cs", b="vdd")),
 
-        # preset: copies of the correction at one unit each, switched onto the amplifier output
+        # preset: copies of the correction at its nominal current, switched onto the amplifier output
         Device("mpv", "pmos", (width, length, fingers * copies), dict(d="pv", g="pv", s="ps", b="vdd")),
         *(Device(f"rpv{index}", "rhigh", loop.correction_r, dict(p="vdd", n="ps", b="vss"))
           for index in range(copies)),
@@ -206,8 +207,8 @@ def loop_devices(params):
         Device("mpp_n", "nmos", loop.switch, dict(d="cmo", g="pr", s="pv", b="vss")),
         Device("mpp_p", "pmos", loop.switch, dict(d="cmo", g="prb", s="pv", b="vdd")),
     ) + ((
-        # The preset replica's gates hold about a picofarad, which its own units would take 40 ns to pull down, so
-        # the boost overdrives it and the diode brings it back up once the boost ends.
+        # The preset replica's gates hold about 2 pF, which its own sink would take about 20 ns to pull down from
+        # vdd, so the boost overdrives it and the diode brings it back up once the boost ends.
         Device("rpb", "rhigh", params.boost.preset_pull_r, dict(p="pv", n="pb", b="vss")),
         Device("mpb", "nmos", params.boost.pull, dict(d="pb", g="bs", s="vss", b="vss")),
     ) if params.boost else ())
