@@ -118,11 +118,11 @@ the guard-ring check on the file it writes:
 
 It prints ``PASS own_ringed.gds: 1 NMOS region in a p ring tied to vss``. A cell from a GDS file of one's own is
 read into the same layout with ``layout.read(path)`` and taken by name with ``layout.cell(name)``. The box must
-clear the cell's devices by the kit's spacings, because the ring is drawn exactly on it. The example keeps the
-0.8 µm margin of the project's test cell, and KLayout 0.30.8 found no error in its output with the kit's decks
-ihp-sg13g2.drc and sg13g2_maximal.drc, run by hand on 2026-12-23 in flat mode with the recommended rules. Each
-ring needs a name of its own in the layout, and its supply label must be in the top cell, where LVS and the
-guard-ring check look for it.
+clear the cell's devices by the kit's spacings, because the ring is drawn exactly on it. The example keeps the 0.8
+µm margin of the project's test cell, and KLayout 0.30.8 found no error in its output with the kit's decks ihp-
+sg13g2.drc and sg13g2_maximal.drc, in flat mode with the recommended rules, in a run outside CI on 2026-12-23 whose
+script was not kept. Each ring needs a name of its own in the layout, and its supply label must be in the top cell,
+where LVS and the guard-ring check look for it.
 
 Worked example
 --------------
