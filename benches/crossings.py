@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from cusp_cells import simulate  # noqa: E402
 
-# the crossings that the specification's corners leave out
+# the crossings that the specification's corners leave out; the mixer's sign-off also holds ss_cold_wcs as a corner
 CROSSINGS = [
     {"name": "ss_cold_low", "process": "ss", "temp": -40, "vdd": 1.08, "res": "bcs", "cap": "wcs"},
     {"name": "ff_hot_low", "process": "ff", "temp": 85, "vdd": 1.08, "res": "wcs", "cap": "bcs"},
@@ -19,6 +19,8 @@ CROSSINGS = [
     {"name": "ss_hot_passives", "process": "ss", "temp": 85, "vdd": 1.08, "res": "wcs", "cap": "bcs"},
     {"name": "ff_cold_passives", "process": "ff", "temp": -40, "vdd": 1.32, "res": "bcs", "cap": "bcs"},
     {"name": "ff_hot_passives", "process": "ff", "temp": 85, "vdd": 1.32, "res": "bcs", "cap": "wcs"},
+    {"name": "ss_cold_wcs", "process": "ss", "temp": -40, "vdd": 1.08, "res": "wcs", "cap": "wcs"},
+    {"name": "ss_hot_wcs", "process": "ss", "temp": 85, "vdd": 1.08, "res": "wcs", "cap": "wcs"},
 ]
 BENCHES = {
     "conversion": ("gain_db", "idd_ma"),
