@@ -113,6 +113,8 @@ class MixerParams:
     logic_p: tuple = (1.0, 0.13, 1)
     logic_n: tuple = (0.5, 0.13, 1)
     lo_rest: tuple = (0.15, 20.0, 1)
+    # side of the cmim that couples the fall of enb into the reference mirror's gate when en rises; None leaves it out
+    kick_side: Optional[float] = 16.0
 
     # revision B; None keeps the part of revision A
     coupling_n: Optional[MimParams] = None
@@ -149,6 +151,7 @@ MIXER_B = replace(
     mirror_extra=("ncas",),
     loop=LoopParams(),
     boost=BoostParams(),
+    kick_side=None,
 )
 
 NMOS_RING = RingParams(kind="p", width=1.0, contact_rows=2)

@@ -76,10 +76,64 @@ def test_left_edge_clear_but_for_ports(block):
     assert (region(layout, drawn_block.cell, "Metal2") & edge).count() == len(BIAS_PORTS)
 
 
-def test_no_metal_above_metal3(block):
-    layout, drawn_block = block
+def test_no_metal_above_metal3_without_the_kick_capacitor():
+    layout, drawn_block = drawn(dataclasses.replace(design.MIXER, kick_side=None))
     for name in UPPER_LAYERS:
         assert region(layout, drawn_block.cell, name).is_empty(), name
+
+
+def test_upper_metals_only_at_the_kick_capacitor(block):
+    """Metal4 to TopMetal1 lie in the band of the kick capacitor's plates, and nothing is drawn on TopMetal2, where
+    the mixer runs its supply straps over the block."""
+    layout, drawn_block = block
+    mim = region(layout, drawn_block.cell, "MIM")
+    assert mim.count() == 1
+    plate = region(layout, drawn_block.cell, "Metal5").bbox()
+    band = db.Region(db.Box(drawn_block.cell.bbox().left, plate.bottom, mim.bbox().right + 600, plate.top))
+    for name in UPPER_LAYERS:
+        shapes = region(layout, drawn_block.cell, name)
+        if name in ("TopVia2", "TopMetal2"):
+            assert shapes.is_empty(), name
+        else:
+            assert not shapes.is_empty(), name
+            assert (shapes - band).is_empty(), name
+
+
+def test_kick_capacitor_is_the_size_asked_for():
+    for side in (12.0, 15.0):
+        layout, drawn_block = drawn(dataclasses.replace(design.MIXER, kick_side=side))
+        mim = region(layout, drawn_block.cell, "MIM").bbox()
+        assert (round(mim.width() * layout.dbu, 3), round(mim.height() * layout.dbu, 3)) == (side, side)
+
+
+def test_kick_capacitor_needs_the_trunks_to_overlap():
+    layout = new_layout()
+    cell = layout.create_cell("kick_test")
+    device = next(device for device in bias_devices() if device.name == "ckick")
+    trunks = {"pref": Rect(10.0, 0, 10.5, 0), "enb": Rect(11.0, 0, 11.5, 0)}
+    with pytest.raises(ValueError, match="overlap by 2.00 um"):
+        bias.kick_capacitor(cell, device, trunks, {"pref": (0.0, 12.0), "enb": (10.0, 30.0)}, 20.0)
+    # the same trunks the other way round
+    with pytest.raises(ValueError, match="overlap by 2.00 um"):
+        bias.kick_capacitor(cell, device, trunks, {"enb": (0.0, 12.0), "pref": (10.0, 30.0)}, 20.0)
+    bias.kick_capacitor(cell, device, trunks, {"pref": (0.0, 30.0), "enb": (0.0, 30.0)}, 20.0)
+
+
+def test_kick_capacitor_is_drawn_square_only():
+    device = next(device for device in bias_devices() if device.name == "ckick")
+    oblong = dataclasses.replace(device, size=(15.0, 12.0))
+    layout = new_layout()
+    trunks = {"pref": Rect(10.0, 0, 10.5, 0), "enb": Rect(11.0, 0, 11.5, 0)}
+    with pytest.raises(ValueError, match="drawn square"):
+        bias.kick_capacitor(layout.create_cell("kick_test"), oblong, trunks, {"pref": (0.0, 30.0), "enb": (0.0, 30.0)},
+                            20.0)
+
+
+def test_rows_refuse_a_capacitor_with_other_terminals():
+    devices = {device.name: device for device in bias_devices()}
+    devices["ckick"] = dataclasses.replace(devices["ckick"], connections=dict(p="pref", n="enb", b="vss"))
+    with pytest.raises(ValueError, match="not p and n"):
+        bias.check_rows(devices)
 
 
 def activ_heights(layout, cell):

@@ -6,8 +6,9 @@ from .. import design
 from ..kit import RULES
 from ..schematics.mixer import BIAS_PORTS, bias_devices
 from .devices import GATE_TAP, bar_span, contacted_bar, mos_unit
-from .draw import Block, Rect, drawn_bbox, nm, pcell, place, rect, region, snap, via
+from .draw import Block, Rect, cut_array, drawn_bbox, nm, pcell, place, rect, region, snap, via
 from .guard_ring import guard_ring, ringed
+from .mim import mim_unit
 from .mirror import mirror as mirror_core
 from .rows import gate_stub, strip_to_track
 
@@ -38,6 +39,12 @@ DEVICE_GAP = 0.6
 RESISTOR_GAP = 1.0
 STUB_OVERLAP = 0.1
 MIN_TRACK_LENGTH = 1.0
+
+# the kick capacitor over the rows, its plates led out to the left on Metal4
+KICK_INSET = 4.0
+KICK_TAB = 1.0
+KICK_WIRE = 0.5
+KICK_PAD_GAP = 0.3
 
 
 @dataclass
@@ -86,14 +93,22 @@ def trunk_nets(devices):
     return list(BIAS_PORTS) + internal
 
 
+def over_rows(devices):
+    """Devices drawn over the rows rather than in them: the cmim capacitors."""
+    return [name for name, device in devices.items() if device.kind == "cmim"]
+
+
 def check_rows(devices):
-    placed = [name for _, names in ROWS for name in names]
+    placed = [name for _, names in ROWS for name in names] + over_rows(devices)
     missing = sorted(set(devices) - set(placed))
     unknown = sorted(set(placed) - set(devices))
     doubled = sorted({name for name in placed if placed.count(name) > 1})
     if missing or unknown or doubled:
         raise ValueError(f"bias rows do not match the schematic: missing {missing}, unknown {unknown}, "
                          f"placed twice {doubled}")
+    for name in over_rows(devices):
+        if set(devices[name].connections) != {"p", "n"}:
+            raise ValueError(f"{name} is a cmim with terminals {sorted(devices[name].connections)}, not p and n")
     for kind, names in ROWS:
         for name in names:
             drawn = devices[name].kind
@@ -256,6 +271,53 @@ def mirror_row(layout, name, device, trunks, left):
     return row
 
 
+def kick_capacitor(cell, device, trunks, spans, left):
+    """A cmim over the rows right of the spine. Its plates leave to the left on Metal4 and land on their nets'
+    trunks: the bottom plate on a Metal5 tab, the top plate by TopVia1 onto a Metal5 pad of its own. Both wires lie
+    where the two trunks overlap."""
+    width, length = device.size
+    bottom_net, top_net = device.connections["n"], device.connections["p"]
+    low = max(spans[bottom_net][0], spans[top_net][0])
+    high = min(spans[bottom_net][1], spans[top_net][1])
+    unit = mim_unit(cell.layout(), width)
+    if length != width:
+        raise ValueError(f"{device.name} is drawn square, not {width:g} um by {length:g} um")
+    enclosure = -unit.bottom.x0
+    pad = RULES["tm1_width"]
+
+    # the top plate's pad lies left of the bottom plate, and the bottom plate's tab below it
+    mim_x = snap(left + KICK_INSET + pad + KICK_PAD_GAP + enclosure)
+    mim_y = snap(low + enclosure + KICK_PAD_GAP)
+    tab_y = mim_y - enclosure
+    pad_y = snap(tab_y + KICK_TAB + 2 * RULES["mx_space_wide"])
+    if pad_y + pad > high - KICK_PAD_GAP:
+        raise ValueError(f"the trunks of {bottom_net} and {top_net} overlap by {high - low:.2f} um, too little for "
+                         f"the plates of {device.name}")
+    place(cell, unit.cell, mim_x + unit.origin[0], mim_y + unit.origin[1])
+    plate_x0 = mim_x + unit.bottom.x0
+    pad_x0 = snap(plate_x0 - KICK_PAD_GAP - pad)
+
+    # bottom plate: a Metal5 tab out to the left, Via4 at its end
+    tab = Rect(pad_x0, tab_y, plate_x0 + KICK_TAB, tab_y + KICK_TAB)
+    rect(cell, "Metal5", tab)
+    landings = {bottom_net: via(cell, Rect(pad_x0, tab_y, pad_x0 + pad, tab_y + KICK_TAB), 4)}
+
+    # top plate: TopMetal1 out to a pad, TopVia1 down to Metal5 and Via4 down to Metal4
+    pad_area = Rect(pad_x0, pad_y, pad_x0 + pad, pad_y + pad)
+    rect(cell, "TopMetal1", Rect(pad_x0, pad_y, mim_x + unit.top.x0 + KICK_TAB, pad_y + pad))
+    rect(cell, "Metal5", pad_area)
+    cut_array(cell, "TopVia1", pad_area, RULES["topvia1_size"], RULES["topvia1_space"],
+              max(RULES["topvia1_in_metal5"], RULES["topvia1_in_topmetal1"]))
+    via(cell, pad_area, 4)
+
+    # Metal4 from each landing to its trunk, Via3 on the trunk
+    for net, y in ((bottom_net, tab_y + KICK_TAB / 2), (top_net, pad_y + pad / 2)):
+        trunk = trunks[net]
+        rect(cell, "Metal4", Rect(trunk.x0, y - KICK_WIRE / 2, pad_x0 + pad, y + KICK_WIRE / 2))
+        via(cell, Rect(trunk.x0, y - KICK_WIRE / 2, trunk.x1, y + KICK_WIRE / 2), 3)
+    return landings
+
+
 # block
 
 def bias_block(layout, params=design.MIXER, name="gilbert_mixer_bias"):
@@ -302,10 +364,15 @@ def bias_block(layout, params=design.MIXER, name="gilbert_mixer_bias"):
         y = snap(box.y1 + dy + ROW_SPACE)
 
     # trunks from their lowest to their highest track, with a via stack onto each
+    spans = {}
     for net, column in trunks.items():
         areas = reach[net]
         trunk = Rect(column.x0, min(area.y0 for area in areas), column.x1, max(area.y1 for area in areas))
         rect(cell, "Metal3", trunk)
+        spans[net] = (trunk.y0, trunk.y1)
         for area in areas:
             via(cell, Rect(trunk.x0, area.y0, trunk.x1, area.y1), 2)
+
+    for name in over_rows(devices):
+        kick_capacitor(cell, devices[name], trunks, spans, left)
     return Block(cell, ports)

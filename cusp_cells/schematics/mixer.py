@@ -24,7 +24,8 @@ def device(kind, size):
 
 @dataclass(frozen=True)
 class Device:
-    """One instance: a MOS (finger width, length, fingers), an rppd resistor (width, length) or the bias mirror."""
+    """One instance: a MOS (finger width, length, fingers), a resistor or a cmim (width, length), or the bias
+    mirror."""
 
     name: str
     kind: str
@@ -52,6 +53,11 @@ def bias_devices(params=design.MIXER):
         Device("msu_p", "pmos", params.startup_p, dict(d="sg", g="enb", s="vdd", b="vdd")),
         Device("msu_n", "nmos", params.startup_n, dict(d="sg", g="n1", s="vss", b="vss")),
         Device("msu", "nmos", params.startup_kick, dict(d="pref", g="sg", s="n1", b="vss")),
+    ) + ((
+        # When en rises, the fall of enb takes the mirror's gate down from VDD towards its operating level at once,
+        # where the reference's own current would first slew it through the mirror's dead zone.
+        Device("ckick", "cmim", (params.kick_side, params.kick_side), dict(p="pref", n="enb")),
+    ) if params.kick_side else ()) + (
 
         # power-down pulls: no bias current
         Device("mpd_sg", "nmos", logic_n, dict(d="sg", g="enb", s="vss", b="vss")),
@@ -218,6 +224,10 @@ def generator(row: Device, owner):
     """The instance generator of a row; a subcircuit takes its owner's name."""
     if row.kind in ("rppd", "rhigh"):
         return resistor(row.kind, row.size)
+    if row.kind == "cmim":
+        width, length = row.size
+        # ihp-hdl21 7.0.0 selects no capacitor unless the model is named
+        return h.PhysicalCapacitor(model="cap_cmim", w=width * µ, l=length * µ)
     if row.kind == "mirror":
         return mirror(row.size, name=f"{owner}_{row.name}")()
     return device(row.kind, row.size)
