@@ -315,6 +315,11 @@ netlist, and from writing the mixer's faults.
      - minor
      - The loop has a name of its own.
      - tests/test_public_api.py: every subcircuit of the mixer's netlist carries the mixer's name
+   * - E3
+     - At ss, −40 °C, 1.08 V with both passives at wcs, enable settled in 219.2 ns.
+     - minor
+     - A 16 µm cmim from enb kicks the mirror's gate when en rises.
+     - mixer sign-off, corner ss_cold_wcs: 168.4 ns
 
 Review of revision B
 --------------------

@@ -92,7 +92,7 @@ def test_model_of_wrong_gain_fails_the_comparison(tmp_path):
 def test_check_covers_every_figure_with_all_benches(tmp_path, monkeypatch):
     monkeypatch.setattr(behavioural, "run_bench", lambda folder, osdi, model, bench: {
         "conversion": {"gain_db": 13.49, "idd_ma": 1.845}, "twotone": {"iip3_dbm": 1.95},
-        "enable": {"settle_ns": 155.0}, "powerdown": {"idd_ua": 0.5}}[bench])
+        "enable": {"settle_ns": 97.0}, "powerdown": {"idd_ua": 0.5}}[bench])
     _, found = behavioural.check(tmp_path)
     assert [line.split(":")[0] for line in found] == ["idd_ua"]
 

@@ -12,7 +12,7 @@ kit's SG13_dev PCells and draws its own wiring.
 | cascode-free current mirror | generated, DRC and LVS clean, extracted |
 | LO switching quad | generated, DRC and LVS clean, extracted |
 | MiM capacitor array | generated, DRC and LVS clean, extracted |
-| Gilbert mixer | schematic and layout generated, DRC and LVS clean, every row met on the extracted layout at every corner (SIGNOFF PASS) |
+| Gilbert mixer | schematic and layout generated, DRC and LVS clean, every binding row but if_flatness met on the extracted layout at every corner, if_flatness listed in signoff/pending (SIGNOFF OPEN) |
 
 The design is described in doc/primitives.rst and doc/mixer.rst, cell libraries of one's own in doc/library.rst,
 and the plan's review findings in doc/design_review.rst.
