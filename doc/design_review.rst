@@ -320,6 +320,11 @@ netlist, and from writing the mixer's faults.
      - minor
      - A 16 µm cmim from enb kicks the mirror's gate when en rises.
      - mixer sign-off, corner ss_cold_wcs: 168.4 ns
+   * - E4
+     - The notes paired no LO level with the largest IF load; low LO with it reads 9.53 dB at ss_cold_wcs.
+     - minor
+     - The notes state which pairs hold, and that this one is not an operating condition.
+     - signoff sim, conversion at ss_cold_wcs
 
 Review of revision B
 --------------------
