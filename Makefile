@@ -115,6 +115,8 @@ signoff: views check-guardring check-coupling
 	signoff run signoff/primitives.toml
 	@echo "sign-off of the mixer starts (about 50 minutes on two cores)"
 	signoff run signoff/mixer.toml
+	@echo "the mixer's enable rows at the crossing ss_cold_wcs (about 4 minutes)"
+	signoff run signoff/mixer_crossing.toml
 
 # the worked example of doc/library.rst, built from its file and signed off whole
 EXAMPLE := doc/examples/lna_cells.toml

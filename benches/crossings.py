@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from cusp_cells import simulate  # noqa: E402
 
-# the crossings that the specification's corners leave out; the mixer's sign-off also holds ss_cold_wcs as a corner
+# the crossings that the specification's corners leave out; signoff/mixer_crossing.toml holds the enable rows at
+# ss_cold_wcs
 CROSSINGS = [
     {"name": "ss_cold_low", "process": "ss", "temp": -40, "vdd": 1.08, "res": "bcs", "cap": "wcs"},
     {"name": "ff_hot_low", "process": "ff", "temp": 85, "vdd": 1.08, "res": "wcs", "cap": "bcs"},
