@@ -113,7 +113,7 @@ check-coupling: spice gds
 signoff: views check-guardring check-coupling
 	@echo "sign-off of the primitives starts (about 1 minute)"
 	signoff run signoff/primitives.toml
-	@echo "sign-off of the mixer starts (about 50 minutes on two cores)"
+	@echo "sign-off of the mixer starts (about 55 minutes on two cores)"
 	signoff run signoff/mixer.toml
 	@echo "the mixer's enable rows at the crossing ss_cold_wcs (about 4 minutes)"
 	signoff run signoff/mixer_crossing.toml

@@ -319,12 +319,17 @@ netlist, and from writing the mixer's faults.
      - At ss, −40 °C, 1.08 V with both passives at wcs, enable settled in 219.2 ns.
      - minor
      - A 16 µm cmim from enb kicks the mirror's gate when en rises.
-     - mixer sign-off, corner ss_cold_wcs: 168.4 ns
+     - signoff/mixer_crossing.toml: 168.4 ns
    * - E4
      - The notes paired no LO level with the largest IF load; low LO with it reads 9.53 dB at ss_cold_wcs.
      - minor
      - The notes state which pairs hold, and that this one is not an operating condition.
      - signoff sim, conversion at ss_cold_wcs
+   * - E5
+     - With ss_cold_wcs a corner of the whole mixer sign-off, CI took 75 minutes.
+     - minor
+     - Only the enable rows run there (signoff/mixer_crossing.toml), quad_asymmetric simulates offset_tt, and other steps run beside the faults.
+     - CI run ci-33: 3,660 s (61.0 minutes)
 
 Review of revision B
 --------------------

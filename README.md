@@ -114,7 +114,7 @@ signoff/mixer.toml gilbert_mixer`) the supply resistance from each pin to the de
 samples from another seed range, and `benches/cost_study.py` runs the shortened two-tone, enable and power-down
 benches against finer or longer runs of themselves. CI runs
 `bash .ci/run`, which installs what is missing, runs the tests, builds every view, runs both checks of the
-project's own and runs both sign-off configurations and the worked example whole.
+project's own and runs every sign-off configuration and the worked example whole.
 
 ## Tools
 
@@ -134,14 +134,17 @@ read TOML with tomllib, which came with 3.11. `make PYTHON=/path/to/python3.12 v
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, and SIGNOFF FAIL means that something not listed failed. The configurations are
-signoff/primitives.toml and signoff/mixer.toml. Each includes its locked limits file, which is never edited. A
-configuration that the library view writes includes a limits file generated from the primitives' locked one.
+signoff/primitives.toml and signoff/mixer.toml, each of which includes its locked limits file, which is never
+edited, and signoff/mixer_crossing.toml, which holds the mixer's two enable rows with the same limits at the
+crossing ss_cold_wcs (ss, −40 °C, 1.08 V, resistors and capacitors at wcs). A configuration that the library view
+writes includes a limits file generated from the primitives' locked one.
 
 signoff prints a line when it starts and then a line for each check group as the group ends, so the mixer's
 sign-off is silent for long stretches. In the clean-clone CI run ci-22 on two cores its spec group, the benches at
 every corner with the offset samples, ran for 36 minutes and its faults for 15 more without a line of output, and
 in ci-21, on a busier machine, for 41 and 17 minutes (Gilbert mixer, Simulation cost). Progress can be followed in
-build/signoff/mixer/, which each run empties when it starts. Every run of a bench gets a folder
+build/signoff/mixer/, which each run empties when it starts. CI runs the mixer's sign-off in the background and
+prints its lines when it ends (build/ci/mixer.out). Every run of a bench gets a folder
 spec/BENCH/CORNER/ (CORNER_sample_N for a mismatch sample) that holds the deck run.sp and cells.spice when the run
 is set up, ngspice's log run.log once it starts, and the waveforms BENCH.dat and the post script's figures in
 post.log when it has ended. Each fault gets faults/FAULT/ with the log of each step. spec/table.md and
