@@ -102,6 +102,11 @@ RULES = {
     "topvia2_in_metal": 0.50,
     "tm2_width": 2.00,
     "tm2_space": 2.00,
+    # TM2.bR, a recommended rule: 5 um of space beside a line wider than 5 um over a parallel run of more than
+    # 50 um
+    "tm2_wide_width": 5.00,
+    "tm2_wide_space": 5.00,
+    "tm2_wide_run": 50.0,
 }
 
 

@@ -245,13 +245,38 @@ def top_plate_width(side):
     return round(cuts * RULES["vmim_pitch"], 4)
 
 
-def bus_width(side):
-    """Width over a column that its TopMetal2 buses may take.
+def bus_span(side, space):
+    """Width over a column that its TopMetal2 buses may take when they keep space from the next column's.
 
     A plate can be wider than its unit (6.30 um over a unit of 6.18 um), so buses spread over the whole plate
     would come closer than the TopMetal2 space to those of the next column.
     """
-    return min(top_plate_width(side), round(side + MIM_GAP - RULES["tm2_space"], 4))
+    return min(top_plate_width(side), round(side + MIM_GAP - space, 4))
+
+
+def topvia2_across(width):
+    """TopVia2 cuts that fit across a TopMetal2 bus of the given width."""
+    pitch = RULES["topvia2_size"] + RULES["topvia2_space"]
+    return int((width - 2 * RULES["topvia2_in_metal"] + RULES["topvia2_space"]) / pitch + 1e-9)
+
+
+def top_buses(side, count):
+    """Width and space of the TopMetal2 buses of count groups over a column of units of the given side.
+
+    TopMetal2 keeps 5 um from a line wider than 5 um over a parallel run of more than 50 um (TM2.bR), and a
+    column of buses runs in parallel over the whole column. So the buses are either no wider than 5 um, at the
+    2 um space from each other and from the next column's, or wider at 5 um. Wide buses are taken only where they
+    hold more TopVia2 cuts across than 5 um ones, as on 50 um units; the width between the cuts adds little.
+    """
+    def fit(space):
+        width = (bus_span(side, space) - (count - 1) * space) / count
+        return round(math.floor(width / RULES["grid"] + 1e-6) * RULES["grid"], 4)
+
+    narrow = min(fit(RULES["tm2_space"]), RULES["tm2_wide_width"])
+    wide = fit(RULES["tm2_wide_space"])
+    if wide > RULES["tm2_wide_width"] and topvia2_across(wide) > topvia2_across(narrow):
+        return wide, RULES["tm2_wide_space"]
+    return narrow, RULES["tm2_space"]
 
 
 DUMMY = "."
@@ -324,10 +349,9 @@ class MimParams:
             raise SizeError("a split array needs a dummy ring to tie its shield to vss")
 
         # Every group's top plates are taken up to a TopMetal2 bus of its own over every column.
-        plate = bus_width(self.unit_side)
         count = len(self.groups)
-        needed = count * RULES["tm2_width"] + (count - 1) * RULES["tm2_space"]
-        if plate + 1e-9 < needed:
+        if top_buses(self.unit_side, count)[0] + 1e-9 < RULES["tm2_width"]:
+            plate = bus_span(self.unit_side, RULES["tm2_space"])
             raise SizeError(
                 f"unit side {self.unit_side} um leaves {plate:g} um of top plate for buses, too narrow for {count} "
                 f"TopMetal2 buses of {RULES['tm2_width']:g} um at {RULES['tm2_space']:g} um spacing"

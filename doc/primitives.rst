@@ -315,10 +315,15 @@ Each group's top plates rise through TopVia2 to a TopMetal2 bus of its own over 
 drop through Via4 to a Metal4 bus of its own under the column. Via4 must stay 0.81 µm off the MIM, so the cuts sit
 on short Metal5 tabs out of the bottom plates. A group's Metal4 bus runs under another group's TopMetal2 bus rather
 than its own. The kit's top plate can be wider than its unit (6.30 µm on a unit of 6.18 µm), so the TopMetal2 buses
-of a column keep to the plate's middle, within the unit side plus the 2.1 µm gap less the 2 µm TopMetal2 space, and
-stay clear of the next column's. The buses end on bars beyond the top and bottom rows, TopMetal1 for the top plates
-and Metal5 for the bottom plates, and the ports are labelled on these bars. Groups in even places, counted in the
-order in which they first appear in the matrix, take their top plates up and their bottom plates down, and the
+of a column keep to the plate's middle, within the unit side plus the 2.1 µm gap less the TopMetal2 space, and
+stay clear of the next column's. A column's buses run side by side over its whole length, and TopMetal2 must keep
+5 µm from a line wider than 5 µm over a parallel run of more than 50 µm (the kit's recommended rule TM2.bR), so
+the buses are either at most 5 µm wide at the 2 µm minimum space, or wider at 5 µm from each other and from the
+next column's. The wider buses are taken only where they hold more TopVia2 cuts across than 5 µm ones
+(``top_buses`` in cusp_cells/params.py): two groups on the IF filter's 18 µm units get 5 µm buses at 2 µm, and
+on 50 µm units 21.05 µm buses at 5 µm. The buses end on bars beyond the top and bottom rows, TopMetal1 for the top
+plates and Metal5 for the bottom plates, and the ports are labelled on these bars. Groups in even places, counted in
+the order in which they first appear in the matrix, take their top plates up and their bottom plates down, and the
 others go the other way. Routing between the units on TopMetal1 and Metal5 would need gaps of about 8 µm, because of
 TopMetal1's width and spacing of 1.64 µm.
 
@@ -341,9 +346,15 @@ runs beside or over the other half's:
 * a Metal4 strip 1 µm wide between the Metal4 buses, from the bottom-plate bars up to the top dummy row, tied to
   the Metal5 strip through Via4 beside the bars.
 
-The long strips are kept at the minimum width, because TopMetal2 must stay 5 µm from a line wider than 2.5 µm
-over a parallel run of more than 50 µm, and Metal4 and TopMetal2 wider than 30 µm need slits. A split array needs
-a dummy ring to tie its shield to vss.
+The long strips are kept at the minimum width, so that no wide-line space applies to them (TM2.bR above), and
+Metal4 and TopMetal2 wider than 30 µm need slits. A split array needs a dummy ring to tie its shield to vss.
+
+Sign-off's DRC does not hold TM2.bR. The kit's KLayout deck writes the rule as the separation of TopMetal2 from
+its own wide part, and its run_drc.py with ``--table=topmetal2`` reports nothing even for gaps of 2 µm beside
+7.82 µm lines over runs of 58 µm to 78 µm (the layouts of commit 1394a4b). The layout tests therefore take each
+wide part of TopMetal2 against every other TopMetal2 polygon (tests/wide_metal.py) on the arrays of
+tests/test_mim_array.py, on every MiM size-corner cell and on the mixer. That check does not look at a notch
+within one polygon.
 
 The split gives up the interleaving's matching against gradients for a low coupling between the halves. It suits
 the mixer's RF and LO coupling capacitors, whose two halves feed the two gates of a pair in antiphase. A
@@ -400,7 +411,7 @@ them.
      - side of a square unit in µm
      - under 1.14 µm, off the 5 nm grid, too small for one 2 µm TopMetal2 bus for each group at 2 µm spacing
        (6.18 µm for two groups), or over 50 µm (the kit allows 75 µm, but the buses of two
-       groups on 75 µm units are 36.17 µm wide, over the 30 µm that TopMetal2 may have without slits, rule
+       groups on 75 µm units are 33.55 µm wide, over the 30 µm that TopMetal2 may have without slits, rule
        Slt.c.TM2)
    * - ``rows``, ``columns``
      - active units in each column and in each row

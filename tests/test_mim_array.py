@@ -6,8 +6,10 @@ from cusp_cells.build import write_gds, write_spice
 from cusp_cells.kit import RULES
 from cusp_cells.layouts.draw import layer, new_layout
 from cusp_cells.layouts.mim import mim_array, mim_unit
-from cusp_cells.params import MimParams, top_plate_width
+from cusp_cells.cells import SIZE_CELLS
+from cusp_cells.params import MIM_SIDE_MAX, MimParams, top_buses, top_plate_width
 from tests.test_views import subcircuits
+from tests.wide_metal import wide_spacing_errors
 
 INTERLEAVED = MimParams(unit_side=6.5, rows=4, columns=4, assignment=("pnnp", "nppn", "pnnp", "nppn"))
 DUMMY_COLUMN = MimParams(unit_side=6.5, rows=4, columns=5, assignment=("pp.nn",) * 4)
@@ -120,3 +122,45 @@ def test_three_groups_are_routed():
     metals = {port: metal for port, (metal, _) in block.ports.items()}
     assert metals == {"ta": "TopMetal1", "tb": "TopMetal1", "tc": "TopMetal1", "ba": "Metal5", "bb": "Metal5",
                       "bc": "Metal5", "vss": "Metal5"}
+
+
+# arrays whose TopMetal2 buses are 5 um or wider, or whose columns run longer than 50 um
+WIDE = [
+    design.IF_FILTER,
+    MimParams(unit_side=20.0, rows=2, columns=2, assignment=("ab", "ba")),
+    MimParams(unit_side=40.0, rows=3, columns=3, assignment=("aba", "ccc", "aba")),
+    MimParams(unit_side=30.0, rows=2, columns=2, assignment=("pn", "pn")),
+] + [cell.params for cell in SIZE_CELLS if isinstance(cell.params, MimParams)]
+
+
+@pytest.mark.parametrize("params", WIDE, ids=lambda params: f"s{params.unit_side:g}_{params.rows}x{params.columns}")
+def test_topmetal2_keeps_the_space_beside_wide_buses(params):
+    layout = new_layout()
+    cell = mim_array(layout, params).cell
+    assert wide_spacing_errors(layout, cell) == []
+    width, _ = top_buses(params.unit_side, len(params.groups))
+    drawn = db.Region(cell.begin_shapes_rec(layer(layout, "TopMetal2"))).merged()
+    widths = {min(box.width(), box.height()) for box in (polygon.bbox() for polygon in drawn.each())}
+    shield = {round(RULES["tm2_width"] * 1000)} if params.split else set()
+    assert widths - shield == {round(width * 1000)}
+
+
+@pytest.mark.parametrize("count", [2, 3, 4])
+def test_buses_wider_than_5_um_keep_5_um(count):
+    """Over every unit side on a 0.05 um step, buses are at most 5 um wide or 5 um apart, and both within a column
+    and to the next column's the space is kept."""
+    side = RULES["mim_side_min"]
+    while side <= MIM_SIDE_MAX:
+        width, space = top_buses(side, count)
+        if width >= RULES["tm2_width"]:
+            assert width <= RULES["tm2_wide_width"] or space == RULES["tm2_wide_space"], side
+            taken = count * width + (count - 1) * space
+            assert taken <= top_plate_width(side) + 1e-9, side
+            assert side + 2.1 - taken >= space - 1e-9, side
+        side = round(side + 0.05, 2)
+
+
+def test_wide_buses_only_where_they_hold_more_cuts():
+    assert top_buses(18.0, 2) == (5.0, RULES["tm2_space"])
+    assert top_buses(20.0, 2) == (6.05, RULES["tm2_wide_space"])
+    assert top_buses(MIM_SIDE_MAX, 2) == (21.05, RULES["tm2_wide_space"])

@@ -9,6 +9,7 @@ from cusp_cells.layouts import mixer
 from cusp_cells.layouts.draw import new_layout
 from cusp_cells.params import SizeError
 from cusp_cells.schematics.mixer import PORTS
+from tests.wide_metal import wide_spacing_errors
 
 TEXT_LAYERS = [name for name in LAYERS if name.endswith(".text")]
 # the supplies are labelled a second time on their TopMetal2 straps, which a router reaches from above
@@ -25,6 +26,10 @@ def drawn(tmp_path_factory):
     layout = db.Layout()
     layout.read(str(path))
     return layout
+
+
+def test_topmetal2_keeps_the_space_beside_wide_lines(drawn):
+    assert wide_spacing_errors(drawn) == []
 
 
 def shapes(layout, name, recursive=True):

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..kit import RULES
-from ..params import DUMMY, MIM_GAP, MimParams, bus_width
+from ..params import DUMMY, MIM_GAP, MimParams, top_buses
 from .draw import Block, Rect, cut_array, pcell, place, rect, region, snap, via
 
 GAP = MIM_GAP
@@ -39,9 +39,10 @@ def mim_unit(layout, side):
 def bus_slots(unit, side, count):
     """x ranges of the groups' TopMetal2 buses over a column, spread over the middle of the top plate."""
     plate = unit.top
-    usable = min(plate.width, bus_width(side))
-    space = RULES["tm2_space"]
-    width = math.floor((usable - (count - 1) * space) / count / RULES["grid"] + 1e-6) * RULES["grid"]
+    width, space = top_buses(side, count)
+    if count * width + (count - 1) * space > plate.width + 1e-9:
+        raise RuntimeError(f"{count} TopMetal2 buses of {width:g} um at {space:g} um do not fit on the "
+                           f"{plate.width:g} um top plate that the kit's cmim PCell drew for a side of {side} um")
     x = plate.x0 + snap((plate.width - count * width - (count - 1) * space) / 2)
     slots = []
     for _ in range(count):
