@@ -350,11 +350,11 @@ The long strips are kept at the minimum width, so that no wide-line space applie
 Metal4 and TopMetal2 wider than 30 µm need slits. A split array needs a dummy ring to tie its shield to vss.
 
 Sign-off's DRC does not hold TM2.bR. The kit's KLayout deck writes the rule as the separation of TopMetal2 from
-its own wide part, and its run_drc.py with ``--table=topmetal2`` reports nothing even for gaps of 2 µm beside
-7.82 µm lines over runs of 58 µm to 78 µm (the layouts of commit 1394a4b). The layout tests therefore take each
-wide part of TopMetal2 against every other TopMetal2 polygon (tests/wide_metal.py) on the arrays of
-tests/test_mim_array.py, on every MiM size-corner cell and on the mixer. That check does not look at a notch
-within one polygon.
+its own wide part, and its run_drc.py with ``--table=topmetal2`` reports nothing even for gaps of 2.0 µm and
+2.46 µm beside 7.82 µm lines over runs of 58 µm to 78 µm (the layouts of commit 1394a4b). The layout tests
+therefore take each wide part of TopMetal2 against every other TopMetal2 polygon (tests/wide_metal.py) on the
+arrays of tests/test_mim_array.py, on every MiM size-corner cell and on the mixer. That check does not look at a
+notch within one polygon.
 
 The split gives up the interleaving's matching against gradients for a low coupling between the halves. It suits
 the mixer's RF and LO coupling capacitors, whose two halves feed the two gates of a pair in antiphase. A

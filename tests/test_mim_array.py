@@ -7,7 +7,7 @@ from cusp_cells.kit import RULES
 from cusp_cells.layouts.draw import layer, new_layout
 from cusp_cells.layouts.mim import mim_array, mim_unit
 from cusp_cells.cells import SIZE_CELLS
-from cusp_cells.params import MIM_SIDE_MAX, MimParams, top_buses, top_plate_width
+from cusp_cells.params import MIM_GAP, MIM_SIDE_MAX, MimParams, top_buses, top_plate_width
 from tests.test_views import subcircuits
 from tests.wide_metal import wide_spacing_errors
 
@@ -124,7 +124,8 @@ def test_three_groups_are_routed():
                       "bc": "Metal5", "vss": "Metal5"}
 
 
-# arrays whose TopMetal2 buses are 5 um or wider, or whose columns run longer than 50 um
+# arrays with TopMetal2 buses 5 um wide or wider, two of them split or with three groups, and the MiM size-corner
+# cells
 WIDE = [
     design.IF_FILTER,
     MimParams(unit_side=20.0, rows=2, columns=2, assignment=("ab", "ba")),
@@ -156,7 +157,7 @@ def test_buses_wider_than_5_um_keep_5_um(count):
             assert width <= RULES["tm2_wide_width"] or space == RULES["tm2_wide_space"], side
             taken = count * width + (count - 1) * space
             assert taken <= top_plate_width(side) + 1e-9, side
-            assert side + 2.1 - taken >= space - 1e-9, side
+            assert side + MIM_GAP - taken >= space - 1e-9, side
         side = round(side + 0.05, 2)
 
 

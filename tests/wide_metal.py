@@ -1,10 +1,11 @@
 """Space beside wide TopMetal2: the kit's recommended rule TM2.bR, 5 um beside a line wider than 5 um over a
 parallel run of more than 50 um.
 
-The kit's KLayout deck takes this rule as the separation of TopMetal2 from its own wide part, and KLayout reports no
-separation between layers that overlap there, so the deck passes any layout. This check takes each wide part of a
-TopMetal2 polygon, as the deck finds it (sized in by half the width and out again), against every other TopMetal2
-polygon. A notch inside one polygon is not checked.
+The kit's KLayout deck writes this rule as the separation of TopMetal2 from its own wide part. Its run_drc.py with
+--table=topmetal2 reported none of the gaps that this check finds in the layouts of commit 1394a4b
+(test_the_issues_report_on_the_first_if_filter), so sign-off's DRC does not hold the rule. This check takes each
+wide part of a TopMetal2 polygon, as the deck finds it (sized in by half the width and out again), against every
+other TopMetal2 polygon. A notch inside one polygon is not checked.
 """
 
 import klayout.db as db
